@@ -1,0 +1,57 @@
+* ----------------------------------------------------------------------------
+* sap_bsa_x1.cdl: bootstrapped sense amplifier, schematic
+* ----------------------------------------------------------------------------
+.SUBCKT sap_bsa_x1 S SB EN Y YB DONE VDD VSS
+*.PININFO S:I SB:I EN:I Y:O YB:O DONE:O VDD:B VSS:B
+
+* precharge
+MPPA  A    EN   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
+MPPB  B    EN   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
+
+* cross-coupled latch
+MPLA  A    B    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
+MPLB  B    A    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
+MNLA  A    B    TA   VSS sg13_lv_nmos w=0.15u l=0.13u
+MNLB  B    A    TB   VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* input pair
+MN1   TA   S    NB   VSS sg13_lv_nmos w=0.15u l=0.13u
+MN2   TB   SB   NB   VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* output inverters
+MPY   Y    A    VDD  VDD sg13_lv_pmos w=0.56u l=0.13u
+MNY   Y    A    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
+MPYB  YB   B    VDD  VDD sg13_lv_pmos w=0.56u l=0.13u
+MNYB  YB   B    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* completion NOR
+MPF1  FN   Y    VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+MPF2  FB   YB   FN   VDD sg13_lv_pmos w=0.30u l=0.13u
+MNF1  FB   Y    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
+MNF2  FB   YB   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* done buffer
+MPD   DONE FB   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
+MND   DONE FB   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* boost driver
+MPN   NN   EN   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
+MNN   NN   EN   NL1  VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* boost limiter
+* The long-channel stack slows the fall of NN above about 0.6 V, so MN3
+* bleeds off most of the boost and NB stays above -0.33 V at 1.32 V. Below
+* threshold these devices are far stronger than MNN and leave the boost intact.
+MNL1  NL1  EN   NL2  VSS sg13_lv_nmos w=0.15u l=1.0u
+MNL2  NL2  EN   NL3  VSS sg13_lv_nmos w=0.15u l=1.0u
+MNL3  NL3  EN   VSS  VSS sg13_lv_nmos w=0.15u l=1.0u
+
+* boost capacitor
+* Gate on NB and well on NN, so the island junction loads the driven node
+* and is never forward-biased. The island must not join the VDD NWell.
+MPCB  NN   NB   NN   NN  sg13_lv_pmos w=1.1u l=1.1u
+
+* NB hold and reset
+MN3   NB   NN   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
+MN4   NB   DONE VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
+.ENDS

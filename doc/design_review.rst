@@ -1,0 +1,221 @@
+.. ===================================================================
+.. design_review.rst  Design review record of the Apsis plan
+.. ===================================================================
+
+===================
+Apsis design review
+===================
+
+1 Review
+========
+
+The Apsis plan ("Apsis architecture") was reviewed before any cell
+was laid out. The reviewers had no part in the plan and were given only
+the requirements and the plan. They worked concrete cases, each an input,
+corner or run for which the plan gives a wrong result, by reading and by
+short schematic-level ngspice runs with the kit's models. No layout was
+drawn and nothing was extracted for the review. Every finding was checked
+against the plan, and the plan was changed as its fix says.
+
+A second review of the plan raised four further cases. Each was checked
+against the plan and held.
+
+Section numbers in the tables refer to "Apsis architecture". The paper is
+"A Subthreshold Bootstrapped SAPTL-Based Adder Design", and rule names are
+those of "SG13G2 Layout Rules".
+
+The last column names the check, bench row, fault or test that covers a
+finding. Where that item does not exist yet, the entry starts with "not
+built yet" and names what will cover it. CI runs
+``signoff run signoff/saptl.toml``, which applies the drc, lvs, pex,
+abutment, lef and original checks to sap_drv_x1 and dly_se_x1 and plants
+the poly_spacing fault.
+
+2 First review
+==============
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Any vector at any corner. EN rose one gate after GO and fell when
+       the replica arrived.
+     - fatal
+     - EN is GO and (far end arrived), through a non-inverting detector.
+     - not built yet: bench rows carry4_se_margin_low and
+       carry4_se_margin_high at four corners, fault se_early
+   * - R2
+     - A plain-inverter detector (55 to 60% trip) fired 2.7 to 164 times
+       later than the 10% differential, never within 5 ms at
+       ss_0p27V_m40C.
+     - fatal
+     - Detector tripping near 20% of VDD, replica loaded like the worst
+       path with its own PRE reset, sizes left to the loop.
+     - not built yet: bench rows carry4_function and
+       carry4_se_margin_low/high (20 to 200%) at four corners, Monte Carlo
+       on the sense enable
+   * - R3
+     - NB after NN falls at tt_0p30V_25C. The island junction on NB
+       (about 5.6 fF) halves the boost, and extraction omits it.
+     - serious
+     - Capacitor turned round (gate on NB, well on NN), sized in um^2,
+       C_BN given at both supplies, island capacitance a bench fixture.
+     - not built yet: bsa.nb_min_mv in the bsa bench, compared with a
+       hand calculation
+   * - R4
+     - S high at tt_1p20V_25C and at ff, 1.32 V. PMOS gates
+       see 1.71 to 1.83 V, above the 1.65 V of "SG13G2 Process
+       Specification".
+     - serious
+     - Clamp holding NB at or above -0.33 V at 1.32 V, its cost at 0.3 V
+       counted in the loop's score.
+     - not built yet: bsa bench row bsa_gate_stress at both 1.2 V corners
+       with VDD raised 10%
+   * - R5
+     - Track model on sap_bsa_x1 at paper sizes. Four trunks must cross one
+       cut, and the only track between the rows holds gate contacts.
+     - serious
+     - Metal1 tracks over the diffusions, inner horizontal Metal2 under
+       OBS, track capacity in tech/sg13g2.rules, folding chosen to keep
+       tracks free.
+     - not built yet: route unit case for sap_bsa_x1 at paper and widest
+       sizing, then drc and lvs
+   * - R6
+     - ROOT to S through the five-deep path. S reaches about 0.8 V at
+       1.2 V, so its 20 to 80% slew exceeds 20 us.
+     - serious
+     - Swing of S and SB stated with signoff's levels key, no ROOT to S
+       arc, stack timing carried by EN to Y and carry4.
+     - not built yet: logic, liberty and arcs checks on sap_ptn4
+   * - R7
+     - CI on 2 cores. Characterisation needed 1,200 to 1,400 decks a
+       corner, and C++ faults rebuilt apsis inside their copy.
+     - serious
+     - Deck counts stated, 3 by 3 constraint tables, points batched per
+       arc, side states grouped by path, C++ faults in a fresh build tree.
+     - not built yet: step times printed by CI, timing in the loop report
+   * - R8
+     - A gate takes about 100 us at ss_0p27V_m40C. At tt_0p30V_25C the
+       stack needs ten times the paper's D_carry.
+     - serious
+     - Figures from schematic runs in the plan, step times per corner,
+       paper's Table 2 shown beside results, channel length the main loop
+       variable.
+     - not built yet: carry4 bench at ss_0p27V_m40C
+   * - R9
+     - The poly_spacing patch in a copy. sap_ptn4 has no uncontacted node,
+       and two gates merged into one shape, so LVS failed instead of DRC.
+     - serious
+     - Distinct gates never touch in the generator, and the catch moves to
+       the uncontacted series gates of sap_bsa_x1 and dly_se_x1.
+     - Fault poly_spacing (drc on the replica chain of dly_se_x1) and the
+       generator rule that distinct gates never touch. sap_bsa_x1 not built
+       yet.
+   * - m1
+     - The NWell island needs NW.b1 vertically too, so about 8.5 um of the
+       width of sap_bsa_x1 holds no PMOS.
+     - minor
+     - VDD NWell cut to y = 3.39 um above the island, capacitor fingers at
+       most 0.58 um wide (section 2.1).
+     - not built yet: drc and lvs on sap_bsa_x1
+   * - m2
+     - The on to off ratio of a minimum NMOS at ff, 0.33 V, 125 C is about
+       610, not 160.
+     - minor
+     - Figure corrected (section 5).
+     - not built yet: carry4_function at ff, 0.33 V, 125 C in the
+       all-corner sweep
+   * - m3
+     - Channel-length figures understated the effect, which reaches 270
+       times the current at ss, -40 C and 16 times the leakage at 0.3 V.
+     - minor
+     - Figures corrected (section 2.3).
+     - not built yet: sizing loop with L from 0.13 to 1.0 um on every
+       device
+   * - m4
+     - sap_ptn4 has eight diffusion nets of odd degree, so its row needs at
+       least three diffusion breaks.
+     - minor
+     - Lower bound given to the placement solver (section 4.2).
+     - Lower bound on diffusion breaks in the placement solver, compared
+       with exhaustive enumeration on small cells. sap_ptn4 not built yet.
+   * - m5
+     - A run with --only ends in SIGNOFF PARTIAL, so the verdict line cannot
+       tell a passing loop candidate from a failing one.
+     - minor
+     - The loop reads each check's status from report.json (section 4.6).
+     - not built yet: sizing loop
+   * - m6
+     - The three-state enable of S and SB left out PRE, and a short
+       precharge could leave the replica's far end above the trip.
+     - minor
+     - Enable includes PRE, and the far end of the replica has its own PRE
+       reset (section 2.1).
+     - not built yet: arcs check on sap_ptn4, bench row carry4_function
+   * - m7
+     - LVS may drop the boost capacitor as a shorted dummy, because its
+       drain and source are joined.
+     - minor
+     - bsa.nb_min_mv named as the catch (section 6.2). It had no limit,
+       which S2 corrects.
+     - not built yet: bench row bsa_boost_present
+
+3 Second review
+===============
+
+The cases of the second review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With SLEEP asserted at 1.2 V, the sap_hdr source junction to its
+       VDDV well conducts once VDDV falls 0.6 V and holds it up.
+     - fatal
+     - Own NWell on permanent VDD, at least 1.80 um (NW.b1, "SG13G2 Layout
+       Rules") from every VDDV well, VDDV on the row rail. Template
+       exception.
+     - not built yet: drc of sap_hdr and the gated carry4, leakage with
+       SLEEP asserted at 1.2 V
+   * - S2
+     - A layout without the boost capacitor passes every check. LVS may
+       drop it as a shorted dummy, and bsa.nb_min_mv has no limit.
+     - serious
+     - Project bench row bsa_boost_present bounds bsa.nb_min_mv from above
+       at both 0.3 V corners, set from C_BN/(C_BN + C_NB) times VDD.
+     - not built yet: bench row bsa_boost_present at both 0.3 V corners
+   * - S3
+     - The 56-minute budget covers the first configuration only. The other
+       three add six cells and three blocks, about 96 minutes in all.
+     - serious
+     - Every configuration budgeted before its cells land, with grids and
+       deck counts cut to stay under 60 minutes on 2 cores.
+     - not built yet: CI step times with all four configurations
+   * - S4
+     - The 0.3 V-only loop favours the weakest clamp, which fails gate
+       stress at 1.32 V, and never checks the enable margin at 1.2 V.
+     - serious
+     - A candidate entering the Pareto set first runs carry4 and bsa at both
+       1.2 V corners and must pass every sign-off row.
+     - not built yet: sizing loop, bench rows bsa_gate_stress and
+       carry4_se_margin_low/high
+
+4 Later changes
+===============
+
+Later work that changes the architecture is reviewed in the same way,
+and its findings are added to this document.

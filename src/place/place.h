@@ -1,0 +1,66 @@
+// ----------------------------------------------------------------------------
+// place.h: shared-diffusion placement, solver and enumerator
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "draw/rules.h"
+#include "netlist/cdl.h"
+
+namespace apsis {
+
+struct Cost {
+  int width_sites = 0;
+  int density = 0;
+  int span = 0;
+  bool operator<(const Cost& other) const;
+  bool operator==(const Cost& other) const;
+  std::string str() const;
+};
+
+struct Placement {
+  std::vector<Element> elements;
+  std::vector<int> slot;
+  std::vector<bool> flip;
+  std::vector<int> x;  // gate centre, nm
+  int width = 0;       // nm, whole sites
+  Cost cost;
+  int break_bound_n = 0, break_bound_p = 0;
+  double seconds = 0;
+  bool proven = false;  // optimum proven within the solver's resource count
+
+  std::string left(int e) const { return flip[e] ? elements[e].right : elements[e].left; }
+  std::string right(int e) const { return flip[e] ? elements[e].left : elements[e].right; }
+  int breaks(Row row) const;
+};
+
+// Distances between neighbouring gate centres, nm.
+struct Pitch {
+  const Tech& tech;
+  const Cell& cell;
+  int poly_gap() const;
+  int half(const Element& e) const { return e.length / 2; }
+  int pad_width(const Element& e) const;
+  bool narrow(const Element& e) const;
+  int contact_gap(const Element& e) const;
+  int end_contact(const Element& e) const;
+  int end_extension(const Element& e) const;
+  bool needs_contact(const std::string& net, const std::vector<Element>& elements) const;
+  int shared(const Element& a, const Element& b, bool contacted) const;
+  int broken(const Element& a, const Element& b) const;
+  int across(const Element& a, const Element& b) const;
+  int left_limit(const Element& e) const;
+  int right_extent(const Element& e) const;
+};
+
+int break_lower_bound(const std::vector<Element>& elements, Row row);
+
+Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Element>& elements);
+Placement place_enumerate(const Cell& cell, const Tech& tech, const std::vector<Element>& elements);
+
+// Width, density and span of a discrete placement; false where illegal.
+bool evaluate(const Cell& cell, const Tech& tech, Placement& placement);
+
+}  // namespace apsis

@@ -1,0 +1,433 @@
+// ----------------------------------------------------------------------------
+// route.cpp: Metal1 and Metal2 track assignment
+// ----------------------------------------------------------------------------
+#include "route/route.h"
+
+#include <z3++.h>
+
+#include <chrono>
+#include <functional>
+#include <set>
+#include <sstream>
+
+namespace apsis {
+
+namespace {
+
+constexpr Layer keepout{-1, 0};
+
+// A group of shapes whose form depends on a few routing variables.
+struct Generator {
+  int net = -1;  // index into nets, -1 for fixed shapes
+  std::vector<int> vars;
+  std::vector<std::vector<Rect>> shapes;  // by local assignment, mixed radix over vars
+  std::vector<bool> legal;
+  std::vector<int> cost;
+  std::vector<int> length;
+  Rect bound{keepout, 0, 0, 0, 0, ""};
+};
+
+struct Model {
+  std::vector<int> domain;
+  std::vector<Generator> generators;
+};
+
+std::vector<int> decode(const Model& model, const std::vector<int>& vars, int index) {
+  std::vector<int> values(vars.size());
+  for (std::size_t i = 0; i < vars.size(); ++i) {
+    values[i] = index % model.domain[vars[i]];
+    index /= model.domain[vars[i]];
+  }
+  return values;
+}
+
+int combinations(const Model& model, const std::vector<int>& vars) {
+  int count = 1;
+  for (int v : vars) count *= model.domain[v];
+  return count;
+}
+
+bool clash(const Tech& tech, const Rect& a, const Rect& b) {
+  bool same = a.net == b.net;
+  auto spaced = [&](double space) {
+    double g = gap(a, b);
+    return same ? (g > 0 && g < space) : g < space;
+  };
+  if (a.layer == keepout) return b.layer == layers::metal2 && overlaps(a, b);
+  if (b.layer == keepout) return a.layer == layers::metal2 && overlaps(a, b);
+  if (!(a.layer == b.layer)) return false;
+  if (a.layer == layers::metal1) return spaced(tech.m1_space);
+  if (a.layer == layers::metal2) return spaced(tech.m2_space);
+  if (a.layer == layers::via1) {
+    bool identical = a.x0 == b.x0 && a.y0 == b.y0 && a.x1 == b.x1 && a.y1 == b.y1;
+    return !(same && identical) && spaced(tech.via1_space);
+  }
+  return false;
+}
+
+bool clash(const Tech& tech, const std::vector<Rect>& a, const std::vector<Rect>& b) {
+  for (const auto& ra : a)
+    for (const auto& rb : b)
+      if (clash(tech, ra, rb)) return true;
+  return false;
+}
+
+}  // namespace
+
+Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
+  auto start = std::chrono::steady_clock::now();
+  Routing result;
+  const long h = tech.row_height;
+
+  // tracks
+  const long ty = tech.track_y;
+  for (long y : std::vector<long>{tech.n_contact_y, tech.n_contact_y + ty, tech.gate_contact_y, tech.gate_contact_y + ty,
+                                  tech.p_contact_y - ty, tech.p_contact_y})
+    result.tracks.push_back({layers::metal1, y});
+  for (long y = tech.track_y; y < h; y += tech.track_y) result.tracks.push_back({layers::metal2, y});
+  const int track_count = static_cast<int>(result.tracks.size());
+
+  // nets
+  std::map<std::string, int> index;
+  for (std::size_t k = 0; k < sk.terminals.size(); ++k) {
+    const auto& net = sk.terminals[k].net;
+    if (!index.count(net)) {
+      index[net] = static_cast<int>(result.nets.size());
+      NetRoute route;
+      route.net = net;
+      route.supply = cell.is_supply(net);
+      const Port* port = cell.port(net);
+      route.pin = port && !route.supply;
+      route.output = route.pin && port->direction != PinDirection::Input;
+      result.nets.push_back(route);
+    }
+    result.nets[index[net]].terminals.push_back(static_cast<int>(k));
+  }
+  for (const auto& port : cell.ports)
+    if (!index.count(port.name)) throw Error(cell.name + ": port " + port.name + " reaches no device");
+
+  // pin access candidates
+  const long site_count = sk.width / tech.track_x;
+  std::vector<std::vector<std::vector<long>>> options(result.nets.size());
+  for (std::size_t n = 0; n < result.nets.size(); ++n) {
+    auto& net = result.nets[n];
+    if (!net.pin) continue;
+    long lo = h * 10, hi = -1;
+    for (int k : net.terminals) lo = std::min(lo, sk.terminals[k].x), hi = std::max(hi, sk.terminals[k].x);
+    long centre = (lo + hi) / 2;
+    int points = net.output ? 2 : 1;
+    std::vector<std::pair<long, long>> ranked;
+    for (long k = 1; k + points - 1 <= site_count - 1; ++k) {
+      long middle = (k * tech.track_x + (k + points - 1) * tech.track_x) / 2;
+      ranked.push_back({std::abs(middle - centre), k});
+    }
+    if (ranked.empty()) throw Error(cell.name + ": cell too narrow for pin " + net.net);
+    std::sort(ranked.begin(), ranked.end());
+    for (std::size_t r = 0; r < ranked.size() && r < 4; ++r) {
+      std::vector<long> xs;
+      for (int p = 0; p < points; ++p) xs.push_back((ranked[r].second + p) * tech.track_x);
+      options[n].push_back(xs);
+    }
+  }
+
+  // variables
+  Model model;
+  std::vector<int> track_var(result.nets.size(), -1), option_var(result.nets.size(), -1);
+  std::vector<int> layer_var(sk.terminals.size(), -1);
+  for (std::size_t n = 0; n < result.nets.size(); ++n) {
+    if (result.nets[n].supply) continue;
+    track_var[n] = static_cast<int>(model.domain.size());
+    model.domain.push_back(track_count);
+    if (result.nets[n].pin) {
+      option_var[n] = static_cast<int>(model.domain.size());
+      model.domain.push_back(static_cast<int>(options[n].size()));
+    }
+  }
+  for (std::size_t k = 0; k < sk.terminals.size(); ++k) {
+    layer_var[k] = static_cast<int>(model.domain.size());
+    model.domain.push_back(2);
+  }
+
+  const long via_half = tech.via1 / 2;
+  const long m1_half = tech.m1_width / 2;
+  const long m2_half = tech.m2_width / 2;
+  const long m1_landing_side = via_half + tech.via1_m1;
+  const long m1_landing_end = via_half + tech.via1_m1_end;
+  const long m2_landing_end = via_half + tech.via1_m2_end;
+  const long pad_end = tech.cont / 2 + tech.m1_endcap;
+  auto via = [&](long x, long y, const std::string& net) { return box(layers::via1, x, y, via_half, via_half, net); };
+
+  // trunk shapes
+  auto trunk_shapes = [&](int n, int t, int o, bool& legal) {
+    const auto& net = result.nets[n];
+    const Track& track = result.tracks[t];
+    std::vector<Rect> out;
+    legal = true;
+    if (net.pin && !(track.layer == layers::metal1)) legal = false;
+    if (net.terminals.size() < 2 && !net.pin) return out;
+    long lo = 1L << 40, hi = -(1L << 40);
+    bool upper = track.layer == layers::metal2;
+    long end = upper ? m2_landing_end : m1_half;
+    for (int k : net.terminals) lo = std::min(lo, sk.terminals[k].x - end), hi = std::max(hi, sk.terminals[k].x + end);
+    if (net.pin)
+      for (long cx : options[n][o]) lo = std::min(lo, cx - m1_landing_end), hi = std::max(hi, cx + m1_landing_end);
+    if (upper) {
+      long shortfall = tech.m2_area / tech.m2_width - (hi - lo);
+      if (shortfall > 0) {
+        long grow = (shortfall / 2 + tech.grid) / tech.grid * tech.grid;
+        lo -= grow, hi += grow;
+      }
+      out.push_back({layers::metal2, lo, track.y - m2_half, hi, track.y + m2_half, net.net});
+    } else {
+      long half = net.pin ? m1_landing_side : m1_half;
+      out.push_back({layers::metal1, lo, track.y - half, hi, track.y + half, net.net});
+    }
+    if (net.pin)
+      for (long cx : options[n][o])
+        out.push_back(box(keepout, cx, track.y, m2_half + tech.m2_space - 1, m2_landing_end + tech.m2_space - 1, net.net));
+    return out;
+  };
+
+  // terminal shapes
+  auto terminal_shapes = [&](int k, long target_y, const Layer& target_layer, bool up, bool& legal, int& cost) {
+    const Terminal& term = sk.terminals[k];
+    const std::string& net = term.net;
+    std::vector<Rect> out;
+    legal = true;
+    cost = 0;
+    long x = term.x, y = term.y;
+    bool trunk_upper = target_layer == layers::metal2;
+    long lo = std::min(y, target_y), hi = std::max(y, target_y);
+
+    // pad
+    if (!up) {
+      out.push_back(box(layers::metal1, x, y, m1_half, pad_end, net));
+    } else if (term.kind == TerminalKind::Gate) {
+      long half = tech.gate_pad() / 2;
+      out.push_back(box(layers::metal1, x, y, half, half + tech.grid, net));
+    } else {
+      long island = (tech.m1_area / (2 * m1_landing_end) + tech.grid) / tech.grid * tech.grid;
+      long below = term.row == Row::N ? island - m1_landing_side : m1_landing_side;
+      out.push_back({layers::metal1, x - m1_landing_end, y - below, x + m1_landing_end, y - below + island, net});
+    }
+
+    if (!up) {
+      if (trunk_upper && y == target_y) legal = false;
+      if (y != target_y) out.push_back({layers::metal1, x - m1_half, lo, x + m1_half, hi, net});
+      if (trunk_upper) {
+        out.push_back(via(x, target_y, net));
+        out.push_back(box(layers::metal1, x, target_y, m1_landing_side, m1_landing_end, net));
+        cost += 1;
+      }
+      return out;
+    }
+
+    out.push_back(via(x, y, net));
+    out.push_back({layers::metal2, x - m2_half, lo - m2_landing_end, x + m2_half, hi + m2_landing_end, net});
+    cost += 2;
+    if (!trunk_upper) {
+      if (y == target_y) legal = false;
+      if (static_cast<long>(tech.m2_width) * (hi - lo + 2 * m2_landing_end) < tech.m2_area) legal = false;
+      out.push_back(via(x, target_y, net));
+      out.push_back(box(layers::metal1, x, target_y, m1_landing_end, m1_landing_side, net));
+      cost += 1;
+    }
+    return out;
+  };
+
+  // generators
+  auto bound_of = [&](Generator& g) {
+    bool first = true;
+    for (std::size_t a = 0; a < g.shapes.size(); ++a)
+      for (const auto& r : g.shapes[a]) {
+        if (first) g.bound = r, first = false;
+        g.bound.x0 = std::min(g.bound.x0, r.x0), g.bound.y0 = std::min(g.bound.y0, r.y0);
+        g.bound.x1 = std::max(g.bound.x1, r.x1), g.bound.y1 = std::max(g.bound.y1, r.y1);
+      }
+  };
+  {
+    Generator rails;
+    rails.shapes.push_back({});
+    for (const auto& r : sk.shapes)
+      if (r.layer == layers::metal1) rails.shapes[0].push_back(r);
+    rails.legal = {true};
+    rails.cost = {0};
+    rails.length = {0};
+    bound_of(rails);
+    model.generators.push_back(rails);
+  }
+  for (std::size_t n = 0; n < result.nets.size(); ++n) {
+    if (result.nets[n].supply) continue;
+    Generator g;
+    g.net = static_cast<int>(n);
+    g.vars = {track_var[n]};
+    if (option_var[n] >= 0) g.vars.push_back(option_var[n]);
+    for (int a = 0; a < combinations(model, g.vars); ++a) {
+      auto values = decode(model, g.vars, a);
+      bool legal;
+      g.shapes.push_back(trunk_shapes(static_cast<int>(n), values[0], values.size() > 1 ? values[1] : 0, legal));
+      g.legal.push_back(legal);
+      int upper = 0;
+      for (const auto& r : g.shapes.back()) upper += r.layer == layers::metal2;
+      g.cost.push_back(upper);
+      g.length.push_back(0);
+    }
+    bound_of(g);
+    model.generators.push_back(g);
+  }
+  for (std::size_t k = 0; k < sk.terminals.size(); ++k) {
+    int n = index[sk.terminals[k].net];
+    Generator g;
+    g.net = n;
+    bool supply = result.nets[n].supply;
+    g.vars = supply ? std::vector<int>{layer_var[k]} : std::vector<int>{track_var[n], layer_var[k]};
+    bool lone = !supply && result.nets[n].terminals.size() < 2 && !result.nets[n].pin;
+    for (int a = 0; a < combinations(model, g.vars); ++a) {
+      auto values = decode(model, g.vars, a);
+      long target_y;
+      Layer target_layer = layers::metal1;
+      bool up = values.back() == 1;
+      if (supply) {
+        target_y = sk.terminals[k].net == "VDD" ? h : 0;
+      } else {
+        target_y = result.tracks[values[0]].y;
+        target_layer = result.tracks[values[0]].layer;
+      }
+      bool legal;
+      int cost;
+      g.shapes.push_back(lone ? std::vector<Rect>{} : terminal_shapes(static_cast<int>(k), target_y, target_layer, up, legal, cost));
+      if (lone) legal = !up, cost = 0;
+      g.legal.push_back(legal);
+      g.cost.push_back(cost);
+      g.length.push_back(static_cast<int>(std::abs(target_y - sk.terminals[k].y) / tech.grid));
+    }
+    bound_of(g);
+    model.generators.push_back(g);
+  }
+
+  // z3 model
+  z3::context ctx;
+  z3::params params(ctx);
+  params.set("rlimit", 400000000u);
+  std::vector<z3::expr> vars;
+  for (std::size_t v = 0; v < model.domain.size(); ++v) vars.push_back(ctx.int_const(("v" + std::to_string(v)).c_str()));
+  std::vector<z3::expr> guards;
+  for (const auto& net : result.nets) guards.push_back(ctx.bool_const(("net_" + net.net).c_str()));
+
+  std::vector<z3::expr> hard;
+  std::vector<std::pair<z3::expr, std::pair<int, int>>> guarded;
+  for (std::size_t v = 0; v < model.domain.size(); ++v) hard.push_back(vars[v] >= 0 && vars[v] < model.domain[v]);
+  auto assignment = [&](const std::vector<int>& ids, const std::vector<int>& values) {
+    z3::expr all = ctx.bool_val(true);
+    for (std::size_t i = 0; i < ids.size(); ++i) all = all && vars[ids[i]] == values[i];
+    return all;
+  };
+  for (const auto& g : model.generators)
+    for (std::size_t a = 0; a < g.shapes.size(); ++a)
+      if (!g.legal[a]) hard.push_back(!assignment(g.vars, decode(model, g.vars, static_cast<int>(a))));
+
+  // generators further apart than any spacing never clash
+  const double reach = 600;
+  for (std::size_t i = 0; i < model.generators.size(); ++i)
+    for (std::size_t j = i + 1; j < model.generators.size(); ++j) {
+      const auto& gi = model.generators[i];
+      const auto& gj = model.generators[j];
+      if (gi.shapes.empty() || gj.shapes.empty()) continue;
+      if (gap(gi.bound, gj.bound) >= reach) continue;
+      std::vector<int> joint = gi.vars;
+      for (int v : gj.vars)
+        if (std::find(joint.begin(), joint.end(), v) == joint.end()) joint.push_back(v);
+      for (int a = 0; a < combinations(model, joint); ++a) {
+        auto values = decode(model, joint, a);
+        auto local = [&](const Generator& g) {
+          int idx = 0, radix = 1;
+          for (int v : g.vars) {
+            auto at = std::find(joint.begin(), joint.end(), v) - joint.begin();
+            idx += values[at] * radix;
+            radix *= model.domain[v];
+          }
+          return idx;
+        };
+        int ai = local(gi), aj = local(gj);
+        if (!gi.legal[ai] || !gj.legal[aj]) continue;
+        if (!clash(tech, gi.shapes[ai], gj.shapes[aj])) continue;
+        guarded.push_back({!assignment(joint, values), {gi.net, gj.net}});
+      }
+    }
+
+  // feasibility, with the conflicting nets on failure
+  z3::solver solver(ctx);
+  z3::params core_params(ctx);
+  core_params.set("rlimit", 400000000u);
+  core_params.set("core.minimize", true);
+  solver.set(core_params);
+  for (const auto& c : hard) solver.add(c);
+  for (const auto& [clause, owners] : guarded) {
+    z3::expr guard = ctx.bool_val(true);
+    if (owners.first >= 0) guard = guard && guards[owners.first];
+    if (owners.second >= 0) guard = guard && guards[owners.second];
+    solver.add(z3::implies(guard, clause));
+  }
+  z3::expr_vector assumptions(ctx);
+  for (const auto& g : guards) assumptions.push_back(g);
+  auto verdict = solver.check(assumptions);
+  if (verdict == z3::unsat) {
+    std::ostringstream nets;
+    auto core = solver.unsat_core();
+    for (unsigned i = 0; i < core.size(); ++i) nets << (i ? " " : "") << core[i].to_string().substr(4);
+    throw Error(cell.name + ": routing is unsatisfiable; conflicting nets: " + nets.str());
+  }
+  if (verdict != z3::sat) throw Error(cell.name + ": routing undecided (" + solver.reason_unknown() + ")");
+
+  // optimisation
+  z3::optimize opt(ctx);
+  opt.set(params);
+  for (const auto& c : hard) opt.add(c);
+  for (const auto& [clause, owners] : guarded) opt.add(clause);
+  z3::expr cost = ctx.int_val(0), length = ctx.int_val(0);
+  for (const auto& g : model.generators)
+    for (std::size_t a = 0; a < g.shapes.size(); ++a) {
+      if (!g.legal[a] || g.vars.empty()) continue;
+      z3::expr when = assignment(g.vars, decode(model, g.vars, static_cast<int>(a)));
+      if (g.cost[a]) cost = cost + z3::ite(when, ctx.int_val(g.cost[a]), ctx.int_val(0));
+      if (g.length[a]) length = length + z3::ite(when, ctx.int_val(g.length[a]), ctx.int_val(0));
+    }
+  opt.minimize(cost);
+  opt.minimize(length);
+  if (opt.check() != z3::sat) throw Error(cell.name + ": routing optimisation undecided");
+  z3::model m = opt.get_model();
+  std::vector<int> value(model.domain.size());
+  for (std::size_t v = 0; v < model.domain.size(); ++v) value[v] = m.eval(vars[v], true).get_numeral_int();
+
+  // result
+  result.upper.assign(sk.terminals.size(), false);
+  for (std::size_t k = 0; k < sk.terminals.size(); ++k) result.upper[k] = value[layer_var[k]] == 1;
+  for (std::size_t n = 0; n < result.nets.size(); ++n) {
+    if (track_var[n] >= 0) result.nets[n].track = value[track_var[n]];
+    if (option_var[n] >= 0) result.nets[n].crossings = options[n][value[option_var[n]]];
+  }
+  for (std::size_t i = 1; i < model.generators.size(); ++i) {
+    const auto& g = model.generators[i];
+    std::vector<int> local;
+    for (int v : g.vars) local.push_back(value[v]);
+    int idx = 0, radix = 1;
+    for (std::size_t q = 0; q < g.vars.size(); ++q) idx += local[q] * radix, radix *= model.domain[g.vars[q]];
+    for (const auto& r : g.shapes[idx]) {
+      if (r.layer == keepout) continue;
+      result.shapes.push_back(r);
+      result.metal2_shapes += r.layer == layers::metal2;
+      result.via_cuts += r.layer == layers::via1;
+    }
+    bool trunk = g.vars.size() >= 1 && g.net >= 0 && g.vars[0] == track_var[g.net] &&
+                 (g.vars.size() == 1 || g.vars[1] == option_var[g.net]) && result.nets[g.net].pin;
+    if (trunk && !g.shapes[idx].empty()) {
+      result.pins.push_back(g.shapes[idx][0]);
+      result.nets[g.net].lo = g.shapes[idx][0].x0;
+      result.nets[g.net].hi = g.shapes[idx][0].x1;
+    }
+  }
+  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  return result;
+}
+
+}  // namespace apsis
