@@ -2,6 +2,7 @@
 // main.cpp: apsis command line
 // ----------------------------------------------------------------------------
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -18,6 +19,7 @@ struct Options {
   std::string rules = "tech/sg13g2.rules";
   std::string out = "build";
   std::vector<std::string> inputs;
+  bool reuse = false;
 };
 
 Options parse(int argc, char** argv, int first) {
@@ -30,6 +32,7 @@ Options parse(int argc, char** argv, int first) {
     };
     if (arg == "--rules") options.rules = value();
     else if (arg == "--out") options.out = value();
+    else if (arg == "--reuse-placement") options.reuse = true;
     else if (arg.rfind("--", 0) == 0) throw Error("unknown option " + arg);
     else options.inputs.push_back(arg);
   }
@@ -52,15 +55,48 @@ void write_placement(const std::string& path, const Placement& pl) {
   file << "# width_nm " << pl.width << " cost " << pl.cost.str() << "\n";
 }
 
+// Placement from an earlier run, to iterate on routing and drawing.
+Placement read_placement(const std::string& path, const Cell& cell, const Tech& tech, const std::vector<Element>& elements) {
+  std::ifstream file(path);
+  if (!file) throw Error("cannot read " + path);
+  Placement pl;
+  pl.elements = elements;
+  pl.slot.assign(elements.size(), -1);
+  pl.flip.assign(elements.size(), false);
+  std::string line;
+  while (std::getline(file, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    std::istringstream words(line);
+    std::string name;
+    int slot, flip;
+    long x;
+    if (!(words >> name >> slot >> flip >> x)) throw Error(path + ": garbled line '" + line + "'");
+    bool found = false;
+    for (std::size_t e = 0; e < elements.size(); ++e)
+      if (elements[e].device + "." + std::to_string(elements[e].finger) == name) pl.slot[e] = slot, pl.flip[e] = flip, found = true;
+    if (!found) throw Error(path + ": unknown element " + name);
+  }
+  for (int s : pl.slot)
+    if (s < 0) throw Error(path + ": placement misses an element");
+  if (!evaluate(cell, tech, pl)) throw Error(path + ": illegal placement");
+  return pl;
+}
+
 int command_cell(const Options& options) {
   Rules rules = Rules::read(options.rules);
   Tech tech(rules);
   for (const auto& input : options.inputs) {
     Cell cell = read_cdl(input);
     auto elements = fold(cell, tech.max_width_n(), tech.max_width_p());
-    Placement pl = place_solver(cell, tech, elements);
+    Placement pl = options.reuse ? read_placement(options.out + "/" + cell.name + "/placement.txt", cell, tech, elements)
+                                 : place_solver(cell, tech, elements);
     print_placement(pl, cell.name);
+    fs::create_directories(options.out + "/" + cell.name);
+    write_placement(options.out + "/" + cell.name + "/placement.txt", pl);
     Skeleton sk = build_skeleton(cell, tech, pl);
+    if (std::getenv("APSIS_TRACE"))
+      for (const auto& t : sk.terminals)
+        std::fprintf(stderr, "terminal %-6s %s %ld %ld\n", t.net.c_str(), t.kind == TerminalKind::Gate ? "gate" : "diff", t.x, t.y);
     Routing routing = route(cell, tech, sk);
     std::printf("%-12s routing %zu nets, %d Metal2 shapes, %d Via1 cuts, solved in %.2f s\n", cell.name.c_str(),
                 routing.nets.size(), routing.metal2_shapes, routing.via_cuts, routing.seconds);
@@ -68,8 +104,6 @@ int command_cell(const Options& options) {
 
     fs::create_directories(options.out + "/gds");
     fs::create_directories(options.out + "/lef");
-    fs::create_directories(options.out + "/" + cell.name);
-    write_placement(options.out + "/" + cell.name + "/placement.txt", pl);
     write_gds(options.out + "/gds/" + cell.name + ".gds", cell.name, {drawing.structure});
     write_lef(options.out + "/lef/" + cell.name + ".lef", cell, drawing.abstract);
     std::printf("%-12s width %.2f um (%ld sites), area %.4f um^2\n", cell.name.c_str(), sk.width / 1000.0,

@@ -100,8 +100,12 @@ Skeleton build_skeleton(const Cell& cell, const Tech& tech, const Placement& pl)
           sk.shapes.push_back({layers::activ, gate_hi, chan.lo, next_lo, chan.hi, net});
         }
         if (contacted) {
+          // centred, unless a narrow side needs its longer contact gap
+          long least = gate_hi + pitch.contact_gap(d) + half_cont;
+          long most = next_lo - pitch.contact_gap(r) - half_cont;
           long cx = (gate_hi + next_lo) / 2;
           cx -= cx % tech.grid;
+          cx = std::max(least, std::min(most, cx));
           add_contact(net, cx);
         }
       } else {

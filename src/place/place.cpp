@@ -199,6 +199,10 @@ bool evaluate(const Cell& cell, const Tech& tech, Placement& pl) {
         int a = order[k];
         int distance;
         if (el[a].row == el[e].row) {
+          bool between = false;
+          for (int c = 0; c < count; ++c)
+            if (el[c].row == el[e].row && pl.slot[c] > pl.slot[a] && pl.slot[c] < pl.slot[e]) between = true;
+          if (between) continue;
           if (pl.slot[e] == pl.slot[a] + 1)
             distance = pitch.shared(el[a], el[e], pitch.needs_contact(pl.right(a), el));
           else
@@ -392,7 +396,8 @@ Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Ele
   result.proven = true;
   for (z3::expr* figure : {&width, &density, &span}) {
     int best = value(*figure), floor = 0;
-    while (result.proven && floor < best) {
+    bool settled = false;
+    while (!settled && floor < best) {
       int probe = best - 1;
       solver.push();
       solver.add(*figure <= probe);
@@ -403,7 +408,7 @@ Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Ele
       }
       solver.pop();
       if (verdict == 0) floor = probe + 1;
-      if (verdict < 0) result.proven = false;
+      if (verdict < 0) result.proven = false, settled = true;
     }
     solver.add(*figure == best);
   }

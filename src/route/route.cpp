@@ -171,16 +171,21 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     for (int k : net.terminals) lo = std::min(lo, sk.terminals[k].x - end), hi = std::max(hi, sk.terminals[k].x + end);
     if (net.pin)
       for (long cx : options[n][o]) lo = std::min(lo, cx - m1_landing_end), hi = std::max(hi, cx + m1_landing_end);
-    if (upper) {
-      long shortfall = tech.m2_area / tech.m2_width - (hi - lo);
+    // A trunk alone meets the minimum area of its layer.
+    {
+      long least = upper ? tech.m2_area / tech.m2_width : tech.m1_area / tech.m1_width;
+      long shortfall = least - (hi - lo);
       if (shortfall > 0) {
         long grow = (shortfall / 2 + tech.grid) / tech.grid * tech.grid;
         lo -= grow, hi += grow;
       }
+    }
+    if (upper) {
       out.push_back({layers::metal2, lo, track.y - m2_half, hi, track.y + m2_half, net.net});
     } else {
-      long half = net.pin ? m1_landing_side : m1_half;
-      out.push_back({layers::metal1, lo, track.y - half, hi, track.y + half, net.net});
+      out.push_back({layers::metal1, lo, track.y - m1_half, hi, track.y + m1_half, net.net});
+      if (net.pin)
+        for (long cx : options[n][o]) out.push_back(box(layers::metal1, cx, track.y, m1_landing_end, m1_landing_side, net.net));
     }
     if (net.pin)
       for (long cx : options[n][o])
@@ -421,7 +426,8 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     bool trunk = g.vars.size() >= 1 && g.net >= 0 && g.vars[0] == track_var[g.net] &&
                  (g.vars.size() == 1 || g.vars[1] == option_var[g.net]) && result.nets[g.net].pin;
     if (trunk && !g.shapes[idx].empty()) {
-      result.pins.push_back(g.shapes[idx][0]);
+      for (const auto& r : g.shapes[idx])
+        if (r.layer == layers::metal1) result.pins.push_back(r);
       result.nets[g.net].lo = g.shapes[idx][0].x0;
       result.nets[g.net].hi = g.shapes[idx][0].x1;
     }
