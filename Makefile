@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------------
+# Makefile: build, sign-off and tests of the Apsis library
+# ----------------------------------------------------------------------------
+SHELL        := /bin/bash
+.SHELLFLAGS  := -eu -o pipefail -c
+
+PYTHON_SYS   ?= /usr/bin/python3
+VENV         := .venv
+Z3_VERSION   := 4.15.4.0
+BUILD        := build
+CMAKE_DIR    := $(BUILD)/cmake
+APSIS        := $(CMAKE_DIR)/apsis
+KLAYOUT_PY   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+APT_PACKAGES := cmake g++ make catch2 libtomlplusplus-dev nlohmann-json3-dev python3-venv rsync patch
+
+# Cells that apsis lays out so far; the rest stand in signoff/pending.
+LAYOUT_CELLS := sap_drv_x1 dly_se_x1
+CASES        := $(wildcard tests/cases/*.cdl)
+
+.PHONY: all deps apsis cells extract signoff check test unit enum pending test-minmax clean
+
+all: deps apsis cells signoff
+
+# ---- set-up -----------------------------------------------------------------
+deps: $(VENV)/.z3-$(Z3_VERSION)
+	@missing=""; for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	if [ -n "$$missing" ]; then \
+	  echo "installing:$$missing"; apt-get update -qq; DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@command -v signoff >/dev/null || { echo "signoff is not installed; it is required (see README)"; exit 1; }
+
+$(VENV)/.z3-$(Z3_VERSION):
+	@dpkg -s python3-venv >/dev/null 2>&1 || { apt-get update -qq; DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv; }
+	$(PYTHON_SYS) -m venv $(VENV)
+	$(VENV)/bin/pip install -q z3-solver==$(Z3_VERSION)
+	touch $@
+
+# ---- apsis ------------------------------------------------------------------
+# A build tree configured for another source folder (a copy of the project)
+# is thrown away, so a copy never rebuilds into the original tree.
+apsis: $(VENV)/.z3-$(Z3_VERSION)
+	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
+	  rm -rf $(CMAKE_DIR); fi
+	z3_root=$$($(VENV)/bin/python -c 'import os, z3; print(os.path.dirname(z3.__file__))'); \
+	cmake -S . -B $(CMAKE_DIR) -DZ3_ROOT=$$z3_root >/dev/null
+	cmake --build $(CMAKE_DIR) -j $$(nproc)
+
+# ---- cells ------------------------------------------------------------------
+cells: apsis
+	$(APSIS) cell $(foreach c,$(LAYOUT_CELLS),cells/$(c)/$(c).cdl) --out $(BUILD)
+
+extract: cells
+	signoff extract signoff/saptl.toml $(LAYOUT_CELLS)
+
+signoff: cells
+	signoff run signoff/saptl.toml
+
+# ---- tests ------------------------------------------------------------------
+unit: apsis
+	cd $(CMAKE_DIR) && KLAYOUT_PY=$(KLAYOUT_PY) ctest --output-on-failure
+
+enum: apsis
+	$(APSIS) enum $(CASES) $(foreach c,$(LAYOUT_CELLS),cells/$(c)/$(c).cdl) --out $(BUILD)
+	@echo "placement mismatches (listed, never hidden):"; grep -v '^#' $(BUILD)/reports/placement_mismatch.txt || echo "  none"
+
+pending:
+	@echo "==== signoff/pending ===="; cat signoff/pending
+
+check: deps unit enum cells pending
+	signoff run signoff/saptl.toml
+
+test-minmax:
+	@echo "the minimum and maximum test comes with the characteriser, which is not built yet"; exit 1
+
+clean:
+	rm -rf $(BUILD)
