@@ -32,6 +32,7 @@ deps: $(VENV)/.z3-$(Z3_VERSION)
 
 $(VENV)/.z3-$(Z3_VERSION):
 	@dpkg -s python3-venv >/dev/null 2>&1 || { apt-get update -qq; DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv; }
+	rm -rf $(VENV)
 	$(PYTHON_SYS) -m venv $(VENV)
 	$(VENV)/bin/pip install -q z3-solver==$(Z3_VERSION)
 	touch $@

@@ -17,8 +17,7 @@ MACRO dly_se_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.995 0.625 2.205 ;
-        RECT 0.335 2.020 2.040 2.180 ;
+        RECT 0.620 1.995 2.040 2.205 ;
     END
   END GO
   PIN PRE
@@ -90,11 +89,10 @@ MACRO dly_se_x1
       RECT 3.700 0.840 3.860 1.260 ;
       RECT 3.915 1.525 4.215 1.835 ;
       RECT 3.920 3.675 4.210 3.885 ;
-      RECT 5.280 1.180 5.845 1.340 ;
-      RECT 5.390 1.155 5.680 1.365 ;
+      RECT 5.105 0.760 5.670 0.920 ;
+      RECT 5.390 0.735 5.680 0.945 ;
       RECT 5.390 2.835 5.680 3.150 ;
       RECT 5.510 0.710 5.670 0.970 ;
-      RECT 5.510 0.840 5.670 1.260 ;
       RECT 5.795 1.550 5.955 1.810 ;
       RECT 5.795 1.680 5.955 2.100 ;
       RECT 6.080 0.000 6.240 0.840 ;
@@ -110,7 +108,7 @@ MACRO dly_se_x1
     LAYER Metal2 ;
       RECT 1.720 0.695 1.920 2.665 ;
       RECT 3.965 1.535 4.165 3.925 ;
-      RECT 5.435 1.115 5.635 3.085 ;
+      RECT 5.435 0.695 5.635 3.085 ;
   END
 END dly_se_x1
 

@@ -25,7 +25,9 @@ MACRO sap_drv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 2.415 1.590 2.625 ;
+        RECT 0.815 2.415 1.105 2.625 ;
+        RECT 0.815 2.440 1.590 2.600 ;
+        RECT 1.295 2.415 1.585 2.625 ;
     END
   END ROOT
   PIN PRE
@@ -33,7 +35,9 @@ MACRO sap_drv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 1.155 1.250 1.365 ;
+        RECT 0.180 1.180 1.250 1.340 ;
+        RECT 0.335 1.155 0.625 1.365 ;
+        RECT 0.815 1.155 1.105 1.365 ;
     END
   END PRE
   PIN VDD

@@ -225,7 +225,7 @@ bool evaluate(const Cell& cell, const Tech& tech, Placement& pl) {
   pl.width = pl.cost.width_sites * tech.site;
 
   // density and span over slots
-  int slots = slot_count(el);
+  int slots = std::max(slot_count(el), *std::max_element(pl.slot.begin(), pl.slot.end()) + 1);
   pl.cost.span = 0;
   std::vector<int> crossing(std::max(slots - 1, 1), 0);
   for (const auto& net : routed_nets(cell, el)) {
@@ -243,11 +243,11 @@ bool evaluate(const Cell& cell, const Tech& tech, Placement& pl) {
 // Solver
 // ============================================================================
 
-Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Element>& el) {
+Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Element>& el, int forced_slots) {
   auto start = std::chrono::steady_clock::now();
   Pitch pitch{tech, cell};
   const int count = static_cast<int>(el.size());
-  const int slots = slot_count(el);
+  const int slots = forced_slots > 0 ? forced_slots : slot_count(el);
   const int g = tech.grid;
 
   z3::context ctx;

@@ -57,7 +57,8 @@ struct Pitch {
 
 int break_lower_bound(const std::vector<Element>& elements, Row row);
 
-Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Element>& elements);
+// slots = 0 takes the default column count.
+Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Element>& elements, int slots = 0);
 Placement place_enumerate(const Cell& cell, const Tech& tech, const std::vector<Element>& elements);
 
 // Width, density and span of a discrete placement; false where illegal.

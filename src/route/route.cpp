@@ -6,6 +6,8 @@
 #include <z3++.h>
 
 #include <chrono>
+#include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <set>
 #include <sstream>
@@ -138,10 +140,8 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     if (result.nets[n].supply) continue;
     track_var[n] = static_cast<int>(model.domain.size());
     model.domain.push_back(track_count);
-    if (result.nets[n].pin) {
-      option_var[n] = static_cast<int>(model.domain.size());
-      model.domain.push_back(static_cast<int>(options[n].size()));
-    }
+    option_var[n] = static_cast<int>(model.domain.size());
+    model.domain.push_back(6 * std::max<int>(1, static_cast<int>(options[n].size())));
   }
   for (std::size_t k = 0; k < sk.terminals.size(); ++k) {
     layer_var[k] = static_cast<int>(model.domain.size());
@@ -158,13 +158,18 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
   auto via = [&](long x, long y, const std::string& net) { return box(layers::via1, x, y, via_half, via_half, net); };
 
   // trunk shapes
-  auto trunk_shapes = [&](int n, int t, int o, bool& legal) {
+  auto trunk_shapes = [&](int n, int t, int choice, bool& legal) {
     const auto& net = result.nets[n];
+    int o = choice / 6, thin = (choice / 3) % 2, side = choice % 3;
     const Track& track = result.tracks[t];
     std::vector<Rect> out;
     legal = true;
     if (net.pin && !(track.layer == layers::metal1)) legal = false;
-    if (net.terminals.size() < 2 && !net.pin) return out;
+    if (net.terminals.size() < 2 && !net.pin) {
+      legal = legal && choice == 0;
+      return out;
+    }
+    if (!net.pin && (o != 0 || thin)) legal = false;
     long lo = 1L << 40, hi = -(1L << 40);
     bool upper = track.layer == layers::metal2;
     long end = upper ? m2_landing_end : m1_half;
@@ -177,14 +182,21 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
       long shortfall = least - (hi - lo);
       if (shortfall > 0) {
         long grow = (shortfall / 2 + tech.grid) / tech.grid * tech.grid;
-        lo -= grow, hi += grow;
+        if (side == 0) lo -= grow, hi += grow;
+        if (side == 1) lo -= 2 * grow;
+        if (side == 2) hi += 2 * grow;
+      } else if (side != 0) {
+        legal = false;
       }
     }
     if (upper) {
       out.push_back({layers::metal2, lo, track.y - m2_half, hi, track.y + m2_half, net.net});
     } else {
-      out.push_back({layers::metal1, lo, track.y - m1_half, hi, track.y + m1_half, net.net});
-      if (net.pin)
+      // A pin is either wide enough for a Via1 along its length, or thin
+      // with landing pads at its access points.
+      long half = net.pin && !thin ? m1_landing_side : m1_half;
+      out.push_back({layers::metal1, lo, track.y - half, hi, track.y + half, net.net});
+      if (net.pin && thin)
         for (long cx : options[n][o]) out.push_back(box(layers::metal1, cx, track.y, m1_landing_end, m1_landing_side, net.net));
     }
     if (net.pin)
@@ -265,12 +277,11 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     if (result.nets[n].supply) continue;
     Generator g;
     g.net = static_cast<int>(n);
-    g.vars = {track_var[n]};
-    if (option_var[n] >= 0) g.vars.push_back(option_var[n]);
+    g.vars = {track_var[n], option_var[n]};
     for (int a = 0; a < combinations(model, g.vars); ++a) {
       auto values = decode(model, g.vars, a);
       bool legal;
-      g.shapes.push_back(trunk_shapes(static_cast<int>(n), values[0], values.size() > 1 ? values[1] : 0, legal));
+      g.shapes.push_back(trunk_shapes(static_cast<int>(n), values[0], values[1], legal));
       g.legal.push_back(legal);
       int upper = 0;
       for (const auto& r : g.shapes.back()) upper += r.layer == layers::metal2;
@@ -309,6 +320,14 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     bound_of(g);
     model.generators.push_back(g);
   }
+
+  if (std::getenv("APSIS_TRACE"))
+    for (const auto& g : model.generators) {
+      int legal = 0;
+      for (bool b : g.legal) legal += b;
+      std::fprintf(stderr, "generator net %s vars %zu legal %d of %zu\n",
+                   g.net >= 0 ? result.nets[g.net].net.c_str() : "fixed", g.vars.size(), legal, g.legal.size());
+    }
 
   // z3 model
   z3::context ctx;
@@ -409,7 +428,7 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
   for (std::size_t k = 0; k < sk.terminals.size(); ++k) result.upper[k] = value[layer_var[k]] == 1;
   for (std::size_t n = 0; n < result.nets.size(); ++n) {
     if (track_var[n] >= 0) result.nets[n].track = value[track_var[n]];
-    if (option_var[n] >= 0) result.nets[n].crossings = options[n][value[option_var[n]]];
+    if (result.nets[n].pin) result.nets[n].crossings = options[n][value[option_var[n]] / 6];
   }
   for (std::size_t i = 1; i < model.generators.size(); ++i) {
     const auto& g = model.generators[i];
@@ -423,8 +442,7 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
       result.metal2_shapes += r.layer == layers::metal2;
       result.via_cuts += r.layer == layers::via1;
     }
-    bool trunk = g.vars.size() >= 1 && g.net >= 0 && g.vars[0] == track_var[g.net] &&
-                 (g.vars.size() == 1 || g.vars[1] == option_var[g.net]) && result.nets[g.net].pin;
+    bool trunk = g.vars.size() == 2 && g.net >= 0 && g.vars[1] == option_var[g.net] && result.nets[g.net].pin;
     if (trunk && !g.shapes[idx].empty()) {
       for (const auto& r : g.shapes[idx])
         if (r.layer == layers::metal1) result.pins.push_back(r);

@@ -1,0 +1,54 @@
+// ----------------------------------------------------------------------------
+// test_route.cpp: track assignment and drawing
+// ----------------------------------------------------------------------------
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "common.h"
+#include "draw/draw.h"
+
+using namespace apsis;
+using Catch::Matchers::ContainsSubstring;
+
+TEST_CASE("the stack driver routes on Metal1 alone", "[route]") {
+  Rules rules = kit_rules();
+  Tech tech(rules);
+  Cell cell = read_cdl(source_path("cells/sap_drv_x1/sap_drv_x1.cdl"));
+  Placement placement = place_solver(cell, tech, fold(cell, tech.max_width_n(), tech.max_width_p()));
+  Skeleton skeleton = build_skeleton(cell, tech, placement);
+  Routing routing = route(cell, tech, skeleton);
+  REQUIRE(routing.metal2_shapes == 0);
+  Drawing drawing = draw(cell, tech, skeleton, routing);
+  for (const char* pin : {"GO", "ROOT", "PRE"}) {
+    int shapes = 0;
+    for (const auto& r : drawing.abstract.pins) shapes += r.net == pin;
+    REQUIRE(shapes >= 1);
+  }
+  // outputs offer two access points, inputs one
+  for (const auto& net : routing.nets)
+    if (net.pin) REQUIRE(net.crossings.size() == (net.output ? 2u : 1u));
+}
+
+TEST_CASE("an unroutable cell names its conflicting nets", "[route]") {
+  std::string text = read_text(source_path("tech/sg13g2.rules"));
+  auto at = text.find("m1_space ");
+  text.replace(at, text.find('\n', at) - at, "m1_space 900 M1.b 5.16");
+  at = text.find("m2_space ");
+  text.replace(at, text.find('\n', at) - at, "m2_space 900 M2.b 5.17");
+  Rules rules = Rules::parse(text, "rules");
+  Tech tech(rules);
+  Cell cell = read_cdl(source_path("tests/cases/nand2.cdl"));
+  Placement placement = place_solver(cell, tech, fold(cell, tech.max_width_n(), tech.max_width_p()));
+  Skeleton skeleton = build_skeleton(cell, tech, placement);
+  REQUIRE_THROWS_WITH(route(cell, tech, skeleton),
+                      ContainsSubstring("nand2: routing is unsatisfiable; conflicting nets:"));
+}
+
+TEST_CASE("island area picks the smaller of two islands in both orders", "[route]") {
+  Rect big{layers::metal1, 0, 0, 1000, 160, "A"};
+  Rect small{layers::metal1, 2000, 0, 2300, 160, "B"};
+  REQUIRE(smallest_island({big, small}, layers::metal1) == 300 * 160);
+  REQUIRE(smallest_island({small, big}, layers::metal1) == 300 * 160);
+  Rect touching{layers::metal1, 1000, 0, 1100, 160, "A"};
+  REQUIRE(smallest_island({big, touching}, layers::metal1) == 1100 * 160);
+}

@@ -1,0 +1,48 @@
+# Apsis
+
+Apsis is a low-power standard-cell library for IHP SG13G2 built around the
+bootstrapped SAPTL carry chain of "A Subthreshold Bootstrapped SAPTL-Based
+Adder Design", together with `apsis`, the C++ program that places the
+transistors of each cell, assigns its Metal1 and Metal2 tracks with z3 and
+writes its GDS and LEF.
+
+## 1 Set-up
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make          # installs what is missing, builds apsis and the cells, signs off the library
+make check    # runs every test and the whole sign-off
+```
+
+The sign-off tool `signoff` must be installed on the machine; `make` stops if
+it is missing. Only a run whose last line is `SIGNOFF PASS` is signed off. A
+run that ends in `SIGNOFF OPEN` has every failing item on the pending list
+(signoff/pending), which CI prints.
+
+`make` installs the Debian packages it uses (cmake, g++, catch2,
+libtomlplusplus-dev, nlohmann-json3-dev, python3-venv) and z3-solver from
+PyPI into a virtual environment in `.venv`, whose headers and library `apsis`
+is built against. KLayout's Python module is taken from `$PYTHON_EXE`.
+
+## 2 Layout flow
+
+Each cell starts as a hand-written schematic in cells/NAME/NAME.cdl. The
+steps of one build are listed below.
+
+| step | command | writes |
+|---|---|---|
+| place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt |
+| placement only | `apsis place CDL...` | prints width, density, span and breaks |
+| solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt |
+| check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
+
+Every rule value that the generator uses is read from tech/sg13g2.rules, which
+names the rule of "SG13G2 Layout Rules" it comes from. The committed LEF files
+in lef/ must equal the rebuilt ones.
+
+## 3 Status
+
+The cells with layouts are sap_drv_x1 and dly_se_x1. sap_ptn4 and sap_bsa_x1
+have schematics only. Characterisation, the routed carry4 block and the
+benches are not built yet. Every open item is listed in signoff/pending.
