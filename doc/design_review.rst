@@ -145,8 +145,8 @@ The findings of the first review are listed in the table below.
        least three diffusion breaks.
      - minor
      - Lower bound given to the placement solver (section 4.2).
-     - Lower bound on diffusion breaks in the placement solver, compared
-       with exhaustive enumeration on small cells. sap_ptn4 not built yet.
+     - Unit test "diffusion-break bound of the carry stack" (bound of 3 on
+       the sap_ptn4 schematic). The sap_ptn4 layout is not built yet.
    * - m5
      - A run with --only ends in SIGNOFF PARTIAL, so the verdict line cannot
        tell a passing loop candidate from a failing one.
