@@ -7,7 +7,7 @@
 #include <sstream>
 #include <string>
 
-#include "draw/rules.h"
+#include "draw/draw.h"
 
 inline std::string source_path(const std::string& relative) { return std::string(APSIS_SOURCE_DIR) + "/" + relative; }
 
@@ -19,3 +19,21 @@ inline std::string read_text(const std::string& path) {
 }
 
 inline apsis::Rules kit_rules() { return apsis::Rules::read(source_path("tech/sg13g2.rules")); }
+
+// A cell taken through placement, routing and drawing.
+struct Built {
+  apsis::Rules rules = kit_rules();
+  apsis::Tech tech{rules};
+  apsis::Cell cell;
+  apsis::Placement placement;
+  apsis::Skeleton skeleton;
+  apsis::Routing routing;
+  apsis::Drawing drawing;
+  explicit Built(const std::string& cdl) {
+    cell = apsis::read_cdl(source_path(cdl));
+    placement = apsis::place_solver(cell, tech, apsis::fold(cell, tech.max_width_n(), tech.max_width_p()));
+    skeleton = apsis::build_skeleton(cell, tech, placement);
+    routing = apsis::route(cell, tech, skeleton);
+    drawing = apsis::draw(cell, tech, skeleton, routing);
+  }
+};

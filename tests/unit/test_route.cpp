@@ -11,14 +11,10 @@ using namespace apsis;
 using Catch::Matchers::ContainsSubstring;
 
 TEST_CASE("the stack driver routes on Metal1 alone", "[route]") {
-  Rules rules = kit_rules();
-  Tech tech(rules);
-  Cell cell = read_cdl(source_path("cells/sap_drv_x1/sap_drv_x1.cdl"));
-  Placement placement = place_solver(cell, tech, fold(cell, tech.max_width_n(), tech.max_width_p()));
-  Skeleton skeleton = build_skeleton(cell, tech, placement);
-  Routing routing = route(cell, tech, skeleton);
+  Built built("cells/sap_drv_x1/sap_drv_x1.cdl");
+  const Routing& routing = built.routing;
+  const Drawing& drawing = built.drawing;
   REQUIRE(routing.metal2_shapes == 0);
-  Drawing drawing = draw(cell, tech, skeleton, routing);
   for (const char* pin : {"GO", "ROOT", "PRE"}) {
     int shapes = 0;
     for (const auto& r : drawing.abstract.pins) shapes += r.net == pin;

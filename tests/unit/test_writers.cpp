@@ -32,12 +32,9 @@ TEST_CASE("GDS reals in excess-64 form", "[gds]") {
 }
 
 TEST_CASE("GDS read back by KLayout holds every shape", "[gds]") {
-  Rules rules = kit_rules();
-  Tech tech(rules);
-  Cell cell = read_cdl(source_path("cells/sap_drv_x1/sap_drv_x1.cdl"));
-  Placement placement = place_solver(cell, tech, fold(cell, tech.max_width_n(), tech.max_width_p()));
-  Skeleton skeleton = build_skeleton(cell, tech, placement);
-  Drawing drawing = draw(cell, tech, skeleton, route(cell, tech, skeleton));
+  Built built("cells/sap_drv_x1/sap_drv_x1.cdl");
+  const Cell& cell = built.cell;
+  const Drawing& drawing = built.drawing;
 
   auto folder = std::filesystem::temp_directory_path() / "apsis_gds_test";
   std::filesystem::create_directories(folder);
