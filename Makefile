@@ -18,7 +18,7 @@ APT_PACKAGES := cmake g++ make catch2 libtomlplusplus-dev nlohmann-json3-dev pyt
 LAYOUT_CELLS := sap_drv_x1 dly_se_x1
 CASES        := $(wildcard tests/cases/*.cdl)
 
-.PHONY: all deps apsis cells extract signoff check test unit enum pending test-minmax clean
+.PHONY: all deps apsis cells extract signoff check unit own enum pending test-minmax clean
 
 all: deps apsis cells signoff
 
@@ -65,11 +65,16 @@ enum: apsis
 	$(APSIS) enum $(CASES) $(foreach c,$(LAYOUT_CELLS),cells/$(c)/$(c).cdl) --out $(BUILD)
 	@echo "placement mismatches (listed, never hidden):"; grep -v '^#' $(BUILD)/reports/placement_mismatch.txt || echo "  none"
 
+own:
+	bash tests/faults/test_drc_item.sh
+
 pending:
 	@echo "==== signoff/pending ===="; cat signoff/pending
 
-check: deps unit enum cells pending
+# The stand-in for the poly_spacing fault reads the report of the whole run.
+check: deps unit own enum cells pending
 	signoff run signoff/saptl.toml
+	bash tests/faults/poly_spacing_standin.sh
 
 test-minmax:
 	@echo "the minimum and maximum test comes with the characteriser, which is not built yet"; exit 1

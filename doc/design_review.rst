@@ -116,9 +116,9 @@ The findings of the first review are listed in the table below.
      - serious
      - Distinct gates never touch in the generator, and the catch moves to
        the uncontacted series gates of sap_bsa_x1 and dly_se_x1.
-     - Fault poly_spacing (drc on the replica chain of dly_se_x1) and the
-       generator rule that distinct gates never touch. sap_bsa_x1 not built
-       yet.
+     - Fault poly_spacing (Gat.b on the replica chain of dly_se_x1), judged
+       by tests/faults/poly_spacing_standin.sh while signoff's own item is
+       pending, and the rule that distinct gates never touch.
    * - m1
      - The NWell island needs NW.b1 vertically too, so about 8.5 um of the
        width of sap_bsa_x1 holds no PMOS.
