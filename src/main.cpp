@@ -2,7 +2,6 @@
 // main.cpp: apsis command line
 // ----------------------------------------------------------------------------
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -94,9 +93,6 @@ int command_cell(const Options& options) {
     fs::create_directories(options.out + "/" + cell.name);
     write_placement(options.out + "/" + cell.name + "/placement.txt", pl);
     Skeleton sk = build_skeleton(cell, tech, pl);
-    if (std::getenv("APSIS_TRACE"))
-      for (const auto& t : sk.terminals)
-        std::fprintf(stderr, "terminal %-6s %s %ld %ld\n", t.net.c_str(), t.kind == TerminalKind::Gate ? "gate" : "diff", t.x, t.y);
     Routing routing = route(cell, tech, sk);
     std::printf("%-12s routing %zu nets, %d Metal2 shapes, %d Via1 cuts, solved in %.2f s\n", cell.name.c_str(),
                 routing.nets.size(), routing.metal2_shapes, routing.via_cuts, routing.seconds);

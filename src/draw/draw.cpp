@@ -3,8 +3,6 @@
 // ----------------------------------------------------------------------------
 #include "draw/draw.h"
 
-#include <cstdio>
-#include <cstdlib>
 #include <functional>
 #include <map>
 #include <numeric>
@@ -45,8 +43,6 @@ long smallest_island(const std::vector<Rect>& shapes, const Layer& layer) {
   long smallest = -1;
   for (const auto& [root, group] : islands) {
     long area = union_area(group);
-    if (std::getenv("APSIS_TRACE") && area < 90000)
-      std::fprintf(stderr, "island %s %ld at %ld %ld\n", group[0].net.c_str(), area, group[0].x0, group[0].y0);
     if (smallest < 0 || area < smallest) smallest = area;
   }
   return smallest;

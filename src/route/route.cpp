@@ -6,8 +6,6 @@
 #include <z3++.h>
 
 #include <chrono>
-#include <cstdio>
-#include <cstdlib>
 #include <functional>
 #include <set>
 #include <sstream>
@@ -320,14 +318,6 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     bound_of(g);
     model.generators.push_back(g);
   }
-
-  if (std::getenv("APSIS_TRACE"))
-    for (const auto& g : model.generators) {
-      int legal = 0;
-      for (bool b : g.legal) legal += b;
-      std::fprintf(stderr, "generator net %s vars %zu legal %d of %zu\n",
-                   g.net >= 0 ? result.nets[g.net].net.c_str() : "fixed", g.vars.size(), legal, g.legal.size());
-    }
 
   // z3 model
   z3::context ctx;
