@@ -66,7 +66,7 @@ std::string gds_real8(double value) {
   int exponent = 64;
   while (value >= 1) value /= 16, ++exponent;
   while (value < 1.0 / 16) value *= 16, --exponent;
-  // truncated, as the common writers do, so units read back bit for bit
+  // mantissa truncated to 56 bits
   std::uint64_t mantissa = static_cast<std::uint64_t>(std::ldexp(static_cast<long double>(value), 56));
   out[0] = static_cast<char>((negative ? 0x80 : 0) | exponent);
   for (int i = 1; i < 8; ++i) out[i] = static_cast<char>((mantissa >> (8 * (7 - i))) & 0xff);

@@ -19,6 +19,7 @@ constexpr Layer keepout{-1, 0};
 // A group of shapes whose form depends on a few routing variables.
 struct Generator {
   int net = -1;  // index into nets, -1 for fixed shapes
+  bool trunk = false;
   std::vector<int> vars;
   std::vector<std::vector<Rect>> shapes;  // by local assignment, mixed radix over vars
   std::vector<bool> legal;
@@ -187,6 +188,10 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
         legal = false;
       }
     }
+    // Half a spacing from each side, so any abutting neighbour keeps its own half.
+    long margin = (upper ? tech.m2_space : tech.m1_space) / 2;
+    margin = (margin + tech.grid - 1) / tech.grid * tech.grid;
+    if (lo < margin || hi > sk.width - margin) legal = false;
     if (upper) {
       out.push_back({layers::metal2, lo, track.y - m2_half, hi, track.y + m2_half, net.net});
     } else {
@@ -275,6 +280,7 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     if (result.nets[n].supply) continue;
     Generator g;
     g.net = static_cast<int>(n);
+    g.trunk = true;
     g.vars = {track_var[n], option_var[n]};
     for (int a = 0; a < combinations(model, g.vars); ++a) {
       auto values = decode(model, g.vars, a);
@@ -432,8 +438,7 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
       result.metal2_shapes += r.layer == layers::metal2;
       result.via_cuts += r.layer == layers::via1;
     }
-    bool trunk = g.vars.size() == 2 && g.net >= 0 && g.vars[1] == option_var[g.net] && result.nets[g.net].pin;
-    if (trunk && !g.shapes[idx].empty()) {
+    if (g.trunk && result.nets[g.net].pin && !g.shapes[idx].empty()) {
       for (const auto& r : g.shapes[idx])
         if (r.layer == layers::metal1) result.pins.push_back(r);
       result.nets[g.net].lo = g.shapes[idx][0].x0;

@@ -25,6 +25,18 @@ TEST_CASE("the stack driver routes on Metal1 alone", "[route]") {
     if (net.pin) REQUIRE(net.crossings.size() == (net.output ? 2u : 1u));
 }
 
+TEST_CASE("inner wires keep half a spacing from both cell sides", "[route]") {
+  for (const char* cdl : {"cells/sap_drv_x1/sap_drv_x1.cdl", "tests/cases/aoi21.cdl"}) {
+    Built built(cdl);
+    for (const auto& r : built.routing.shapes) {
+      long margin = r.layer == layers::metal2 ? 105 : 90;
+      INFO(cdl << " " << r.net << " " << r.x0 << " " << r.x1);
+      REQUIRE(r.x0 >= margin);
+      REQUIRE(r.x1 <= built.skeleton.width - margin);
+    }
+  }
+}
+
 TEST_CASE("an unroutable cell names its conflicting nets", "[route]") {
   std::string text = read_text(source_path("tech/sg13g2.rules"));
   auto at = text.find("m1_space ");
