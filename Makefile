@@ -18,7 +18,7 @@ APT_PACKAGES := cmake g++ make catch2 libtomlplusplus-dev nlohmann-json3-dev pyt
 LAYOUT_CELLS := sap_drv_x1 dly_se_x1
 CASES        := $(wildcard tests/cases/*.cdl)
 
-.PHONY: all deps apsis cells extract signoff check unit own enum pending test-minmax clean
+.PHONY: all deps apsis cells extract signoff check unit own enum routes pending test-minmax clean
 
 all: deps apsis cells signoff
 
@@ -65,6 +65,15 @@ enum: apsis
 	$(APSIS) enum $(CASES) $(foreach c,$(LAYOUT_CELLS),cells/$(c)/$(c).cdl) --out $(BUILD)
 	@echo "placement mismatches (listed, never hidden):"; grep -v '^#' $(BUILD)/reports/placement_mismatch.txt || echo "  none"
 
+# Every test case is laid out in full; a case that fails is a listed miss.
+routes: apsis
+	@mkdir -p $(BUILD)/reports; : > $(BUILD)/reports/route_misses.txt
+	@for c in $(CASES); do \
+	  $(APSIS) cell $$c --out $(BUILD)/cases > $(BUILD)/cases.out 2>&1 || \
+	    { echo "$$(basename $$c .cdl): $$(grep '^apsis:' $(BUILD)/cases.out)" >> $(BUILD)/reports/route_misses.txt; }; \
+	done
+	@echo "layout misses among the test cases (listed, not gating):"; cat $(BUILD)/reports/route_misses.txt
+
 own:
 	bash tests/faults/test_drc_item.sh
 
@@ -72,7 +81,7 @@ pending:
 	@echo "==== signoff/pending ===="; cat signoff/pending
 
 # The stand-in for the poly_spacing fault reads the report of the whole run.
-check: deps unit own enum cells pending
+check: deps unit own enum routes cells pending
 	signoff run signoff/saptl.toml
 	bash tests/faults/poly_spacing_standin.sh
 
