@@ -80,7 +80,7 @@ own:
 pending:
 	@echo "==== signoff/pending ===="; cat signoff/pending
 
-# The stand-in for the poly_spacing fault reads the report of the whole run.
+# The stand-in for the poly_spacing fault reads the reports of the whole run.
 check: deps unit own enum routes cells pending
 	signoff run signoff/saptl.toml
 	bash tests/faults/poly_spacing_standin.sh
