@@ -18,7 +18,7 @@ APT_PACKAGES := cmake g++ make catch2 libtomlplusplus-dev nlohmann-json3-dev pyt
 LAYOUT_CELLS := sap_drv_x1 dly_se_x1
 CASES        := $(wildcard tests/cases/*.cdl)
 
-.PHONY: all deps apsis cells extract signoff check unit own enum routes pending test-minmax clean
+.PHONY: all deps apsis cells extract signoff check unit enum routes pending test-minmax clean
 
 all: deps apsis cells signoff
 
@@ -74,16 +74,11 @@ routes: apsis
 	done
 	@echo "layout misses among the test cases (listed, not gating):"; cat $(BUILD)/reports/route_misses.txt
 
-own:
-	bash tests/faults/test_drc_item.sh
-
 pending:
 	@echo "==== signoff/pending ===="; cat signoff/pending
 
-# The stand-in for the poly_spacing fault reads the reports of the whole run.
-check: deps unit own enum routes cells pending
+check: deps unit enum routes cells pending
 	signoff run signoff/saptl.toml
-	bash tests/faults/poly_spacing_standin.sh
 
 test-minmax:
 	@echo "the minimum and maximum test comes with the characteriser, which is not built yet"; exit 1

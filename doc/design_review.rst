@@ -17,8 +17,8 @@ short schematic-level ngspice runs with the kit's models. No layout was
 drawn and nothing was extracted for the review. Every finding was checked
 against the plan, and the plan was changed as its fix says.
 
-A second review of the plan raised four further cases. Each was checked
-against the plan and held.
+A second review of the plan raised four further cases, and a review of
+their fixes raised five more. Each was checked against the plan and held.
 
 Section numbers in the tables refer to "Apsis architecture". The paper is
 "A Subthreshold Bootstrapped SAPTL-Based Adder Design", and rule names are
@@ -116,9 +116,9 @@ The findings of the first review are listed in the table below.
      - serious
      - Distinct gates never touch in the generator, and the catch moves to
        the uncontacted series gates of sap_bsa_x1 and dly_se_x1.
-     - Fault poly_spacing (Gat.b on the replica chain of dly_se_x1), judged
-       by tests/faults/poly_spacing_standin.sh while signoff's own item is
-       pending, and the rule that distinct gates never touch.
+     - Fault poly_spacing (fails = "drc:dly_se_x1", Gat.b on the replica
+       chain of dly_se_x1) in signoff's faults check, and the rule that
+       distinct gates never touch.
    * - m1
      - The NWell island needs NW.b1 vertically too, so about 8.5 um of the
        width of sap_bsa_x1 holds no PMOS.
@@ -146,7 +146,9 @@ The findings of the first review are listed in the table below.
      - minor
      - Lower bound given to the placement solver (section 4.2).
      - Unit test "diffusion-break bound of the carry stack" (bound of 3 on
-       the sap_ptn4 schematic). The sap_ptn4 layout is not built yet.
+       the sap_ptn4 schematic), and ``apsis place`` printing the breaks of
+       each row beside the bound (sap_ptn4 places with exactly 3). The
+       sap_ptn4 layout is not built yet.
    * - m5
      - A run with --only ends in SIGNOFF PARTIAL, so the verdict line cannot
        tell a passing loop candidate from a failing one.
@@ -183,38 +185,109 @@ The cases of the second review are listed in the table below.
      - Fix
      - Covered by
    * - S1
-     - With SLEEP asserted at 1.2 V, the sap_hdr source junction to its
-       VDDV well conducts once VDDV falls 0.6 V and holds it up.
-     - fatal
-     - Own NWell on permanent VDD, at least 1.80 um (NW.b1, "SG13G2 Layout
-       Rules") from every VDDV well, VDDV on the row rail. Template
-       exception.
-     - not built yet: drc of sap_hdr and the gated carry4, leakage with
-       SLEEP asserted at 1.2 V
+     - With SLEEP asserted at 1.2 V, a header PMOS whose body sits on VDDV
+       has its source junction conduct once VDDV falls 0.6 V, which holds
+       VDDV up and injects into the substrate.
+     - serious
+     - sap_hdr is an ordinary cell in an always-on row with VDD on its
+       upper rail. Gated cells fill whole row pairs whose shared rail is
+       VDDV, so wells of the two supplies meet only across a VSS rail,
+       3.50 um apart against the 1.80 um of NW.b1. add_pdn_switch is not
+       used (sections 2.4, 6.1 and 7).
+     - not built yet: routed check of the hdr configuration, standby bench
+       at both 1.2 V corners
    * - S2
-     - A layout without the boost capacitor passes every check. LVS may
-       drop it as a shorted dummy, and bsa.nb_min_mv has no limit.
+     - sap_bsa_x1 built with the boost capacitor missing or unconnected
+       passes every check, because bsa.nb_min_mv was only recorded.
      - serious
-     - Project bench row bsa_boost_present bounds bsa.nb_min_mv from above
-       at both 0.3 V corners, set from C_BN/(C_BN + C_NB) times VDD.
-     - not built yet: bench row bsa_boost_present at both 0.3 V corners
+     - Locked bench row bsa_boost_present bounds bsa.nb_min_mv at -50 mV at
+       both 0.3 V corners (see T5 for the limit and for LVS).
+     - not built yet: LVS of sap_bsa_x1 and the bsa bench at the 0.3 V
+       corners
    * - S3
-     - The 56-minute budget covers the first configuration only. The other
-       three add six cells and three blocks, about 96 minutes in all.
+     - The budget covered four of the ten cells and one of the four blocks.
+       The whole library came to about 96 minutes on 2 cores.
      - serious
-     - Every configuration budgeted before its cells land, with grids and
-       deck counts cut to stay under 60 minutes on 2 cores.
-     - not built yet: CI step times with all four configurations
+     - One budget for the whole library (54 minutes), time steps from the
+       expected delay, placement bounded by a count with the ten cells
+       under 2 minutes on one core, a measured two-core column in
+       doc/budget.rst and any step over its share on the pending list
+       (section 8).
+     - doc/budget.rst; the steps not built yet keep their share and stand
+       in signoff/pending (apsis:ci_budget_all)
    * - S4
-     - The 0.3 V-only loop favours the weakest clamp, which fails gate
-       stress at 1.32 V, and never checks the enable margin at 1.2 V.
+     - A candidate with the weakest NB limiter enters the Pareto set at
+       0.3 V and reaches about 1.71 V of gate stress at 1.32 V, so sign-off
+       rejects the chosen sizing.
      - serious
-     - A candidate entering the Pareto set first runs carry4 and bsa at both
-       1.2 V corners and must pass every sign-off row.
-     - not built yet: sizing loop, bench rows bsa_gate_stress and
-       carry4_se_margin_low/high
+     - A candidate about to enter the Pareto set is run at both 1.2 V
+       corners and in bsa_ff, and is admitted only if every locked row
+       passes at all four corners, with the rejecting row and corner in
+       its record (section 4.6).
+     - not built yet: the loop's records and report
 
-4 Later changes
+4 Review of the fixes
+=====================
+
+The fixes for S1 to S4 and the budget were reviewed once more. The
+findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The characterisation share gave 5 minutes a corner for four cells
+       in one place and 10 minutes for all ten cells in another.
+     - serious
+     - Run counts written out (7,600 runs at 0.2 s, 13 minutes on 2
+       cores), other shares re-cut to 54 minutes, admission runs of the
+       loop budgeted (sections 4.5 and 8).
+     - not built yet: measured characterisation time in doc/budget.rst
+   * - T2
+     - sap_bsa_x1 at the translated paper sizing, ss_0p27V_m40C, 30 or
+       60 mV of differential. Both latch nodes stall between 0.15 and
+       0.23 V and DONE never rises.
+     - fatal
+     - Regeneration must not depend on DONE, the bsa bench prints the
+       winning output and DONE at the setup differential, and a paper
+       sizing that fails a row is printed as such (sections 2.1, 4.6 and
+       6.2).
+     - not built yet: bsa bench at four corners, then carry4_function
+   * - T3
+     - A long-L diode on NB at ss_0p27V_m40C and at 1.32 V. Diodes that
+       keep the boost carry about 0.5 uA at -0.33 V against the 4 uA that
+       the NN edge at 1.32 V needs.
+     - serious
+     - No diode limiter. A series stack under the NN driver, a boost
+       disabled at high supply, or no limiter where NB stays above
+       -0.33 V without one (sections 2.1 and 4.7).
+     - not built yet: bsa bench at both 1.2 V corners and bsa_ff
+   * - T4
+     - The weakest limiter that passes at tt_1p20V_25C. The overshoot at
+       ff, 1.32 V, -40 C is three times larger, and ss_1p08V_125C raised
+       by 10% reaches only 1.188 V.
+     - serious
+     - Locked row bsa_gate_stress_ff on the command bench bsa_ff, in CI
+       and in the loop's admission (sections 4.6 and 6.2).
+     - not built yet: bench row bsa_gate_stress_ff
+   * - T5
+     - LVS and a working cell. signoff keeps the turned-round capacitor and
+       compares its size, and a working cell reaches only -60 to -133 mV
+       against -207 mV from the ideal charge share.
+     - serious
+     - bsa_boost_present guards the boost itself at -50 mV, and
+       bsa.nb_min_mv is compared with a second simulation of the schematic
+       with the extracted capacitances on NB and NN (section 6.2).
+     - not built yet: bench row bsa_boost_present and its second
+       simulation (apsis:bsa_nb_min_second_sim)
+
+5 Later changes
 ===============
 
 Later work that changes the architecture is reviewed in the same way,
