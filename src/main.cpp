@@ -40,9 +40,9 @@ Options parse(int argc, char** argv, int first) {
 }
 
 void print_placement(const Placement& pl, const std::string& name) {
-  std::printf("%-12s placement %s (%s), breaks N %d (bound %d) P %d (bound %d), solved in %.2f s\n", name.c_str(),
-              pl.cost.str().c_str(), pl.proven ? "optimal" : "best found, optimum not proven", pl.breaks(Row::N),
-              pl.break_bound_n, pl.breaks(Row::P), pl.break_bound_p, pl.seconds);
+  std::printf("%-12s placement %s (%s), breaks N %d (bound %d) P %d (bound %d), %.2f s, %u z3 resources\n",
+              name.c_str(), pl.cost.str().c_str(), pl.proven ? "optimal" : "best found, optimum not proven",
+              pl.breaks(Row::N), pl.break_bound_n, pl.breaks(Row::P), pl.break_bound_p, pl.seconds, pl.resources);
 }
 
 void write_placement(const std::string& path, const Placement& pl) {

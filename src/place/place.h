@@ -29,6 +29,7 @@ struct Placement {
   Cost cost;
   int break_bound_n = 0, break_bound_p = 0;
   double seconds = 0;
+  unsigned resources = 0;  // z3 resource count spent
   bool proven = false;  // optimum proven within the solver's resource count
 
   std::string left(int e) const { return flip[e] ? elements[e].right : elements[e].left; }
@@ -57,8 +58,24 @@ struct Pitch {
 
 int break_lower_bound(const std::vector<Element>& elements, Row row);
 
+// One row in order: element, flip, and whether a break stands before it.
+struct RowStep {
+  int element;
+  bool flip, cut;
+};
+
+// Fewest diffusion strips of the given elements of one row.
+std::vector<RowStep> fewest_strips(const std::vector<Element>& elements, const std::vector<int>& members);
+
+// Width in sites that no placement can beat, from each row alone.
+int width_lower_bound(const Cell& cell, const Tech& tech, const std::vector<Element>& elements);
+
+// Total z3 resource count of one placement.
+constexpr unsigned kPlacementResources = 60000000u;
+
 // slots = 0 takes the default column count.
-Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Element>& elements, int slots = 0);
+Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Element>& elements, int slots = 0,
+                       unsigned resources = kPlacementResources);
 Placement place_enumerate(const Cell& cell, const Tech& tech, const std::vector<Element>& elements);
 
 // Width, density and span of a discrete placement; false where illegal.

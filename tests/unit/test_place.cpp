@@ -94,3 +94,70 @@ TEST_CASE("enumeration refuses cells over six elements", "[place]") {
   auto elements = fold(cell, tech.max_width_n(), tech.max_width_p());
   REQUIRE_THROWS_WITH(place_enumerate(cell, tech, elements), ContainsSubstring("limited to six"));
 }
+
+TEST_CASE("the width bound never exceeds a solved width", "[place]") {
+  for (const char* name : {"nand2", "aoi21", "aoi22", "nand3_wide", "nor2_long"}) {
+    Fixture f(name);
+    Placement solved = place_solver(f.cell, f.tech, f.elements);
+    INFO(name << ": bound " << width_lower_bound(f.cell, f.tech, f.elements) << ", solved " << solved.cost.str());
+    REQUIRE(solved.proven);
+    REQUIRE(width_lower_bound(f.cell, f.tech, f.elements) <= solved.cost.width_sites);
+  }
+}
+
+TEST_CASE("the carry stack splits into the fewest strips", "[place]") {
+  Rules rules = kit_rules();
+  Tech tech(rules);
+  Cell cell = read_cdl(source_path("cells/sap_ptn4/sap_ptn4.cdl"));
+  auto elements = fold(cell, tech.max_width_n(), tech.max_width_p());
+  std::vector<int> members;
+  for (std::size_t e = 0; e < elements.size(); ++e) members.push_back(static_cast<int>(e));
+  auto order = fewest_strips(elements, members);
+  REQUIRE(order.size() == elements.size());
+  REQUIRE_FALSE(order.front().cut);
+  int cuts = 0;
+  for (std::size_t i = 1; i < order.size(); ++i) {
+    if (order[i].cut) {
+      ++cuts;
+      continue;
+    }
+    const Element& a = elements[order[i - 1].element];
+    const Element& b = elements[order[i].element];
+    REQUIRE((order[i - 1].flip ? a.left : a.right) == (order[i].flip ? b.right : b.left));
+  }
+  REQUIRE(cuts == break_lower_bound(elements, Row::N));
+
+  // 600 nm ends, 16 contacted pitches of 570 nm and 3 breaks of 1190 nm
+  REQUIRE(width_lower_bound(cell, tech, elements) == (600 + 600 + 16 * 570 + 3 * 1190 + 479) / 480);
+}
+
+TEST_CASE("the same input gives the same placement", "[place]") {
+  Fixture f("aoi22");
+  Placement first = place_solver(f.cell, f.tech, f.elements);
+  Placement second = place_solver(f.cell, f.tech, f.elements);
+  REQUIRE(first.slot == second.slot);
+  REQUIRE(first.flip == second.flip);
+  REQUIRE(first.resources == second.resources);
+}
+
+TEST_CASE("fingers of one device keep their order", "[place]") {
+  Fixture f("nand3_wide");
+  REQUIRE(f.elements.size() == 12);
+  Placement solved = place_solver(f.cell, f.tech, f.elements);
+  REQUIRE(solved.proven);
+  for (std::size_t a = 0; a < f.elements.size(); ++a)
+    for (std::size_t b = 0; b < f.elements.size(); ++b)
+      if (f.elements[a].device == f.elements[b].device && f.elements[a].finger < f.elements[b].finger)
+        REQUIRE(solved.slot[a] < solved.slot[b]);
+}
+
+TEST_CASE("a resource count too small leaves the placement undecided", "[place]") {
+  Fixture f("aoi22");
+  REQUIRE_THROWS_WITH(place_solver(f.cell, f.tech, f.elements, 0, 1), ContainsSubstring("aoi22: placement undecided"));
+  Placement solved = place_solver(f.cell, f.tech, f.elements);
+  REQUIRE(solved.proven);
+  REQUIRE(solved.resources < kPlacementResources);
+  // z3 checks its count in steps, so half the count is the nearest sure miss
+  Placement short_of = place_solver(f.cell, f.tech, f.elements, 0, solved.resources / 2);
+  REQUIRE_FALSE(short_of.proven);
+}
