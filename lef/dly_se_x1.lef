@@ -9,7 +9,7 @@ MACRO dly_se_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN dly_se_x1 0 0 ;
-  SIZE 7.200 BY 3.780 ;
+  SIZE 6.720 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN GO
@@ -17,7 +17,8 @@ MACRO dly_se_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.620 1.995 2.040 2.205 ;
+        RECT 4.855 1.600 5.425 1.760 ;
+        RECT 5.135 1.575 5.425 1.785 ;
     END
   END GO
   PIN PRE
@@ -25,8 +26,8 @@ MACRO dly_se_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.415 2.020 5.955 2.180 ;
-        RECT 4.655 1.995 4.945 2.205 ;
+        RECT 1.090 2.020 3.630 2.180 ;
+        RECT 2.735 1.995 3.025 2.205 ;
     END
   END PRE
   PIN EN
@@ -34,9 +35,7 @@ MACRO dly_se_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.095 1.155 6.385 1.365 ;
-        RECT 6.095 1.180 6.865 1.340 ;
-        RECT 6.575 1.155 6.865 1.365 ;
+        RECT 0.180 1.155 1.105 1.365 ;
     END
   END EN
   PIN VDD
@@ -45,7 +44,7 @@ MACRO dly_se_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.560 7.200 4.000 ;
+        RECT 0.000 3.560 6.720 4.000 ;
     END
   END VDD
   PIN VSS
@@ -54,61 +53,55 @@ MACRO dly_se_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 7.200 0.220 ;
+        RECT 0.000 -0.220 6.720 0.220 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.180 0.000 0.340 0.840 ;
       RECT 0.180 0.710 0.340 0.970 ;
-      RECT 0.620 1.550 0.780 1.810 ;
-      RECT 0.620 1.680 0.780 2.100 ;
-      RECT 0.965 2.440 6.525 2.600 ;
-      RECT 0.965 2.520 1.125 2.940 ;
-      RECT 0.965 2.810 1.125 3.070 ;
-      RECT 1.300 1.180 3.860 1.340 ;
-      RECT 1.300 1.260 1.460 1.680 ;
-      RECT 1.300 1.550 1.460 1.810 ;
-      RECT 1.590 2.810 1.750 3.070 ;
-      RECT 1.590 2.940 1.750 3.780 ;
-      RECT 1.675 0.630 1.965 0.945 ;
-      RECT 1.675 2.415 1.965 2.625 ;
-      RECT 1.880 1.550 2.040 1.810 ;
-      RECT 1.880 1.680 2.040 2.100 ;
-      RECT 2.220 2.520 2.380 2.940 ;
-      RECT 2.220 2.810 2.380 3.070 ;
-      RECT 2.250 0.000 2.410 0.840 ;
-      RECT 2.250 0.710 2.410 0.970 ;
-      RECT 2.690 1.260 2.850 1.680 ;
-      RECT 2.690 1.550 2.850 1.810 ;
-      RECT 3.130 0.000 3.290 0.840 ;
-      RECT 3.130 0.710 3.290 0.970 ;
-      RECT 3.415 1.550 3.575 1.810 ;
-      RECT 3.415 1.680 3.575 2.100 ;
-      RECT 3.700 0.710 3.860 0.970 ;
-      RECT 3.700 0.840 3.860 1.260 ;
-      RECT 3.915 1.525 4.215 1.835 ;
-      RECT 3.920 3.675 4.210 3.885 ;
-      RECT 5.105 0.760 5.670 0.920 ;
-      RECT 5.390 0.735 5.680 0.945 ;
-      RECT 5.390 2.835 5.680 3.150 ;
-      RECT 5.510 0.710 5.670 0.970 ;
-      RECT 5.795 1.550 5.955 1.810 ;
-      RECT 5.795 1.680 5.955 2.100 ;
-      RECT 6.080 0.000 6.240 0.840 ;
-      RECT 6.080 0.710 6.240 0.970 ;
-      RECT 6.080 2.810 6.240 3.070 ;
-      RECT 6.080 2.940 6.240 3.780 ;
-      RECT 6.365 1.550 6.525 1.810 ;
-      RECT 6.365 1.680 6.525 2.520 ;
-      RECT 6.705 0.710 6.865 0.970 ;
-      RECT 6.705 0.840 6.865 1.260 ;
-      RECT 6.705 1.260 6.865 2.940 ;
-      RECT 6.705 2.810 6.865 3.070 ;
+      RECT 0.180 0.840 0.340 1.260 ;
+      RECT 0.180 1.260 0.340 2.940 ;
+      RECT 0.180 2.810 0.340 3.070 ;
+      RECT 0.520 1.550 0.680 1.810 ;
+      RECT 0.520 1.680 0.680 2.520 ;
+      RECT 0.520 2.440 6.355 2.600 ;
+      RECT 0.805 0.000 0.965 0.840 ;
+      RECT 0.805 0.710 0.965 0.970 ;
+      RECT 0.805 2.810 0.965 3.070 ;
+      RECT 0.805 2.940 0.965 3.780 ;
+      RECT 1.090 1.550 1.250 1.810 ;
+      RECT 1.090 1.680 1.250 2.100 ;
+      RECT 1.310 0.630 1.600 0.945 ;
+      RECT 1.310 2.835 1.600 3.045 ;
+      RECT 1.375 2.860 1.940 3.020 ;
+      RECT 1.430 2.810 1.590 3.070 ;
+      RECT 2.210 1.525 2.510 1.835 ;
+      RECT 2.215 3.425 2.505 3.635 ;
+      RECT 3.185 0.710 3.345 0.970 ;
+      RECT 3.185 0.840 3.345 1.260 ;
+      RECT 3.185 1.180 5.915 1.340 ;
+      RECT 3.470 1.550 3.630 1.810 ;
+      RECT 3.470 1.680 3.630 2.100 ;
+      RECT 3.755 0.000 3.915 0.840 ;
+      RECT 3.755 0.710 3.915 0.970 ;
+      RECT 4.195 1.260 4.355 1.680 ;
+      RECT 4.195 1.550 4.355 1.810 ;
+      RECT 4.635 0.000 4.795 0.840 ;
+      RECT 4.635 0.710 4.795 0.970 ;
+      RECT 4.735 2.810 4.895 3.070 ;
+      RECT 4.735 2.940 4.895 3.780 ;
+      RECT 5.075 1.550 5.235 1.810 ;
+      RECT 5.415 2.520 5.575 2.940 ;
+      RECT 5.415 2.810 5.575 3.070 ;
+      RECT 5.755 1.260 5.915 1.680 ;
+      RECT 5.755 1.550 5.915 1.810 ;
+      RECT 6.095 2.810 6.255 3.070 ;
+      RECT 6.095 2.940 6.255 3.780 ;
+      RECT 6.195 0.710 6.355 0.970 ;
+      RECT 6.195 0.840 6.355 2.520 ;
     LAYER Metal2 ;
-      RECT 1.720 0.695 1.920 2.665 ;
-      RECT 3.965 1.535 4.165 3.925 ;
-      RECT 5.435 0.695 5.635 3.085 ;
+      RECT 1.355 0.695 1.555 3.085 ;
+      RECT 2.260 1.535 2.460 3.675 ;
   END
 END dly_se_x1
 

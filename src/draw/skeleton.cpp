@@ -145,7 +145,8 @@ Skeleton build_skeleton(const Cell& cell, const Tech& tech, const Placement& pl)
     }
   }
 
-  // pads, bars and gate contacts
+  // pads and bars; one gate contact a barred group, on its middle column
+  std::vector<std::vector<const Column*>> groups;
   const Column* previous = nullptr;
   for (const auto& [x, column] : columns) {
     long gy = tech.gate_contact_y;
@@ -154,11 +155,16 @@ Skeleton build_skeleton(const Cell& cell, const Tech& tech, const Placement& pl)
                (x - column.pad_half) - (previous->x + previous->pad_half) < pitch.poly_gap();
     if (bar) {
       sk.shapes.push_back({layers::poly, previous->x, gy - tech.gate_pad() / 2, x, gy + tech.gate_pad() / 2, column.net});
+      groups.back().push_back(&column);
     } else {
-      sk.shapes.push_back(box(layers::cont, x, gy, half_cont, half_cont, column.net));
-      sk.terminals.push_back({column.net, TerminalKind::Gate, Row::N, x, gy});
+      groups.push_back({&column});
     }
     previous = &column;
+  }
+  for (const auto& group : groups) {
+    const Column& middle = *group[(group.size() - 1) / 2];
+    sk.shapes.push_back(box(layers::cont, middle.x, tech.gate_contact_y, half_cont, half_cont, middle.net));
+    sk.terminals.push_back({middle.net, TerminalKind::Gate, Row::N, middle.x, tech.gate_contact_y});
   }
   return sk;
 }

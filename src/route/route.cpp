@@ -216,6 +216,14 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     legal = true;
     cost = 0;
     long x = term.x, y = term.y;
+
+    // A Metal2 drop to a rail lands on the rail's inner half, with its
+    // Metal2 end half a spacing inside the cell, so it keeps M2.b and V1.b
+    // to the drop of a mirrored row above or below.
+    if (up && result.nets[index.at(net)].supply) {
+      long inset = (tech.m2_space / 2 + tech.grid - 1) / tech.grid * tech.grid + via_half + tech.via1_m2_end;
+      target_y = target_y == h ? h - inset : inset;
+    }
     bool trunk_upper = target_layer == layers::metal2;
     long lo = std::min(y, target_y), hi = std::max(y, target_y);
 
