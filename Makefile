@@ -77,8 +77,12 @@ routes: apsis
 pending:
 	@echo "==== signoff/pending ===="; cat signoff/pending
 
-check: deps unit enum routes cells pending
-	signoff run signoff/saptl.toml
+# Each step prints its time, which doc/budget.rst records.
+check: deps
+	@for target in unit enum routes cells pending; do \
+	  start=$$SECONDS; $(MAKE) --no-print-directory $$target; echo "==== make $$target took $$((SECONDS - start)) s"; \
+	done
+	@start=$$SECONDS; signoff run signoff/saptl.toml; echo "==== signoff run saptl took $$((SECONDS - start)) s"
 
 test-minmax:
 	@echo "the minimum and maximum test comes with the characteriser, which is not built yet"; exit 1

@@ -33,7 +33,7 @@ steps of one build are listed below.
 | step | command | writes |
 |---|---|---|
 | place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt |
-| placement only | `apsis place CDL...` | prints width, density, span and breaks |
+| placement only | `apsis place CDL...` | prints width, density, span, breaks beside their bound, solve time, z3 resource count and whether the optimum is proven |
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt |
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
 
@@ -43,6 +43,8 @@ in lef/ must equal the rebuilt ones.
 
 ## 3 Status
 
-The cells with layouts are sap_drv_x1 and dly_se_x1. sap_ptn4 and sap_bsa_x1
-have schematics only. Characterisation, the routed carry4 block and the
+The cells with layouts are sap_drv_x1 (4 sites) and dly_se_x1 (14 sites),
+both placed with a proven optimum. sap_ptn4 and sap_bsa_x1 have schematics
+only. Placement is bounded by a z3 resource count, never by time, so a cell
+gets the same placement on every run. The times are in doc/budget.rst. Characterisation, the routed carry4 block and the
 benches are not built yet. Every open item is listed in signoff/pending.
