@@ -105,7 +105,8 @@ Tech::Tech(const Rules& r)
       psd_activ(r["psd_activ_enclosure"]),
       n_contact_y(r["n_contact_track"]),
       p_contact_y(r["p_contact_track"]),
-      gate_contact_y(r["gate_contact_track"]) {
+      gate_contact_y(r["gate_contact_track"]),
+      p_activ_top(r["p_activ_top"]) {
   r["cont_space"];
 }
 
@@ -119,7 +120,7 @@ int Tech::max_width_n() const {
 int Tech::max_width_p() const {
   int bottom = std::max(nwell_bottom + nwell_activ, gate_contact_y + cont / 2 + cont_poly_activ);
   bottom = std::max(bottom, psd_bottom + psd_activ);
-  return (p_activ_top() - bottom) / grid * grid;
+  return (p_activ_top - bottom) / grid * grid;
 }
 
 }  // namespace apsis

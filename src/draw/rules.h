@@ -41,12 +41,12 @@ struct Tech {
   int nwell_bottom, nwell_top, nwell_overhang, psd_bottom, psd_top, psd_overhang, psd_tap_half;
   int tap_height, tap_cont_offset, track_y, track_x;
   int nwell_activ, nwell_nplus, psd_activ;
-  int n_contact_y, p_contact_y, gate_contact_y;
+  int n_contact_y, p_contact_y, gate_contact_y, p_activ_top;
 
   // derived figures
   int gate_pad() const { return cont + 2 * cont_poly; }
   int n_activ_bottom() const { return n_contact_y - cont / 2 - cont_activ; }
-  int p_activ_top() const { return p_contact_y + cont / 2 + cont_activ; }
+  int p_contact_reach() const { return p_contact_y - cont / 2 - cont_activ; }
   int max_width_n() const;
   int max_width_p() const;
   int edge_margin() const { return (activ_space + 1) / 2 + grid; }

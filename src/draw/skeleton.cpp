@@ -18,7 +18,9 @@ Span channel(const Tech& tech, const Pitch& pitch, const Element& e) {
   long contact_y = n ? tech.n_contact_y : tech.p_contact_y;
   if (pitch.narrow(e)) return {contact_y - e.width / 2, contact_y - e.width / 2 + e.width};
   if (n) return {tech.n_activ_bottom(), tech.n_activ_bottom() + e.width};
-  return {tech.p_activ_top() - e.width, tech.p_activ_top()};
+  // down to the contact's enclosure first, then up to the template's top
+  long top = std::min<long>(tech.p_activ_top, tech.p_contact_reach() + e.width);
+  return {top - e.width, top};
 }
 
 Span merge(Span a, Span b) { return {std::min(a.lo, b.lo), std::max(a.hi, b.hi)}; }

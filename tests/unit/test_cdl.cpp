@@ -56,7 +56,7 @@ TEST_CASE("CDL reader fails on a port missing from PININFO", "[cdl]") {
 TEST_CASE("folding at the limit and one step past it", "[cdl]") {
   Tech tech(kit_rules());
   REQUIRE(tech.max_width_n() == 750);
-  REQUIRE(tech.max_width_p() == 1030);
+  REQUIRE(tech.max_width_p() == 1120);
   std::string text = inverter;
   text.replace(text.find("w=150n"), 6, "w=0.75u");
   REQUIRE(fold(parse_cdl(text, "inv"), tech.max_width_n(), tech.max_width_p()).size() == 2);
@@ -66,4 +66,10 @@ TEST_CASE("folding at the limit and one step past it", "[cdl]") {
   REQUIRE(elements[1].width == 380);
   REQUIRE(elements[1].left == "VSS");
   REQUIRE(elements[2].left == "Y");
+
+  std::string wide = inverter;
+  wide.replace(wide.find("w=0.30u"), 7, "w=1.12u");
+  REQUIRE(fold(parse_cdl(wide, "inv"), tech.max_width_n(), tech.max_width_p()).size() == 2);
+  wide.replace(wide.find("w=1.12u"), 7, "w=1.13u");
+  REQUIRE(fold(parse_cdl(wide, "inv"), tech.max_width_n(), tech.max_width_p()).size() == 3);
 }
