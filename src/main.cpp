@@ -40,8 +40,10 @@ Options parse(int argc, char** argv, int first) {
 }
 
 void print_placement(const Placement& pl, const std::string& name) {
+  std::string status = pl.proven ? "optimal" : "best found, optimum not proven";
+  if (pl.refused > 0) status = "optimum " + pl.optimum.str() + (pl.proven ? " proven" : " not proven");
   std::printf("%-12s placement %s (%s), breaks N %d (bound %d) P %d (bound %d), %.2f s, %u z3 resources\n",
-              name.c_str(), pl.cost.str().c_str(), pl.proven ? "optimal" : "best found, optimum not proven",
+              name.c_str(), pl.cost.str().c_str(), status.c_str(),
               pl.breaks(Row::N), pl.break_bound_n, pl.breaks(Row::P), pl.break_bound_p, pl.seconds, pl.resources);
 }
 
@@ -87,13 +89,39 @@ int command_cell(const Options& options) {
   for (const auto& input : options.inputs) {
     Cell cell = read_cdl(input);
     auto elements = fold(cell, tech.max_width_n(), tech.max_width_p());
-    Placement pl = options.reuse ? read_placement(options.out + "/" + cell.name + "/placement.txt", cell, tech, elements)
-                                 : place_solver(cell, tech, elements);
+    // The router judges each placement, so a placement that cannot be
+    // routed gives way to the next best.
+    Skeleton sk;
+    Routing routing;
+    std::string refusal;
+    auto routes = [&](const Placement& candidate) {
+      try {
+        sk = build_skeleton(cell, tech, candidate);
+        routing = route(cell, tech, sk);
+        return true;
+      } catch (const Error& error) {
+        if (refusal.empty()) refusal = error.what();
+        return false;
+      }
+    };
+    Placement pl;
+    if (options.reuse) {
+      pl = read_placement(options.out + "/" + cell.name + "/placement.txt", cell, tech, elements);
+      if (!routes(pl)) throw Error(refusal);
+    } else {
+      try {
+        pl = place_solver(cell, tech, elements, 0, kPlacementResources, routes);
+      } catch (const Error& error) {
+        if (refusal.empty()) throw;
+        throw Error(std::string(error.what()) + "; the router's first refusal: " + refusal);
+      }
+    }
     print_placement(pl, cell.name);
+    if (pl.refused > 0)
+      std::printf("%-12s %d placements refused by the router, the first with: %s\n", cell.name.c_str(), pl.refused,
+                  refusal.c_str());
     fs::create_directories(options.out + "/" + cell.name);
     write_placement(options.out + "/" + cell.name + "/placement.txt", pl);
-    Skeleton sk = build_skeleton(cell, tech, pl);
-    Routing routing = route(cell, tech, sk);
     std::printf("%-12s routing %zu nets, %d Metal2 shapes, %d Via1 cuts, solved in %.2f s\n", cell.name.c_str(),
                 routing.nets.size(), routing.metal2_shapes, routing.via_cuts, routing.seconds);
     Drawing drawing = draw(cell, tech, sk, routing);

@@ -447,7 +447,7 @@ int width_lower_bound(const Cell& cell, const Tech& tech, const std::vector<Elem
 // The count, not the clock, ends a search, so a cell gets the same
 // placement on every machine and every run.
 Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Element>& el, int forced_slots,
-                       unsigned budget) {
+                       unsigned budget, const std::function<bool(const Placement&)>& accept) {
   auto start = std::chrono::steady_clock::now();
   Pitch pitch{tech, cell};
   const int count = static_cast<int>(el.size());
@@ -783,6 +783,34 @@ Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Ele
   // then the whole space from there.
   if (first_seeded) descend(seeded_row);
   result.proven = descend(z3::expr_vector(ctx));
+  result.optimum = result.cost;
+
+  // A placement that the caller refuses (one that does not route) is
+  // excluded, and another is taken: first of the same cost, then with the
+  // span, the density and one site of width let go in turn.
+  if (accept) {
+    auto limit = [&](int figure, int value) { return guarded(figures[figure].at_most(value)); };
+    const Cost optimum = result.cost;
+    int stage = 0;
+    while (!accept(result)) {
+      if (++result.refused > kAlternatives) throw Error(cell.name + ": no placement of the first " +
+                                                       std::to_string(kAlternatives) + " alternatives is accepted");
+      z3::expr_vector same(ctx);
+      for (int e = 0; e < count; ++e) same.push_back(at[e][result.slot[e]]), same.push_back(flip_is(e, result.flip[e]));
+      solver.add(!z3::mk_and(same));
+      int verdict = 0;
+      while (verdict == 0 && stage < 4) {
+        z3::expr_vector bounds(ctx);
+        bounds.push_back(limit(0, optimum.width_sites + (stage == 3 ? 1 : 0)));
+        if (stage < 2) bounds.push_back(limit(1, optimum.density));
+        if (stage < 1) bounds.push_back(limit(2, optimum.span));
+        verdict = decide(bounds);
+        if (verdict == 0) ++stage;
+      }
+      if (verdict != 1) throw Error(cell.name + ": no other placement within a site of the optimum " + optimum.str());
+      take();
+    }
+  }
 
   result.resources = spent;
   result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -31,6 +32,8 @@ struct Placement {
   double seconds = 0;
   unsigned resources = 0;  // z3 resource count spent
   bool proven = false;  // optimum proven within the solver's resource count
+  Cost optimum;         // of the best placement, which a caller may refuse
+  int refused = 0;      // placements refused before this one
 
   std::string left(int e) const { return flip[e] ? elements[e].right : elements[e].left; }
   std::string right(int e) const { return flip[e] ? elements[e].left : elements[e].right; }
@@ -73,9 +76,14 @@ int width_lower_bound(const Cell& cell, const Tech& tech, const std::vector<Elem
 // Total z3 resource count of one placement.
 constexpr unsigned kPlacementResources = 60000000u;
 
-// slots = 0 takes the default column count.
+// Placements refused before the search gives up.
+constexpr int kAlternatives = 8;
+
+// slots = 0 takes the default column count. accept, where given, may refuse
+// a placement, and the next best is taken.
 Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Element>& elements, int slots = 0,
-                       unsigned resources = kPlacementResources);
+                       unsigned resources = kPlacementResources,
+                       const std::function<bool(const Placement&)>& accept = nullptr);
 Placement place_enumerate(const Cell& cell, const Tech& tech, const std::vector<Element>& elements);
 
 // Width, density and span of a discrete placement; false where illegal.

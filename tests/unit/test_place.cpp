@@ -161,3 +161,22 @@ TEST_CASE("a resource count too small leaves the placement undecided", "[place]"
   Placement short_of = place_solver(f.cell, f.tech, f.elements, 0, solved.resources / 2);
   REQUIRE_FALSE(short_of.proven);
 }
+
+TEST_CASE("refused placements give way to the next best, up to the limit", "[place]") {
+  Fixture f("aoi22");
+  Placement best = place_solver(f.cell, f.tech, f.elements);
+
+  // the last refusal that is still answered, and one past it
+  int calls = 0;
+  auto refuse_until = [&](int last) {
+    calls = 0;
+    return [&calls, last](const Placement&) { return ++calls > last; };
+  };
+  Placement taken = place_solver(f.cell, f.tech, f.elements, 0, kPlacementResources, refuse_until(kAlternatives));
+  REQUIRE(taken.refused == kAlternatives);
+  REQUIRE(taken.optimum == best.cost);
+  REQUIRE_FALSE(taken.cost < best.cost);
+  REQUIRE((taken.slot != best.slot || taken.flip != best.flip));
+  REQUIRE_THROWS_WITH(place_solver(f.cell, f.tech, f.elements, 0, kPlacementResources, refuse_until(kAlternatives + 1)),
+                      ContainsSubstring("no placement of the first"));
+}
