@@ -17,6 +17,8 @@ APT_PACKAGES := cmake g++ make catch2 libtomlplusplus-dev nlohmann-json3-dev pyt
 # Cells that apsis lays out so far; the rest stand in signoff/pending.
 LAYOUT_CELLS := sap_drv_x1 dly_se_x1
 CASES        := $(wildcard tests/cases/*.cdl)
+PDK_ROOT     ?= /opt/pdk
+KIT_LEF      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
 .PHONY: all deps apsis cells extract signoff check unit enum routes pending test-minmax clean
 
@@ -65,14 +67,19 @@ enum: apsis
 	$(APSIS) enum $(CASES) $(foreach c,$(LAYOUT_CELLS),cells/$(c)/$(c).cdl) --out $(BUILD)
 	@echo "placement mismatches (listed, never hidden):"; grep -v '^#' $(BUILD)/reports/placement_mismatch.txt || echo "  none"
 
-# Every test case is laid out in full; a case that fails is a listed miss.
+# Every test case is laid out in full and the drawn checks run on those with
+# a layout; a case that fails is a listed miss and does not stop the build.
 routes: apsis
-	@mkdir -p $(BUILD)/reports; : > $(BUILD)/reports/route_misses.txt
-	@for c in $(CASES); do \
-	  $(APSIS) cell $$c --out $(BUILD)/cases > $(BUILD)/cases.out 2>&1 || \
-	    { echo "$$(basename $$c .cdl): $$(grep '^apsis:' $(BUILD)/cases.out)" >> $(BUILD)/reports/route_misses.txt; }; \
-	done
-	@echo "layout misses among the test cases (listed, not gating):"; cat $(BUILD)/reports/route_misses.txt
+	@rm -rf $(BUILD)/cases; mkdir -p $(BUILD)/reports $(BUILD)/cases/gds $(BUILD)/cases/out
+	@printf '%s\n' $(CASES) | xargs -P $$(nproc) -I{} sh -c \
+	  'name=$$(basename {} .cdl); $(APSIS) cell {} --out $(BUILD)/cases > $(BUILD)/cases/out/$$name.txt 2>&1 || \
+	   echo "$$name: $$(grep "^apsis:" $(BUILD)/cases/out/$$name.txt)" > $(BUILD)/cases/out/$$name.miss'
+	@cat /dev/null $(BUILD)/cases/out/*.miss 2>/dev/null | sort > $(BUILD)/reports/route_misses.txt
+	@cells=$$(cd $(BUILD)/cases/gds && ls | sed -n 's/^\(.*\)\.gds$$/"\1"/p' | paste -sd, -); \
+	printf 'include = "signoff/cases.toml"\nname    = "cases"\n\n[library]\ncells = [%s]\n' "$$cells" > $(BUILD)/cases/cases.toml
+	@signoff run $(BUILD)/cases/cases.toml --only drc,lvs,abutment,lef,original > $(BUILD)/cases/signoff.out 2>&1 || [ $$? -eq 1 ]
+	python3 tools/layout_cases.py $(BUILD)/signoff/cases/report.json tests/cases $(BUILD)/cases/lef $(KIT_LEF) \
+	  $(BUILD)/reports/route_misses.txt doc/layout_cases.rst
 
 pending:
 	@echo "==== signoff/pending ===="; cat signoff/pending

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* inv_x2.cdl: inverter, drive two, folded fingers, test case
+* ----------------------------------------------------------------------------
+.SUBCKT inv_x2 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP1 Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u
+MN1 Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u
+.ENDS

@@ -1,0 +1,1 @@
+* aoi31 stand-in, read only for its name

@@ -1,0 +1,1 @@
+* nand2 stand-in, read only for its name

@@ -1,0 +1,1 @@
+* xor2 stand-in, read only for its name

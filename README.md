@@ -35,10 +35,15 @@ steps of one build are listed below.
 | place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt |
 | placement only | `apsis place CDL...` | prints width, density, span, breaks beside their bound, solve time, z3 resource count and whether the optimum is proven |
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt |
+| test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, doc/layout_cases.rst |
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
 
 Every rule value that the generator uses is read from tech/sg13g2.rules, which
-names the rule of "SG13G2 Layout Rules" it comes from. The committed LEF files
+names the rule of "SG13G2 Layout Rules" it comes from. The kit's drive-1
+devices (NMOS 0.74 um, PMOS 1.12 um) are one finger each. Where the best
+placement of a cell does not route, `apsis cell` takes the next best, first
+of the same cost, then with span, density and one site of width let go, and
+prints how many it refused. The committed LEF files
 in lef/ must equal the rebuilt ones.
 
 ## 3 Status
