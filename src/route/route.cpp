@@ -104,8 +104,10 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     }
     result.nets[index[net]].terminals.push_back(static_cast<int>(k));
   }
+  // A supply that no device uses still has its rail (the NMOS-only stack).
   for (const auto& port : cell.ports)
-    if (!index.count(port.name)) throw Error(cell.name + ": port " + port.name + " reaches no device");
+    if (!index.count(port.name) && !cell.is_supply(port.name))
+      throw Error(cell.name + ": port " + port.name + " reaches no device");
 
   // pin access candidates
   const long site_count = sk.width / tech.track_x;

@@ -60,3 +60,20 @@ TEST_CASE("island area picks the smaller of two islands in both orders", "[route
   Rect touching{layers::metal1, 1000, 0, 1100, 160, "A"};
   REQUIRE(smallest_island({big, touching}, layers::metal1) == 1100 * 160);
 }
+
+TEST_CASE("a cell without PMOS keeps its VDD rail and routes", "[route]") {
+  Rules rules = kit_rules();
+  Tech tech(rules);
+  Cell cell = parse_cdl(".SUBCKT pass A B G Y VDD VSS\n*.PININFO A:I B:I G:I Y:O VDD:B VSS:B\n"
+                        "MN1 Y G A VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+                        "MN2 Y G B VSS sg13_lv_nmos w=0.30u l=0.13u\n.ENDS\n",
+                        "pass");
+  Placement placement = place_solver(cell, tech, fold(cell, tech.max_width_n(), tech.max_width_p()));
+  Skeleton skeleton = build_skeleton(cell, tech, placement);
+  REQUIRE_NOTHROW(route(cell, tech, skeleton));
+  std::string text = ".SUBCKT lost A G Y Z VDD VSS\n*.PININFO A:I G:I Y:O Z:O VDD:B VSS:B\n"
+                     "MN1 Y G A VSS sg13_lv_nmos w=0.30u l=0.13u\n.ENDS\n";
+  Cell lost = parse_cdl(text, "lost");
+  Placement other = place_solver(lost, tech, fold(lost, tech.max_width_n(), tech.max_width_p()));
+  REQUIRE_THROWS_WITH(route(lost, tech, build_skeleton(lost, tech, other)), ContainsSubstring("port Z reaches no device"));
+}
