@@ -13,9 +13,10 @@ CI must end within 60 minutes on a machine with 2 cores, with the whole
 library built: ten cells, four configurations and four routed blocks. The
 shares are those of section 8 of "Apsis architecture". The measured column
 comes from ``taskset -c 0,1 bash .ci/run`` on a fresh clone of main with an
-empty HOME and CI=true, run on 2026-12-20 after the placement rework. The
-apt step did not run because every package was already installed. Step times
-are listed in the table below.
+empty HOME and CI=true, run on 2026-12-20 with the family of layout test
+cases (commit "Family of ordinary gates as layout cases"). The apt step did
+not run because every package was already installed. Step times are listed
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -27,16 +28,16 @@ are listed in the table below.
      - What the measured run covered
    * - install (apt, PyPI z3-solver) and build of apsis
      - 5 min
-     - 36 s
-     - make deps 7 s, make apsis 29 s; no apt install
+     - 44 s
+     - make deps 8 s, make apsis 36 s; no apt install
    * - unit tests, enumeration, test-case layouts and their drawn checks
      - 3 min
-     - 24 s
-     - make unit 7 s (28 tests), make enum 1 s, make routes 16 s (nine
-       cases laid out, no drawn checks of the cases yet)
+     - 149 s
+     - make unit 8 s (32 tests), make enum 1 s, make routes 140 s (32
+       cases laid out, drawn checks of the 29 with a layout)
    * - layout of the ten cells
      - 2 min
-     - 20 s
+     - 21 s
      - make cells: sap_drv_x1 and dly_se_x1 only
    * - characterisation, ten cells at four corners
      - 13 min
@@ -48,7 +49,7 @@ are listed in the table below.
      -
    * - ``signoff run`` of saptl, with its four faults
      - 14 min
-     - 132 s
+     - 137 s
      - two cells laid out, the poly_spacing fault planted, the other
        three faults not built
    * - ``signoff run`` of sum, delay and hdr
@@ -61,11 +62,13 @@ are listed in the table below.
      -
    * - total
      - 54 min
-     - 212 s
+     - 351 s
      - whole .ci/run
 
-Every step that is not built yet keeps its share, and signoff/pending lists
-it (apsis:ci_budget_all).
+The run before the case family (commit "make check prints the time of each
+step") took 212 s, with make routes at 16 s for nine cases without drawn
+checks. Every step that is not built yet keeps its share, and
+signoff/pending lists it (apsis:ci_budget_all).
 
 2 Placement
 ===========
@@ -112,4 +115,5 @@ listed in the table below.
 The three took 42.1 s together, against the 60 s that the placement issue
 allows. dly_se_x1 was 15 sites, unproven, after 137 to 160 s with the
 earlier model. Every case in tests/cases places with a proven optimum in
-under 1 s.
+under 1 s. sap_bsa_x1, whose layout is not built yet, places at 28 sites,
+best found, in 21.5 s on one core.
