@@ -24,19 +24,30 @@ std::vector<Rect> n_activ(const Tech& tech, const Skeleton& sk) {
   return out;
 }
 
+// The two devices in the given slots and flips.
+struct Placed {
+  Rules rules = kit_rules();
+  Tech tech{rules};
+  Cell cell = parse_cdl(pair_cell, "pair");
+  Placement pl;
+  Skeleton sk;
+  Placed(std::vector<int> slots, std::vector<bool> flips) {
+    pl.elements = fold(cell, tech.max_width_n(), tech.max_width_p());
+    pl.slot = slots;
+    pl.flip = flips;
+    if (!evaluate(cell, tech, pl)) throw Error("illegal test placement");
+    sk = build_skeleton(cell, tech, pl);
+  }
+};
+
 }  // namespace
 
 TEST_CASE("a break leaves each strip its own ends and contacts", "[skeleton]") {
-  Rules rules = kit_rules();
-  Tech tech(rules);
-  Cell cell = parse_cdl(pair_cell, "pair");
-  Placement pl;
-  pl.elements = fold(cell, tech.max_width_n(), tech.max_width_p());
-  pl.slot = {0, 2};
-  pl.flip = {false, false};
-  REQUIRE(evaluate(cell, tech, pl));
-  Skeleton sk = build_skeleton(cell, tech, pl);
-  Pitch pitch{tech, cell};
+  Placed placed({0, 2}, {false, false});
+  const Tech& tech = placed.tech;
+  const Placement& pl = placed.pl;
+  const Skeleton& sk = placed.sk;
+  Pitch pitch{tech, placed.cell};
 
   // four diffusion contacts, one at each end of each strip
   std::vector<long> contacts;
@@ -62,16 +73,8 @@ TEST_CASE("a break leaves each strip its own ends and contacts", "[skeleton]") {
 }
 
 TEST_CASE("neighbours in adjacent slots share one contact", "[skeleton]") {
-  Rules rules = kit_rules();
-  Tech tech(rules);
-  Cell cell = parse_cdl(pair_cell, "pair");
-  Placement pl;
-  pl.elements = fold(cell, tech.max_width_n(), tech.max_width_p());
-  pl.slot = {0, 1};
-  pl.flip = {true, false};  // VSS faces VSS
-  REQUIRE(evaluate(cell, tech, pl));
-  Skeleton sk = build_skeleton(cell, tech, pl);
+  Placed placed({0, 1}, {true, false});  // VSS faces VSS
   int diffusion = 0;
-  for (const auto& t : sk.terminals) diffusion += t.kind == TerminalKind::Diffusion;
+  for (const auto& t : placed.sk.terminals) diffusion += t.kind == TerminalKind::Diffusion;
   REQUIRE(diffusion == 3);
 }
