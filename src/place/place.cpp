@@ -784,6 +784,7 @@ Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Ele
   if (first_seeded) descend(seeded_row);
   result.proven = descend(z3::expr_vector(ctx));
   result.optimum = result.cost;
+  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
   // A placement that the caller refuses (one that does not route) is
   // excluded, and another is taken: first of the same cost, then with the
@@ -791,10 +792,12 @@ Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Ele
   if (accept) {
     auto limit = [&](int figure, int value) { return guarded(figures[figure].at_most(value)); };
     const Cost optimum = result.cost;
+    const std::string best = "the optimum " + optimum.str() + (result.proven ? " (proven)" : " (best found)");
     int stage = 0;
     while (!accept(result)) {
-      if (++result.refused > kAlternatives) throw Error(cell.name + ": no placement of the first " +
-                                                       std::to_string(kAlternatives) + " alternatives is accepted");
+      if (++result.refused > kAlternatives)
+        throw Error(cell.name + ": no placement of the first " + std::to_string(kAlternatives) +
+                    " alternatives to " + best + " is accepted");
       z3::expr_vector same(ctx);
       for (int e = 0; e < count; ++e) same.push_back(at[e][result.slot[e]]), same.push_back(flip_is(e, result.flip[e]));
       solver.add(!z3::mk_and(same));
@@ -807,13 +810,12 @@ Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Ele
         verdict = decide(bounds);
         if (verdict == 0) ++stage;
       }
-      if (verdict != 1) throw Error(cell.name + ": no other placement within a site of the optimum " + optimum.str());
+      if (verdict != 1) throw Error(cell.name + ": no other placement within a site of " + best);
       take();
     }
   }
 
   result.resources = spent;
-  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   return result;
 }
 

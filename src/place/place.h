@@ -29,7 +29,7 @@ struct Placement {
   int width = 0;       // nm, whole sites
   Cost cost;
   int break_bound_n = 0, break_bound_p = 0;
-  double seconds = 0;
+  double seconds = 0;      // to the best placement, routing of refused ones aside
   unsigned resources = 0;  // z3 resource count spent
   bool proven = false;  // optimum proven within the solver's resource count
   Cost optimum;         // of the best placement, which a caller may refuse
