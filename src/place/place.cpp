@@ -810,7 +810,8 @@ Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Ele
         verdict = decide(bounds);
         if (verdict == 0) ++stage;
       }
-      if (verdict != 1) throw Error(cell.name + ": no other placement within a site of " + best);
+      if (verdict < 0) throw Error(cell.name + ": resource count spent looking for an alternative to " + best);
+      if (verdict == 0) throw Error(cell.name + ": no other placement within a site of " + best);
       take();
     }
   }
