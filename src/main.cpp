@@ -80,6 +80,8 @@ Placement read_placement(const std::string& path, const Cell& cell, const Tech& 
   for (int s : pl.slot)
     if (s < 0) throw Error(path + ": placement misses an element");
   if (!evaluate(cell, tech, pl)) throw Error(path + ": illegal placement");
+  pl.break_bound_n = break_lower_bound(elements, Row::N);
+  pl.break_bound_p = break_lower_bound(elements, Row::P);
   return pl;
 }
 
@@ -107,6 +109,7 @@ int command_cell(const Options& options) {
     Placement pl;
     if (options.reuse) {
       pl = read_placement(options.out + "/" + cell.name + "/placement.txt", cell, tech, elements);
+      print_placement(pl, cell.name);
       if (!routes(pl)) throw Error(refusal);
     } else {
       try {
@@ -116,7 +119,7 @@ int command_cell(const Options& options) {
         throw Error(std::string(error.what()) + "; the router's first refusal: " + refusal);
       }
     }
-    print_placement(pl, cell.name);
+    if (!options.reuse) print_placement(pl, cell.name);
     if (pl.refused > 0)
       std::printf("%-12s %d placements refused by the router, the first with: %s\n", cell.name.c_str(), pl.refused,
                   refusal.c_str());
@@ -143,6 +146,8 @@ int command_place(const Options& options) {
     Cell cell = read_cdl(input);
     Placement pl = place_solver(cell, tech, fold(cell, tech.max_width_n(), tech.max_width_p()));
     print_placement(pl, cell.name);
+    fs::create_directories(options.out + "/" + cell.name);
+    write_placement(options.out + "/" + cell.name + "/placement.txt", pl);
   }
   return 0;
 }

@@ -72,6 +72,7 @@ Tech::Tech(const Rules& r)
       gate_extension(r["gate_extension"]),
       gate_activ_space(r["gate_activ_space"]),
       cont(r["cont_size"]),
+      cont_space(r["cont_space"]),
       cont_activ(r["cont_activ_enclosure"]),
       cont_poly(r["cont_poly_enclosure"]),
       cont_poly_activ(r["cont_poly_activ_space"]),
@@ -106,9 +107,7 @@ Tech::Tech(const Rules& r)
       n_contact_y(r["n_contact_track"]),
       p_contact_y(r["p_contact_track"]),
       gate_contact_y(r["gate_contact_track"]),
-      p_activ_top(r["p_activ_top"]) {
-  r["cont_space"];
-}
+      p_activ_top(r["p_activ_top"]) {}
 
 // Fold limits: an N finger must stay NW.d clear of the well and Cnt.e clear
 // of the gate contacts; a P finger must stay NW.c inside the well.

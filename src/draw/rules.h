@@ -33,7 +33,7 @@ struct Tech {
   const Rules& rules;
   int grid, row_height, site, rail_width;
   int activ_width, activ_space, gate_length_min, gate_space, gate_extension, gate_activ_space;
-  int cont, cont_activ, cont_poly, cont_poly_activ, cont_gate;
+  int cont, cont_space, cont_activ, cont_poly, cont_poly_activ, cont_gate;
   int m1_width, m1_space, m1_endcap;
   long m1_area;
   int via1, via1_space, via1_m1, via1_m1_end, m2_width, m2_space, via1_m2, via1_m2_end;

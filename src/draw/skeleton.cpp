@@ -150,23 +150,46 @@ Skeleton build_skeleton(const Cell& cell, const Tech& tech, const Placement& pl)
   // pads and bars; one gate contact a barred group, on its middle column
   std::vector<std::vector<const Column*>> groups;
   const Column* previous = nullptr;
+  bool barred = false;
   for (const auto& [x, column] : columns) {
-    long gy = tech.gate_contact_y;
-    sk.shapes.push_back(box(layers::poly, x, gy, column.pad_half, tech.gate_pad() / 2, column.net));
     bool bar = previous && previous->net == column.net &&
                (x - column.pad_half) - (previous->x + previous->pad_half) < pitch.poly_gap();
     if (bar) {
-      sk.shapes.push_back({layers::poly, previous->x, gy - tech.gate_pad() / 2, x, gy + tech.gate_pad() / 2, column.net});
       groups.back().push_back(&column);
+      barred = true;
     } else {
       groups.push_back({&column});
     }
     previous = &column;
   }
+
+  // An NMOS-only cell leaves its P row empty, so each gate's poly may run up
+  // into it and be contacted on the track that its pin takes.
+  bool nmos_only = std::none_of(el.begin(), el.end(), [](const Element& e) { return e.row == Row::P; });
+  sk.lifted = nmos_only && !barred;
+  if (sk.lifted) {
+    for (const auto& [x, column] : columns) {
+      Terminal t{column.net, TerminalKind::Gate, Row::N, x, tech.gate_contact_y};
+      t.lift = true;
+      for (const auto& e : el)
+        if (pl.x[&e - &el[0]] == x) t.poly_half = std::max<long>(t.poly_half, pitch.half(e));
+      sk.terminals.push_back(t);
+    }
+    return sk;
+  }
+
   for (const auto& group : groups) {
+    long gy = tech.gate_contact_y;
+    for (std::size_t i = 0; i < group.size(); ++i) {
+      const Column& column = *group[i];
+      sk.shapes.push_back(box(layers::poly, column.x, gy, column.pad_half, tech.gate_pad() / 2, column.net));
+      if (i > 0)
+        sk.shapes.push_back({layers::poly, group[i - 1]->x, gy - tech.gate_pad() / 2, column.x,
+                             gy + tech.gate_pad() / 2, column.net});
+    }
     const Column& middle = *group[(group.size() - 1) / 2];
-    sk.shapes.push_back(box(layers::cont, middle.x, tech.gate_contact_y, half_cont, half_cont, middle.net));
-    sk.terminals.push_back({middle.net, TerminalKind::Gate, Row::N, middle.x, tech.gate_contact_y});
+    sk.shapes.push_back(box(layers::cont, middle.x, gy, half_cont, half_cont, middle.net));
+    sk.terminals.push_back({middle.net, TerminalKind::Gate, Row::N, middle.x, gy});
   }
   return sk;
 }

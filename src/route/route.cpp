@@ -57,6 +57,8 @@ bool clash(const Tech& tech, const Rect& a, const Rect& b) {
   if (a.layer == keepout) return b.layer == layers::metal2 && overlaps(a, b);
   if (b.layer == keepout) return a.layer == layers::metal2 && overlaps(a, b);
   if (!(a.layer == b.layer)) return false;
+  if (a.layer == layers::poly) return spaced(tech.gate_space);
+  if (a.layer == layers::cont) return spaced(tech.cont_space);
   if (a.layer == layers::metal1) return spaced(tech.m1_space);
   if (a.layer == layers::metal2) return spaced(tech.m2_space);
   if (a.layer == layers::via1) {
@@ -204,9 +206,11 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
       if (net.pin && thin)
         for (long cx : options[n][o]) out.push_back(box(layers::metal1, cx, track.y, m1_landing_end, m1_landing_side, net.net));
     }
-    if (net.pin)
-      for (long cx : options[n][o])
-        out.push_back(box(keepout, cx, track.y, m2_half + tech.m2_space - 1, m2_landing_end + tech.m2_space - 1, net.net));
+    // No inner Metal2 crosses an access column within the pin's height.
+    if (net.pin) {
+      long height = net.pin && !thin ? m1_landing_side : m1_half;
+      for (long cx : options[n][o]) out.push_back(box(keepout, cx, track.y, 1, height, net.net));
+    }
     return out;
   };
 
@@ -228,6 +232,21 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     }
     bool trunk_upper = target_layer == layers::metal2;
     long lo = std::min(y, target_y), hi = std::max(y, target_y);
+
+    // A lifted gate takes its contact up to its Metal1 trunk, or keeps it
+    // on the gate row where the trunk is on Metal2 or below the row.
+    if (term.lift) {
+      long half_pad = tech.gate_pad() / 2;
+      bool rise = !up && target_layer == layers::metal1 && target_y >= y;
+      long contact_y = rise ? target_y : y;
+      out.push_back({layers::poly, x - term.poly_half, y - half_pad, x + term.poly_half, contact_y, net});
+      out.push_back(box(layers::poly, x, contact_y, half_pad, half_pad, net));
+      out.push_back(box(layers::cont, x, contact_y, tech.cont / 2, tech.cont / 2, net));
+      if (rise) {
+        out.push_back(box(layers::metal1, x, contact_y, m1_half, pad_end, net));
+        return out;
+      }
+    }
 
     // pad
     if (!up) {
@@ -252,12 +271,20 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
       return out;
     }
 
+    // A Metal2 vertical takes its Via1 endcaps across the wire (M2.c1
+    // allows one side short), so it ends 5 nm past each via and keeps M2.b
+    // to a trunk on the next track.
+    auto landing = [&](long at) { return box(layers::metal2, x, at, m2_landing_end, m2_half, net); };
     out.push_back(via(x, y, net));
-    out.push_back({layers::metal2, x - m2_half, lo - m2_landing_end, x + m2_half, hi + m2_landing_end, net});
+    out.push_back({layers::metal2, x - m2_half, lo - m2_half, x + m2_half, hi + m2_half, net});
+    out.push_back(landing(y));
     cost += 2;
     if (!trunk_upper) {
       if (y == target_y) legal = false;
-      if (static_cast<long>(tech.m2_width) * (hi - lo + 2 * m2_landing_end) < tech.m2_area) legal = false;
+      long area = static_cast<long>(tech.m2_width) * (hi - lo + tech.m2_width) +
+                  2L * (2 * m2_landing_end - tech.m2_width) * tech.m2_width;
+      if (area < tech.m2_area) legal = false;
+      out.push_back(landing(target_y));
       out.push_back(via(x, target_y, net));
       out.push_back(box(layers::metal1, x, target_y, m1_landing_end, m1_landing_side, net));
       cost += 1;
@@ -279,7 +306,7 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     Generator rails;
     rails.shapes.push_back({});
     for (const auto& r : sk.shapes)
-      if (r.layer == layers::metal1) rails.shapes[0].push_back(r);
+      if (r.layer == layers::metal1 || (sk.lifted && r.layer == layers::poly)) rails.shapes[0].push_back(r);
     rails.legal = {true};
     rails.cost = {0};
     rails.length = {0};
@@ -325,7 +352,11 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
       }
       bool legal;
       int cost;
-      g.shapes.push_back(lone ? std::vector<Rect>{} : terminal_shapes(static_cast<int>(k), target_y, target_layer, up, legal, cost));
+      const Terminal& term = sk.terminals[k];
+      if (lone && term.lift)
+        g.shapes.push_back(terminal_shapes(static_cast<int>(k), term.y, layers::metal1, false, legal, cost));
+      else
+        g.shapes.push_back(lone ? std::vector<Rect>{} : terminal_shapes(static_cast<int>(k), target_y, target_layer, up, legal, cost));
       if (lone) legal = !up, cost = 0;
       g.legal.push_back(legal);
       g.cost.push_back(cost);
