@@ -15,7 +15,7 @@ KLAYOUT_PY   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 APT_PACKAGES := cmake g++ make catch2 libtomlplusplus-dev nlohmann-json3-dev python3-venv rsync patch
 
 # Cells that apsis lays out so far; the rest stand in signoff/pending.
-LAYOUT_CELLS := sap_drv_x1 dly_se_x1
+LAYOUT_CELLS := sap_drv_x1 sap_ptn4 dly_se_x1
 CASES        := $(wildcard tests/cases/*.cdl)
 PDK_ROOT     ?= /opt/pdk
 KIT_LEF      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
@@ -61,7 +61,7 @@ signoff: cells
 
 # ---- tests ------------------------------------------------------------------
 unit: apsis
-	cd $(CMAKE_DIR) && KLAYOUT_PY=$(KLAYOUT_PY) ctest --output-on-failure
+	cd $(CMAKE_DIR) && KLAYOUT_PY=$(KLAYOUT_PY) ctest --output-on-failure -j $$(nproc)
 
 enum: apsis
 	$(APSIS) enum $(CASES) $(foreach c,$(LAYOUT_CELLS),cells/$(c)/$(c).cdl) --out $(BUILD)
@@ -74,7 +74,7 @@ routes: apsis
 	@printf '%s\n' $(CASES) | xargs -P $$(nproc) -I{} sh -c \
 	  'name=$$(basename {} .cdl); $(APSIS) cell {} --out $(BUILD)/cases > $(BUILD)/cases/out/$$name.txt 2>&1 || \
 	   echo "$$name: $$(grep "^apsis:" $(BUILD)/cases/out/$$name.txt)" > $(BUILD)/cases/out/$$name.miss'
-	@cat /dev/null $(BUILD)/cases/out/*.miss 2>/dev/null | sort > $(BUILD)/reports/route_misses.txt
+	@find $(BUILD)/cases/out -name '*.miss' -exec cat {} + | sort > $(BUILD)/reports/route_misses.txt
 	@grep -hE '^[a-z0-9_]+ +placement |the optimum' $(BUILD)/cases/out/*.txt | sort > $(BUILD)/reports/case_placements.txt
 	@grep -E 'not proven|best found' $(BUILD)/reports/case_placements.txt > $(BUILD)/reports/placement_misses.txt || true
 	@cat $(BUILD)/reports/case_placements.txt

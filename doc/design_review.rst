@@ -86,8 +86,13 @@ The findings of the first review are listed in the table below.
      - Metal1 tracks over the diffusions, inner horizontal Metal2 under
        OBS, track capacity in tech/sg13g2.rules, folding chosen to keep
        tracks free.
-     - not built yet: route unit case for sap_bsa_x1 at paper and widest
-       sizing, then drc and lvs
+     - Unit tests "the carry stack routes at the paper sizing", "the carry
+       stack at the widest pass devices routes or names its nets" and "the
+       sense latch's channel routes or names its nets". sap_ptn4 routes at
+       both sizes. sap_bsa_x1 at its present schematic does not route, and
+       the error names EN, YB, Y and B. drc and lvs of sap_ptn4 in
+       ``signoff run signoff/saptl.toml``. drc and lvs of sap_bsa_x1 are
+       not built yet.
    * - R6
      - ROOT to S through the five-deep path. S reaches about 0.8 V at
        1.2 V, so its 20 to 80% slew exceeds 20 us.
@@ -118,7 +123,9 @@ The findings of the first review are listed in the table below.
        the uncontacted series gates of sap_bsa_x1 and dly_se_x1.
      - Fault poly_spacing (fails = "drc:dly_se_x1", Gat.b on the replica
        chain of dly_se_x1) in signoff's faults check, and the rule that
-       distinct gates never touch.
+       distinct gates never touch. The patched copy fails drc on
+       dly_se_x1, but the fault stays pending while sap_bsa_x1 has no
+       layout, because the clean run then holds a drc error.
    * - m1
      - The NWell island needs NW.b1 vertically too, so about 8.5 um of the
        width of sap_bsa_x1 holds no PMOS.
@@ -147,8 +154,9 @@ The findings of the first review are listed in the table below.
      - Lower bound given to the placement solver (section 4.2).
      - Unit test "diffusion-break bound of the carry stack" (bound of 3 on
        the sap_ptn4 schematic), and ``apsis place`` printing the breaks of
-       each row beside the bound (sap_ptn4 places with exactly 3). The
-       sap_ptn4 layout is not built yet.
+       each row beside the bound (sap_ptn4 places with exactly 3), and
+       ``make cells``, which prints the same line before sap_ptn4 is
+       routed and drawn.
    * - m5
      - A run with --only ends in SIGNOFF PARTIAL, so the verdict line cannot
        tell a passing loop candidate from a failing one.

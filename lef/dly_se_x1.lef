@@ -17,8 +17,7 @@ MACRO dly_se_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.855 1.600 5.425 1.760 ;
-        RECT 5.135 1.575 5.425 1.785 ;
+        RECT 4.855 1.575 5.425 1.785 ;
     END
   END GO
   PIN PRE
@@ -35,7 +34,9 @@ MACRO dly_se_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 1.155 1.105 1.365 ;
+        RECT 0.180 1.180 1.105 1.340 ;
+        RECT 0.335 1.155 0.625 1.365 ;
+        RECT 0.815 1.155 1.105 1.365 ;
     END
   END EN
   PIN VDD
@@ -100,8 +101,12 @@ MACRO dly_se_x1
       RECT 6.195 0.710 6.355 0.970 ;
       RECT 6.195 0.840 6.355 2.520 ;
     LAYER Metal2 ;
-      RECT 1.355 0.695 1.555 3.085 ;
-      RECT 2.260 1.535 2.460 3.675 ;
+      RECT 1.310 0.740 1.600 0.940 ;
+      RECT 1.310 2.840 1.600 3.040 ;
+      RECT 1.355 0.740 1.555 3.040 ;
+      RECT 2.215 1.580 2.505 1.780 ;
+      RECT 2.215 3.430 2.505 3.630 ;
+      RECT 2.260 1.580 2.460 3.630 ;
   END
 END dly_se_x1
 

@@ -17,7 +17,7 @@ MACRO sap_drv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.520 1.995 1.105 2.205 ;
+        RECT 0.520 1.155 1.105 1.365 ;
     END
   END GO
   PIN ROOT
@@ -25,9 +25,7 @@ MACRO sap_drv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.815 2.415 1.105 2.625 ;
-        RECT 0.815 2.440 1.590 2.600 ;
-        RECT 1.295 2.415 1.585 2.625 ;
+        RECT 0.815 2.415 1.590 2.625 ;
     END
   END ROOT
   PIN PRE
@@ -35,9 +33,9 @@ MACRO sap_drv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.180 1.180 1.250 1.340 ;
-        RECT 0.335 1.155 0.625 1.365 ;
-        RECT 0.815 1.155 1.105 1.365 ;
+        RECT 0.180 2.020 1.250 2.180 ;
+        RECT 0.335 1.995 0.625 2.205 ;
+        RECT 0.815 1.995 1.105 2.205 ;
     END
   END PRE
   PIN VDD
@@ -61,17 +59,17 @@ MACRO sap_drv_x1
   OBS
     LAYER Metal1 ;
       RECT 0.180 0.710 0.340 0.970 ;
-      RECT 0.180 0.840 0.340 1.260 ;
-      RECT 0.180 1.260 0.340 2.940 ;
+      RECT 0.180 0.840 0.340 2.100 ;
+      RECT 0.180 2.100 0.340 2.940 ;
       RECT 0.180 2.810 0.340 3.070 ;
+      RECT 0.520 1.260 0.680 1.680 ;
       RECT 0.520 1.550 0.680 1.810 ;
-      RECT 0.520 1.680 0.680 2.100 ;
       RECT 0.805 0.000 0.965 0.840 ;
       RECT 0.805 0.710 0.965 0.970 ;
       RECT 0.805 2.810 0.965 3.070 ;
       RECT 0.805 2.940 0.965 3.780 ;
-      RECT 1.090 1.260 1.250 1.680 ;
       RECT 1.090 1.550 1.250 1.810 ;
+      RECT 1.090 1.680 1.250 2.100 ;
       RECT 1.430 0.710 1.590 0.970 ;
       RECT 1.430 0.840 1.590 2.520 ;
       RECT 1.430 2.520 1.590 2.940 ;

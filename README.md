@@ -33,7 +33,8 @@ steps of one build are listed below.
 | step | command | writes |
 |---|---|---|
 | place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt |
-| placement only | `apsis place CDL...` | prints width, density, span, breaks beside their bound, solve time, z3 resource count and whether the optimum is proven |
+| route a saved placement | `apsis cell CDL --reuse-placement` | the same, from build/NAME/placement.txt |
+| placement only | `apsis place CDL...` | build/NAME/placement.txt; prints width, density, span, breaks beside their bound, solve time, z3 resource count and whether the optimum is proven |
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt |
 | test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, doc/layout_cases.rst |
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
@@ -48,8 +49,17 @@ in lef/ must equal the rebuilt ones.
 
 ## 3 Status
 
-The cells with layouts are sap_drv_x1 (4 sites) and dly_se_x1 (14 sites),
-both placed with a proven optimum. sap_ptn4 and sap_bsa_x1 have schematics
-only. Placement is bounded by a z3 resource count, never by time, so a cell
-gets the same placement on every run. The times are in doc/budget.rst. Characterisation, the routed carry4 block and the
-benches are not built yet. Every open item is listed in signoff/pending.
+The cells with layouts are sap_drv_x1 (4 sites), sap_ptn4 (29 sites, its
+width bound) and dly_se_x1 (14 sites). sap_drv_x1 and dly_se_x1 are placed
+with a proven optimum. sap_ptn4 is placed at its width bound with the fewest
+diffusion breaks (3), and its density of 7 is the best found, not proven.
+sap_bsa_x1 has a schematic only. Placement is bounded by a z3 resource count,
+never by time, so a cell gets the same placement on every run. The times are
+in doc/budget.rst. Characterisation, the routed carry4 block and the benches
+are not built yet. Every open item is listed in signoff/pending.
+
+A cell with no PMOS leaves its P row empty. Its gate poly then runs up into
+that row, and the router puts each gate contact on the Metal1 track that the
+gate's pin takes, so the track between the rows stays free for the
+diffusion nets. sap_ptn4, with 20 gate inputs over 29 sites, routes only
+this way.
