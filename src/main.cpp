@@ -42,8 +42,9 @@ Options parse(int argc, char** argv, int first) {
 void print_placement(const Placement& pl, const std::string& name) {
   std::string status = pl.proven ? "optimal" : "best found, optimum not proven";
   if (pl.refused > 0) status = "optimum " + pl.optimum.str() + (pl.proven ? " proven" : " not proven");
-  std::printf("%-12s placement %s (%s), breaks N %d (bound %d) P %d (bound %d), %.2f s, %u z3 resources\n",
-              name.c_str(), pl.cost.str().c_str(), status.c_str(),
+  std::printf("%-12s placement %s (%s), width bound %d sites, breaks N %d (bound %d) P %d (bound %d), %.2f s, "
+              "%u z3 resources\n",
+              name.c_str(), pl.cost.str().c_str(), status.c_str(), pl.width_bound,
               pl.breaks(Row::N), pl.break_bound_n, pl.breaks(Row::P), pl.break_bound_p, pl.seconds, pl.resources);
 }
 
@@ -80,6 +81,7 @@ Placement read_placement(const std::string& path, const Cell& cell, const Tech& 
   for (int s : pl.slot)
     if (s < 0) throw Error(path + ": placement misses an element");
   if (!evaluate(cell, tech, pl)) throw Error(path + ": illegal placement");
+  pl.width_bound = width_lower_bound(cell, tech, elements);
   pl.break_bound_n = break_lower_bound(elements, Row::N);
   pl.break_bound_p = break_lower_bound(elements, Row::P);
   return pl;

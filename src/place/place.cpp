@@ -596,6 +596,7 @@ Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Ele
   // The search starts from the order of the row that sets the width bound.
   std::vector<RowStep> hint;
   const int width_bound = extent_lower_bound(pitch, tech, el, hint);
+  result.width_bound = (width_bound * g + tech.site - 1) / tech.site;
   std::vector<int> seed_slot(count, -1);
   std::vector<bool> seed_flip(count, false);
   for (int slot = 0, i = 0; i < static_cast<int>(hint.size()); ++i, ++slot) {
@@ -868,6 +869,7 @@ Placement place_enumerate(const Cell& cell, const Tech& tech, const std::vector<
       if (!found || trial.cost < best.cost) best = trial, found = true;
     }
   if (!found) throw Error(cell.name + ": no legal placement exists");
+  best.width_bound = width_lower_bound(cell, tech, el);
   best.break_bound_n = break_lower_bound(el, Row::N);
   best.break_bound_p = break_lower_bound(el, Row::P);
   best.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();

@@ -28,6 +28,7 @@ struct Placement {
   std::vector<int> x;  // gate centre, nm
   int width = 0;       // nm, whole sites
   Cost cost;
+  int width_bound = 0;  // sites
   int break_bound_n = 0, break_bound_p = 0;
   double seconds = 0;      // to the best placement, routing of refused ones aside
   unsigned resources = 0;  // z3 resource count spent

@@ -102,6 +102,7 @@ TEST_CASE("the width bound never exceeds a solved width", "[place]") {
     INFO(name << ": bound " << width_lower_bound(f.cell, f.tech, f.elements) << ", solved " << solved.cost.str());
     REQUIRE(solved.proven);
     REQUIRE(width_lower_bound(f.cell, f.tech, f.elements) <= solved.cost.width_sites);
+    REQUIRE(solved.width_bound == width_lower_bound(f.cell, f.tech, f.elements));
   }
 }
 

@@ -34,7 +34,7 @@ steps of one build are listed below.
 |---|---|---|
 | place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt |
 | route a saved placement | `apsis cell CDL --reuse-placement` | the same, from build/NAME/placement.txt |
-| placement only | `apsis place CDL...` | build/NAME/placement.txt; prints width, density, span, breaks beside their bound, solve time, z3 resource count and whether the optimum is proven |
+| placement only | `apsis place CDL...` | build/NAME/placement.txt; prints width, density and span, the width and the breaks of each row beside their lower bounds, solve time, z3 resource count and whether the optimum is proven |
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt |
 | test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, doc/layout_cases.rst |
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
