@@ -127,8 +127,9 @@ int command_cell(const Options& options) {
                   refusal.c_str());
     fs::create_directories(options.out + "/" + cell.name);
     write_placement(options.out + "/" + cell.name + "/placement.txt", pl);
-    std::printf("%-12s routing %zu nets, %d Metal2 shapes, %d Via1 cuts, solved in %.2f s\n", cell.name.c_str(),
-                routing.nets.size(), routing.metal2_shapes, routing.via_cuts, routing.seconds);
+    std::printf("%-12s routing %zu nets, %d Metal2 shapes, %d Via1 cuts (%s), solved in %.2f s, %u z3 resources\n",
+                cell.name.c_str(), routing.nets.size(), routing.metal2_shapes, routing.via_cuts,
+                routing.proven ? "optimal" : "best found, optimum not proven", routing.seconds, routing.resources);
     Drawing drawing = draw(cell, tech, sk, routing);
 
     fs::create_directories(options.out + "/gds");

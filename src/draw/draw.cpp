@@ -58,9 +58,11 @@ Drawing draw(const Cell& cell, const Tech& tech, const Skeleton& sk, const Routi
   for (const auto& r : sk.shapes) out.structure.rects.push_back(r);
   for (const auto& r : routing.shapes) out.structure.rects.push_back(r);
 
-  // pins and labels
+  // pins and labels; the skeleton's only other Metal1 is an island's strap
   for (const auto& r : sk.shapes)
-    if (r.layer == layers::metal1) {
+    if (r.layer == layers::metal1 && !cell.is_supply(r.net)) out.abstract.obstruct.push_back(r);
+  for (const auto& r : sk.shapes)
+    if (r.layer == layers::metal1 && cell.is_supply(r.net)) {
       Rect pin = r;
       pin.layer = layers::metal1_pin;
       out.structure.rects.push_back(pin);

@@ -107,7 +107,15 @@ Tech::Tech(const Rules& r)
       n_contact_y(r["n_contact_track"]),
       p_contact_y(r["p_contact_track"]),
       gate_contact_y(r["gate_contact_track"]),
-      p_activ_top(r["p_activ_top"]) {}
+      p_activ_top(r["p_activ_top"]),
+      activ_area(r.area("activ_area")),
+      nwell_tie(r["nwell_tie_enclosure"]),
+      nwell_other(r["nwell_space_other_net"]),
+      psd_space(r["psd_space"]),
+      psd_ntie(r["psd_ntie_space"]),
+      psd_gate(r["psd_gate_enclosure"]),
+      island_bottom(r["island_bottom"]),
+      island_top(r["island_top"]) {}
 
 // Fold limits: an N finger must stay NW.d clear of the well and Cnt.e clear
 // of the gate contacts; a P finger must stay NW.c inside the well.

@@ -42,6 +42,8 @@ struct Tech {
   int tap_height, tap_cont_offset, track_y, track_x;
   int nwell_activ, nwell_nplus, psd_activ;
   int n_contact_y, p_contact_y, gate_contact_y, p_activ_top;
+  long activ_area;
+  int nwell_tie, nwell_other, psd_space, psd_ntie, psd_gate, island_bottom, island_top;
 
   // derived figures
   int gate_pad() const { return cont + 2 * cont_poly; }

@@ -25,6 +25,129 @@ Span channel(const Tech& tech, const Pitch& pitch, const Element& e) {
 
 Span merge(Span a, Span b) { return {std::min(a.lo, b.lo), std::max(a.hi, b.hi)}; }
 
+// Rails, taps, implants and the VDD NWell over the whole width, the NWell
+// and the PMOS implant stopping at nwell_end where an island needs room.
+void add_template(Skeleton& sk, const Tech& tech, long nwell_end) {
+  const long w = sk.width, h = tech.row_height, half_cont = tech.cont / 2;
+  sk.shapes.push_back({layers::boundary, 0, 0, w, h, ""});
+  if (nwell_end < 0) {
+    sk.shapes.push_back({layers::nwell, -tech.nwell_overhang, tech.nwell_bottom, w + tech.nwell_overhang, tech.nwell_top, ""});
+    sk.shapes.push_back({layers::psd, -tech.psd_overhang, tech.psd_bottom, w + tech.psd_overhang, tech.psd_top, ""});
+  } else {
+    long cut_top = tech.island_top + tech.nwell_other;
+    sk.shapes.push_back({layers::nwell, -tech.nwell_overhang, tech.nwell_bottom, nwell_end, tech.nwell_top, ""});
+    sk.shapes.push_back({layers::nwell, nwell_end, cut_top, w + tech.nwell_overhang, tech.nwell_top, ""});
+    sk.shapes.push_back({layers::psd, -tech.psd_overhang, tech.psd_bottom, nwell_end, tech.psd_top, ""});
+  }
+  sk.shapes.push_back({layers::psd, -tech.psd_overhang, -tech.psd_tap_half, w + tech.psd_overhang, tech.psd_tap_half, ""});
+  for (long rail_y : {0L, h}) {
+    std::string net = rail_y == 0 ? "VSS" : "VDD";
+    sk.shapes.push_back({layers::metal1, 0, rail_y - tech.rail_width / 2, w, rail_y + tech.rail_width / 2, net});
+    sk.shapes.push_back({layers::activ, 0, rail_y - tech.tap_height / 2, w, rail_y + tech.tap_height / 2, net});
+    for (long cx = tech.tap_cont_offset; cx + half_cont <= w; cx += tech.site)
+      sk.shapes.push_back(box(layers::cont, cx, rail_y, half_cont, half_cont, net));
+  }
+}
+
+long up(long value, long step) { return (value + step - 1) / step * step; }
+
+// The island devices after the rows: fingers under one poly gate with its
+// contact on the gate row, source and drain contacts and the well tie on one
+// Metal1 strap, and the island's own NWell. The VDD NWell ends NW.b1 short
+// of the island, and the cell ends NW.b1 past it, so a neighbour's NWell
+// keeps the same distance. Returns where the VDD NWell ends, or -1.
+long add_island(Skeleton& sk, const Cell& cell, const Tech& tech) {
+  std::vector<const Device*> devices;
+  for (const auto& d : cell.devices)
+    if (in_island(d)) devices.push_back(&d);
+  if (devices.empty()) return -1;
+  if (devices.size() > 1) throw Error(cell.name + ": only one device in an NWell island is supported");
+  const Device& cap = *devices.front();
+  if (cap.drain != cap.source || cap.drain != cap.bulk)
+    throw Error(cell.name + ": " + cap.name + " in an island must have drain, source and body on one net");
+
+  const long g = tech.grid, half_cont = tech.cont / 2;
+  const std::string& well = cap.bulk;
+
+  // Rows' Activ ends, and the island's left edge from them
+  long n_end = 0, p_end = 0;
+  for (const auto& r : sk.shapes) {
+    if (!(r.layer == layers::activ)) continue;
+    long& end = r.y0 >= tech.nwell_bottom ? p_end : n_end;
+    end = std::max(end, r.x1);
+  }
+  long left = up(std::max(n_end + tech.nwell_nplus, p_end + tech.nwell_activ + tech.nwell_other), g);
+
+  // finger height, the pSD gate enclosure keeping pSD.b to the tap strip
+  long activ_top = tech.island_top - tech.nwell_activ;
+  long activ_floor = std::max<long>(tech.island_bottom + tech.nwell_activ,
+                                    tech.psd_tap_half + tech.psd_space + tech.psd_gate);
+  long tallest = (activ_top - activ_floor) / g * g;
+  long reach = half_cont + tech.cont_activ;
+  int fingers = static_cast<int>((cap.width + tallest - 1) / tallest);
+  while (fingers <= cap.width / g && (cap.width % fingers != 0 || (cap.width / fingers) % g != 0)) ++fingers;
+  long finger = cap.width / fingers;
+  if (cap.width % fingers != 0 || finger < 2 * reach)
+    throw Error(cell.name + ": " + cap.name + " does not fold into island fingers of " + std::to_string(2 * reach) +
+                " to " + std::to_string(tallest) + " nm on the grid");
+  long activ_bottom = activ_top - finger;
+
+  // strip: end contact, gate, shared contact, gate, ..., end contact
+  long outer = tech.cont_activ + tech.cont + tech.cont_gate;
+  long inner = 2 * tech.cont_gate + tech.cont;
+  long activ_left = left + tech.nwell_activ;
+  long activ_right = activ_left + 2 * outer + fingers * cap.length + (fingers - 1) * inner;
+  long contact_y = (activ_bottom + activ_top) / 2 / g * g;
+  sk.shapes.push_back({layers::activ, activ_left, activ_bottom, activ_right, activ_top, well});
+
+  long gy = tech.gate_contact_y, pad = tech.gate_pad() / 2;
+  long x = activ_left + outer;
+  std::vector<long> contacts = {activ_left + outer - tech.cont_gate - half_cont};
+  for (int f = 0; f < fingers; ++f) {
+    sk.shapes.push_back({layers::poly, x, activ_bottom - tech.gate_extension, x + cap.length, gy + pad, cap.gate});
+    x += cap.length;
+    contacts.push_back(x + tech.cont_gate + half_cont);
+    x += inner;
+  }
+  long first_gate = activ_left + outer, last_gate = x - inner;
+  sk.shapes.push_back({layers::poly, first_gate, gy - pad, last_gate, gy + pad, cap.gate});
+  long gate_x = up((first_gate + last_gate) / 2 - g + 1, g);
+  sk.shapes.push_back(box(layers::cont, gate_x, gy, half_cont, half_cont, cap.gate));
+  sk.terminals.push_back({cap.gate, TerminalKind::Gate, Row::N, gate_x, gy});
+
+  // pSD around the strip and its gates
+  sk.shapes.push_back({layers::psd, activ_left - tech.psd_activ, activ_bottom - tech.psd_gate,
+                       activ_right + tech.psd_activ, activ_top + tech.psd_gate, ""});
+
+  // well tie beside the strip, outside the pSD
+  long tie_left = up(activ_right + tech.psd_activ + tech.psd_ntie, g);
+  tie_left = std::max(tie_left, activ_right + tech.activ_space);
+  long tie_right = tie_left + std::max(2 * reach, up(tech.activ_area / (2 * reach), g));
+  sk.shapes.push_back({layers::activ, tie_left, contact_y - reach, tie_right, contact_y + reach, well});
+  contacts.push_back(tie_right - reach);
+
+  // contacts on one Metal1 strap, reached by the router at the well tie,
+  // which has no gate contact above it
+  // The strap reaches up over the next Metal1 track where it would stand
+  // closer than M1.b to a trunk there, and the router starts on that track.
+  long pad_end = half_cont + tech.m1_endcap;
+  long strap_top = contact_y + pad_end;
+  long next_track = tech.n_contact_y + (contact_y - tech.n_contact_y) / tech.track_y * tech.track_y + tech.track_y;
+  long m1_half = tech.m1_width / 2;
+  long terminal_y = contact_y;
+  if (next_track - m1_half - strap_top < tech.m1_space) strap_top = next_track + m1_half, terminal_y = next_track;
+  for (long cx : contacts) sk.shapes.push_back(box(layers::cont, cx, contact_y, half_cont, half_cont, well));
+  sk.shapes.push_back({layers::metal1, contacts.front() - pad_end, contact_y - pad_end, contacts.back() + pad_end,
+                       strap_top, well});
+  sk.terminals.push_back({well, TerminalKind::Diffusion, Row::N, contacts.back(), terminal_y});
+
+  // island NWell, and the cell width that keeps NW.b1 to a neighbour
+  long island_right = up(tie_right + tech.nwell_tie, g);
+  sk.shapes.push_back({layers::nwell, left, tech.island_bottom, island_right, tech.island_top, well});
+  sk.width = up(island_right + tech.nwell_other + tech.nwell_overhang, tech.site);
+  return left - tech.nwell_other;
+}
+
 }  // namespace
 
 Skeleton build_skeleton(const Cell& cell, const Tech& tech, const Placement& pl) {
@@ -34,22 +157,8 @@ Skeleton build_skeleton(const Cell& cell, const Tech& tech, const Placement& pl)
   sk.supplies = {"VSS", "VDD"};
   Pitch pitch{tech, cell};
   const auto& el = pl.elements;
-  const long w = pl.width, h = tech.row_height;
   const long half_cont = tech.cont / 2;
   const long activ_pad = half_cont + tech.cont_activ;
-
-  // template
-  sk.shapes.push_back({layers::boundary, 0, 0, w, h, ""});
-  sk.shapes.push_back({layers::nwell, -tech.nwell_overhang, tech.nwell_bottom, w + tech.nwell_overhang, tech.nwell_top, ""});
-  sk.shapes.push_back({layers::psd, -tech.psd_overhang, tech.psd_bottom, w + tech.psd_overhang, tech.psd_top, ""});
-  sk.shapes.push_back({layers::psd, -tech.psd_overhang, -tech.psd_tap_half, w + tech.psd_overhang, tech.psd_tap_half, ""});
-  for (long rail_y : {0L, h}) {
-    std::string net = rail_y == 0 ? "VSS" : "VDD";
-    sk.shapes.push_back({layers::metal1, 0, rail_y - tech.rail_width / 2, w, rail_y + tech.rail_width / 2, net});
-    sk.shapes.push_back({layers::activ, 0, rail_y - tech.tap_height / 2, w, rail_y + tech.tap_height / 2, net});
-    for (long cx = tech.tap_cont_offset; cx + half_cont <= w; cx += tech.site)
-      sk.shapes.push_back(box(layers::cont, cx, rail_y, half_cont, half_cont, net));
-  }
 
   // diffusion strips, row by row
   for (Row row : {Row::N, Row::P}) {
@@ -175,7 +284,7 @@ Skeleton build_skeleton(const Cell& cell, const Tech& tech, const Placement& pl)
         if (pl.x[&e - &el[0]] == x) t.poly_half = std::max<long>(t.poly_half, pitch.half(e));
       sk.terminals.push_back(t);
     }
-    return sk;
+    groups.clear();
   }
 
   for (const auto& group : groups) {
@@ -191,6 +300,9 @@ Skeleton build_skeleton(const Cell& cell, const Tech& tech, const Placement& pl)
     sk.shapes.push_back(box(layers::cont, middle.x, gy, half_cont, half_cont, middle.net));
     sk.terminals.push_back({middle.net, TerminalKind::Gate, Row::N, middle.x, gy});
   }
+
+  long nwell_end = add_island(sk, cell, tech);
+  add_template(sk, tech, nwell_end);
   return sk;
 }
 

@@ -155,9 +155,12 @@ Cell read_cdl(const std::string& path) {
   return parse_cdl(buffer.str(), path);
 }
 
+bool in_island(const Device& device) { return device.row == Row::P && device.bulk != "VDD"; }
+
 std::vector<Element> fold(const Cell& cell, int max_width_n, int max_width_p) {
   std::vector<Element> elements;
   for (const auto& device : cell.devices) {
+    if (in_island(device)) continue;
     int limit = device.row == Row::N ? max_width_n : max_width_p;
     int fingers = (device.width + limit - 1) / limit;
     if (device.width % fingers != 0)

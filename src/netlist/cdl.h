@@ -50,6 +50,10 @@ struct Element {
   int length = 0;
 };
 
+// A PMOS whose body is not VDD sits in an NWell island of its own, outside
+// the rows; fold leaves it out.
+bool in_island(const Device& device);
+
 Cell read_cdl(const std::string& path);
 Cell parse_cdl(const std::string& text, const std::string& origin);
 std::vector<Element> fold(const Cell& cell, int max_width_n, int max_width_p);

@@ -802,17 +802,23 @@ Placement place_solver(const Cell& cell, const Tech& tech, const std::vector<Ele
       z3::expr_vector same(ctx);
       for (int e = 0; e < count; ++e) same.push_back(at[e][result.slot[e]]), same.push_back(flip_is(e, result.flip[e]));
       solver.add(!z3::mk_and(same));
+      // A stage whose count runs out gives way to the next, as one that has
+      // no placement left does.
       int verdict = 0;
-      while (verdict == 0 && stage < 4) {
+      bool undecided = false;
+      while (verdict != 1 && stage < 4) {
+        budget = std::max(budget, spent) + kAlternativeResources;
         z3::expr_vector bounds(ctx);
         bounds.push_back(limit(0, optimum.width_sites + (stage == 3 ? 1 : 0)));
         if (stage < 2) bounds.push_back(limit(1, optimum.density));
         if (stage < 1) bounds.push_back(limit(2, optimum.span));
         verdict = decide(bounds);
-        if (verdict == 0) ++stage;
+        undecided = undecided || verdict < 0;
+        if (verdict != 1) ++stage;
       }
-      if (verdict < 0) throw Error(cell.name + ": resource count spent looking for an alternative to " + best);
-      if (verdict == 0) throw Error(cell.name + ": no other placement within a site of " + best);
+      if (verdict != 1 && undecided)
+        throw Error(cell.name + ": no alternative to " + best + " found within the resource count");
+      if (verdict != 1) throw Error(cell.name + ": no other placement within a site of " + best);
       take();
     }
   }

@@ -77,8 +77,11 @@ int width_lower_bound(const Cell& cell, const Tech& tech, const std::vector<Elem
 // Total z3 resource count of one placement.
 constexpr unsigned kPlacementResources = 60000000u;
 
-// Placements refused before the search gives up.
+// Placements refused before the search gives up, and the z3 resource count
+// added for each stage of the search for the next, so that a placement
+// whose search spent its count can still give way.
 constexpr int kAlternatives = 8;
+constexpr unsigned kAlternativeResources = 10000000u;
 
 // slots = 0 takes the default column count. accept, where given, may refuse
 // a placement, and the next best is taken.

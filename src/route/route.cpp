@@ -77,7 +77,7 @@ bool clash(const Tech& tech, const std::vector<Rect>& a, const std::vector<Rect>
 
 }  // namespace
 
-Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
+static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk, bool stubs) {
   auto start = std::chrono::steady_clock::now();
   Routing result;
   const long h = tech.row_height;
@@ -114,6 +114,7 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
   // pin access candidates
   const long site_count = sk.width / tech.track_x;
   std::vector<std::vector<std::vector<long>>> options(result.nets.size());
+  std::vector<std::vector<int>> stub_side(result.nets.size());  // 0 on the trunk, else the stub's side
   for (std::size_t n = 0; n < result.nets.size(); ++n) {
     auto& net = result.nets[n];
     if (!net.pin) continue;
@@ -132,7 +133,23 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
       std::vector<long> xs;
       for (int p = 0; p < points; ++p) xs.push_back((ranked[r].second + p) * tech.track_x);
       options[n].push_back(xs);
+      stub_side[n].push_back(0);
     }
+    // An output may run on Metal2 and end in a Metal1 stub past its last
+    // terminal on either side, the access columns clear of the Metal2.
+    if (!net.output || !stubs) continue;
+    const long clear = tech.via1 / 2 + tech.via1_m2_end;
+    for (int side : {1, -1})
+      for (int step = 0; step < 2; ++step) {
+        long edge = side > 0 ? hi + clear : lo - clear;
+        long first = side > 0 ? edge / tech.track_x + 1 + step : (edge - 1) / tech.track_x - step;
+        std::vector<long> xs;
+        for (int p = 0; p < points; ++p) xs.push_back((first + side * p) * tech.track_x);
+        std::sort(xs.begin(), xs.end());
+        if (xs.front() < tech.track_x || xs.back() > (site_count - 1) * tech.track_x) continue;
+        options[n].push_back(xs);
+        stub_side[n].push_back(side);
+      }
   }
 
   // variables
@@ -167,17 +184,19 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     const Track& track = result.tracks[t];
     std::vector<Rect> out;
     legal = true;
-    if (net.pin && !(track.layer == layers::metal1)) legal = false;
+    bool upper = track.layer == layers::metal2;
+    int stub = net.pin ? stub_side[n][o] : 0;
+    if (net.pin && upper != (stub != 0)) legal = false;
+    if (stub != 0 && thin) legal = false;
     if (net.terminals.size() < 2 && !net.pin) {
       legal = legal && choice == 0;
       return out;
     }
     if (!net.pin && (o != 0 || thin)) legal = false;
     long lo = 1L << 40, hi = -(1L << 40);
-    bool upper = track.layer == layers::metal2;
     long end = upper ? m2_landing_end : m1_half;
     for (int k : net.terminals) lo = std::min(lo, sk.terminals[k].x - end), hi = std::max(hi, sk.terminals[k].x + end);
-    if (net.pin)
+    if (net.pin && stub == 0)
       for (long cx : options[n][o]) lo = std::min(lo, cx - m1_landing_end), hi = std::max(hi, cx + m1_landing_end);
     // A trunk alone meets the minimum area of its layer.
     {
@@ -198,6 +217,20 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     if (lo < margin || hi > sk.width - margin) legal = false;
     if (upper) {
       out.push_back({layers::metal2, lo, track.y - m2_half, hi, track.y + m2_half, net.net});
+      if (stub != 0) {
+        // via at the trunk's last terminal, Metal1 stub out to the columns
+        long via_x = stub > 0 ? hi - m2_landing_end : lo + m2_landing_end;
+        const auto& xs = options[n][o];
+        long s0 = std::min(via_x, xs.front()) - m1_landing_end, s1 = std::max(via_x, xs.back()) + m1_landing_end;
+        long least = tech.m1_area / (2 * m1_landing_side);
+        if (s1 - s0 < least) (stub > 0 ? s1 : s0) += stub * ((least - (s1 - s0) + tech.grid - 1) / tech.grid * tech.grid);
+        out.push_back(via(via_x, track.y, net.net));
+        out.push_back({layers::metal1, s0, track.y - m1_landing_side, s1, track.y + m1_landing_side, net.net});
+        for (long cx : xs)
+          if (cx > lo && cx < hi) legal = false;
+        long m1_margin = (tech.m1_space / 2 + tech.grid - 1) / tech.grid * tech.grid;
+        if (s0 < m1_margin || s1 > sk.width - m1_margin) legal = false;
+      }
     } else {
       // A pin is either wide enough for a Via1 along its length, or thin
       // with landing pads at its access points.
@@ -208,7 +241,7 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     }
     // No inner Metal2 crosses an access column within the pin's height.
     if (net.pin) {
-      long height = net.pin && !thin ? m1_landing_side : m1_half;
+      long height = !thin ? m1_landing_side : m1_half;
       for (long cx : options[n][o]) out.push_back(box(keepout, cx, track.y, 1, height, net.net));
     }
     return out;
@@ -368,8 +401,6 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
 
   // z3 model
   z3::context ctx;
-  z3::params params(ctx);
-  params.set("rlimit", 400000000u);
   std::vector<z3::expr> vars;
   for (std::size_t v = 0; v < model.domain.size(); ++v) vars.push_back(ctx.int_const(("v" + std::to_string(v)).c_str()));
   std::vector<z3::expr> guards;
@@ -419,7 +450,7 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
   // feasibility, with the conflicting nets on failure
   z3::solver solver(ctx);
   z3::params core_params(ctx);
-  core_params.set("rlimit", 400000000u);
+  core_params.set("rlimit", kRoutingResources);
   core_params.set("core.minimize", true);
   solver.set(core_params);
   for (const auto& c : hard) solver.add(c);
@@ -440,9 +471,13 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
   }
   if (verdict != z3::sat) throw Error(cell.name + ": routing undecided (" + solver.reason_unknown() + ")");
 
-  // optimisation
+  // Optimisation: Metal2 shapes and Via1 cuts, then wire length, within one
+  // z3 resource count. Where the count runs out first, the best routing
+  // found so far stands, which z3 keeps as the optimiser's model.
   z3::optimize opt(ctx);
-  opt.set(params);
+  z3::params limit(ctx);
+  limit.set("rlimit", kRoutingResources);
+  opt.set(limit);
   for (const auto& c : hard) opt.add(c);
   for (const auto& [clause, owners] : guarded) opt.add(clause);
   z3::expr cost = ctx.int_val(0), length = ctx.int_val(0);
@@ -455,8 +490,24 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
     }
   opt.minimize(cost);
   opt.minimize(length);
-  if (opt.check() != z3::sat) throw Error(cell.name + ": routing optimisation undecided");
-  z3::model m = opt.get_model();
+  auto outcome = opt.check();
+  if (outcome == z3::unsat) throw Error(cell.name + ": routing optimisation found no routing");
+  result.proven = outcome == z3::sat;
+  z3::model m = result.proven ? opt.get_model() : solver.get_model();
+  if (!result.proven) {
+    try {
+      z3::model best = opt.get_model();
+      bool complete = true;
+      for (const auto& v : vars) complete = complete && best.eval(v, false).is_numeral();
+      if (complete) m = best;
+    } catch (const z3::exception&) {
+    }
+  }
+  {
+    z3::stats stats = opt.statistics();
+    for (unsigned i = 0; i < stats.size(); ++i)
+      if (stats.key(i) == "rlimit count") result.resources = stats.uint_value(i);
+  }
   std::vector<int> value(model.domain.size());
   for (std::size_t v = 0; v < model.domain.size(); ++v) value[v] = m.eval(vars[v], true).get_numeral_int();
 
@@ -485,6 +536,21 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
       result.nets[g.net].lo = g.shapes[idx][0].x0;
       result.nets[g.net].hi = g.shapes[idx][0].x1;
     }
+  }
+  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  return result;
+}
+
+// Outputs take a Metal2 trunk with a Metal1 stub only where a cell does not
+// route without, because the larger model takes two to three times as long.
+Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
+  auto start = std::chrono::steady_clock::now();
+  Routing result;
+  try {
+    result = route_once(cell, tech, sk, false);
+  } catch (const Error& error) {
+    if (std::string(error.what()).find("routing is unsatisfiable") == std::string::npos) throw;
+    result = route_once(cell, tech, sk, true);
   }
   result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   return result;

@@ -35,7 +35,12 @@ struct Routing {
   std::vector<Rect> pins;   // Metal1 pin shapes with their nets
   int metal2_shapes = 0, via_cuts = 0;
   double seconds = 0;
+  unsigned resources = 0;  // z3 resource count of the optimisation
+  bool proven = false;     // optimum proven within the count
 };
+
+// z3 resource count of the feasibility check, and again of the optimisation.
+constexpr unsigned kRoutingResources = 400000000u;
 
 Routing route(const Cell& cell, const Tech& tech, const Skeleton& skeleton);
 

@@ -78,3 +78,54 @@ TEST_CASE("neighbours in adjacent slots share one contact", "[skeleton]") {
   for (const auto& t : placed.sk.terminals) diffusion += t.kind == TerminalKind::Diffusion;
   REQUIRE(diffusion == 3);
 }
+
+TEST_CASE("a PMOS with its body off VDD gets an NWell island of its own", "[skeleton]") {
+  Rules rules = kit_rules();
+  Tech tech(rules);
+  Cell cell = read_cdl(source_path("tests/cases/boost_island.cdl"));
+  auto elements = fold(cell, tech.max_width_n(), tech.max_width_p());
+  for (const auto& e : elements) REQUIRE(e.device != "MPCB");
+  Placement pl = place_solver(cell, tech, elements);
+  Skeleton sk = build_skeleton(cell, tech, pl);
+
+  const Rect* island = nullptr;
+  long vdd_well_end = 0;
+  for (const auto& r : sk.shapes) {
+    if (!(r.layer == layers::nwell)) continue;
+    if (r.net == "NN") island = &r;
+    else if (r.y0 == tech.nwell_bottom) vdd_well_end = r.x1;
+  }
+  REQUIRE(island != nullptr);
+  REQUIRE(island->y0 == tech.island_bottom);
+  REQUIRE(island->y1 == tech.island_top);
+  // NW.b1 to the VDD NWell on the left and to a neighbour's on the right
+  REQUIRE(island->x0 - vdd_well_end == tech.nwell_other);
+  REQUIRE(sk.width - island->x1 >= tech.nwell_other + tech.nwell_overhang);
+  REQUIRE(sk.width % tech.site == 0);
+  REQUIRE(sk.width > pl.width);
+
+  // 0.98 um folds into two fingers of 0.49 um under one gate net
+  int gates = 0;
+  for (const auto& r : sk.shapes)
+    if (r.layer == layers::poly && r.net == "NB" && r.height() > r.width()) ++gates;
+  REQUIRE(gates == 2);
+  int terminals = 0;
+  for (const auto& t : sk.terminals) terminals += t.net == "NN" && t.y > tech.n_contact_y && t.y < tech.gate_contact_y;
+  REQUIRE(terminals == 1);
+}
+
+TEST_CASE("an island device that is no capacitor or does not fold is refused", "[skeleton]") {
+  Rules rules = kit_rules();
+  Tech tech(rules);
+  auto build = [&](const std::string& device) {
+    Cell cell = parse_cdl(".SUBCKT bad A Y VDD VSS\n*.PININFO A:I Y:O VDD:B VSS:B\n"
+                          "MN1 Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u\n" + device + "\n.ENDS\n", "bad");
+    Placement pl = place_solver(cell, tech, fold(cell, tech.max_width_n(), tech.max_width_p()));
+    return build_skeleton(cell, tech, pl);
+  };
+  REQUIRE_THROWS_AS(build("MC Y A A Y sg13_lv_pmos w=0.98u l=1.24u"), Error);
+  // two fingers of 0.30 um hold a contact each, 0.295 um do not
+  REQUIRE_NOTHROW(build("MC Y A Y Y sg13_lv_pmos w=0.60u l=1.24u"));
+  REQUIRE_THROWS_AS(build("MC Y A Y Y sg13_lv_pmos w=0.59u l=1.24u"), Error);
+  REQUIRE_NOTHROW(build("MC Y A Y Y sg13_lv_pmos w=0.49u l=1.24u"));
+}
