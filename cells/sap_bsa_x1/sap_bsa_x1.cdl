@@ -9,19 +9,24 @@ MPPA  A    EN   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
 MPPB  B    EN   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * cross-coupled latch
+* The latch and input NMOS use L = 0.25 um because a longer channel is far
+* stronger below threshold. The latch must resolve on the boost alone, before
+* DONE turns MN4 on and resets NB.
 MPLA  A    B    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
 MPLB  B    A    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
-MNLA  A    B    TA   VSS sg13_lv_nmos w=0.15u l=0.13u
-MNLB  B    A    TB   VSS sg13_lv_nmos w=0.15u l=0.13u
+MNLA  A    B    TA   VSS sg13_lv_nmos w=0.15u l=0.25u
+MNLB  B    A    TB   VSS sg13_lv_nmos w=0.15u l=0.25u
 
 * input pair
-MN1   TA   S    NB   VSS sg13_lv_nmos w=0.15u l=0.13u
-MN2   TB   SB   NB   VSS sg13_lv_nmos w=0.15u l=0.13u
+MN1   TA   S    NB   VSS sg13_lv_nmos w=0.15u l=0.25u
+MN2   TB   SB   NB   VSS sg13_lv_nmos w=0.15u l=0.25u
 
 * output inverters
-MPY   Y    A    VDD  VDD sg13_lv_pmos w=0.56u l=0.13u
+* With 0.56 um PMOS the winning output at tt, 1.2 V stayed below 90% of VDD
+* up to a differential of 15% of VDD, against 12% with 0.30 um.
+MPY   Y    A    VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
 MNY   Y    A    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
-MPYB  YB   B    VDD  VDD sg13_lv_pmos w=0.56u l=0.13u
+MPYB  YB   B    VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
 MNYB  YB   B    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * completion NOR
@@ -39,9 +44,10 @@ MPN   NN   EN   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
 MNN   NN   EN   NL1  VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * boost limiter
-* The long-channel stack slows the fall of NN above about 0.6 V, so MN3
-* bleeds off most of the boost and NB stays above -0.33 V at 1.32 V. Below
-* threshold these devices are far stronger than MNN and leave the boost intact.
+* Without this stack NB fell to -0.45 V at tt, 1.32 V in benches/bsa.sp. The
+* long-channel stack slows the fall of NN above about 0.6 V, so MN3 bleeds off
+* most of the boost and NB stays above -0.33 V at 1.32 V. Below threshold these
+* devices are far stronger than MNN and leave the boost intact.
 MNL1  NL1  EN   NL2  VSS sg13_lv_nmos w=0.15u l=1.0u
 MNL2  NL2  EN   NL3  VSS sg13_lv_nmos w=0.15u l=1.0u
 MNL3  NL3  EN   VSS  VSS sg13_lv_nmos w=0.15u l=1.0u
@@ -49,7 +55,9 @@ MNL3  NL3  EN   VSS  VSS sg13_lv_nmos w=0.15u l=1.0u
 * boost capacitor
 * Gate on NB and well on NN, so the island junction loads the driven node
 * and is never forward-biased. The island must not join the VDD NWell.
-MPCB  NN   NB   NN   NN  sg13_lv_pmos w=1.1u l=1.1u
+* 0.98/1.24 um keeps the area of the 1.1/1.1 um translation in two 0.49 um
+* fingers, the tallest that fit the island beside the substrate tie.
+MPCB  NN   NB   NN   NN  sg13_lv_pmos w=0.98u l=1.24u
 
 * NB hold and reset
 MN3   NB   NN   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u

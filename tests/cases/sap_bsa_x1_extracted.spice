@@ -1,0 +1,39 @@
+* ----------------------------------------------------------------------------
+* sap_bsa_x1_extracted.spice: hand-written extraction fixture, no layout
+* ----------------------------------------------------------------------------
+.subckt sap_bsa_x1 S SB EN Y YB DONE VDD VSS
+X0 A EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+X1 B EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+X2 A B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+X3 B A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+X4 A B TA VSS sg13_lv_nmos w=0.15u l=0.25u
+X5 B A TB VSS sg13_lv_nmos w=0.15u l=0.25u
+X6 TA S NB VSS sg13_lv_nmos w=0.15u l=0.25u
+X7 TB SB NB VSS sg13_lv_nmos w=0.15u l=0.25u
+X8 Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+X9 Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+X10 YB B VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+X11 YB B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+X12 FN Y VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+X13 FB YB FN VDD sg13_lv_pmos w=0.30u l=0.13u
+X14 FB Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+X15 FB YB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+X16 DONE FB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+X17 DONE FB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+X18 NN EN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+X19 NN EN NL1 VSS sg13_lv_nmos w=0.15u l=0.13u
+X20 NL1 EN NL2 VSS sg13_lv_nmos w=0.15u l=1.0u
+X21 NL2 EN NL3 VSS sg13_lv_nmos w=0.15u l=1.0u
+X22 NL3 EN VSS VSS sg13_lv_nmos w=0.15u l=1.0u
+X23 NN NB NN NN sg13_lv_pmos w=1.1u l=1.1u
+X24 NB NN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+X25 NB DONE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+C0 NB VSS 0.35f
+C1 VSS NB 1.0e-16
+C2 NB TA 0.08f
+C3 NB NN 0.05f
+C4 NN VSS 0.40f
+C5 EN NN 0.12f
+C6 A VSS 0.30f
+C7 B VSS 0.30f
+.ends
