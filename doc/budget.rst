@@ -13,10 +13,10 @@ CI must end within 60 minutes on a machine with 2 cores, with the whole
 library built: ten cells, four configurations and four routed blocks. The
 shares are those of section 8 of "Apsis architecture". The measured column
 comes from ``taskset -c 0,1 bash .ci/run`` on a fresh clone of main with an
-empty HOME and CI=true, run on 2026-12-20 with the family of layout test
-cases (commit "Family of ordinary gates as layout cases"). The apt step did
-not run because every package was already installed. Step times are listed
-in the table below.
+empty HOME and CI=true, run on 2026-12-20 at commit "sap_bsa_x1: latch and
+input NMOS at L = 0.25 um, 0.98/1.24 um boost capacitor", with sap_ptn4
+laid out and the bsa benches built. The apt step did not run because every
+package was already installed. Step times are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -28,17 +28,18 @@ in the table below.
      - What the measured run covered
    * - install (apt, PyPI z3-solver) and build of apsis
      - 5 min
-     - 44 s
-     - make deps 8 s, make apsis 36 s; no apt install
+     - 58 s
+     - make deps 9 s, make apsis 49 s; no apt install
    * - unit tests, enumeration, test-case layouts and their drawn checks
      - 3 min
-     - 149 s
-     - make unit 8 s (32 tests), make enum 1 s, make routes 140 s (32
-       cases laid out, drawn checks of the 29 with a layout)
+     - 311 s
+     - make unit 157 s (41 tests, among them the track-model cases that
+       place and route sap_ptn4 at two sizings), make enum 1 s, make
+       routes 153 s (33 cases laid out and checked)
    * - layout of the ten cells
      - 2 min
-     - 21 s
-     - make cells: sap_drv_x1 and dly_se_x1 only
+     - 106 s
+     - make cells: sap_drv_x1, sap_ptn4 and dly_se_x1
    * - characterisation, ten cells at four corners
      - 13 min
      - not built
@@ -49,9 +50,10 @@ in the table below.
      -
    * - ``signoff run`` of saptl, with its four faults
      - 14 min
-     - 137 s
-     - two cells laid out, the poly_spacing fault planted, the other
-       three faults not built
+     - 385 s
+     - three cells laid out, the bsa benches without a layout to run on,
+       the poly_spacing and gp_swap faults planted (280 s, each building
+       apsis and the cells in its copy), the other two faults not built
    * - ``signoff run`` of sum, delay and hdr
      - 8 min
      - not built
@@ -62,22 +64,25 @@ in the table below.
      -
    * - total
      - 54 min
-     - 351 s
+     - 861 s
      - whole .ci/run
 
-The run before the case family (commit "make check prints the time of each
-step") took 212 s, with make routes at 16 s for nine cases without drawn
-checks. Every step that is not built yet keeps its share, and
-signoff/pending lists it (apsis:ci_budget_all).
+The tests step is over its share of 3 minutes, and signoff/pending lists
+it (apsis:ci_budget_tests). The run before sap_ptn4 was laid out (commit
+"Placement alternatives: a spent resource count is reported as such")
+took 308 s, with make routes at 108 to 140 s and signoff at 132 to 155 s.
+Every step that is not built yet keeps its share, and signoff/pending
+lists it (apsis:ci_budget_all).
 
 2 Placement
 ===========
 
 The placement of every cell is bounded by a z3 resource count of 60 million,
-never by time, so a cell is placed the same way on every run. The three
-central cells with schematics were placed together on one core with
-``taskset -c 0 build/cmake/apsis place`` on 2026-12-20. The results are
-listed in the table below.
+never by time, so a cell is placed the same way on every run. A placement
+that the router refuses gives way to the next, with 10 million more for
+each stage of that search. The four central cells were placed together on
+one core with ``taskset -c 0 build/cmake/apsis place`` on 2026-12-20 at the
+same commit. The results are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -101,19 +106,34 @@ listed in the table below.
      - 14
      - 3
      - 26
-     - 15.3 s
+     - 15.4 s
      - 38,227,169
      - proven
    * - sap_ptn4
      - 29
      - 7
      - 107
-     - 26.7 s
+     - 27.1 s
      - 60,000,051
      - width proven at its bound, density and span best found
+   * - sap_bsa_x1
+     - 26
+     - 5
+     - 74
+     - 30.3 s
+     - 60,002,111
+     - width proven at its bound, density and span best found
 
-The three took 42.1 s together, against the 60 s that the placement issue
-allows. dly_se_x1 was 15 sites, unproven, after 137 to 160 s with the
-earlier model. Every case in tests/cases places with a proven optimum in
-under 1 s. sap_bsa_x1, whose layout is not built yet, places at 28 sites,
-best found, in 21.5 s on one core.
+The four took 72.9 s together, and sap_ptn4 alone 27.1 s, against the
+60 s that the placement of sap_ptn4 may take. The capacitor of sap_bsa_x1
+is not in its rows, because it sits in its own NWell island. Every case in
+tests/cases places with a proven optimum in under 1 s.
+
+3 Routing
+=========
+
+Routing is bounded by a z3 resource count of 400 million for the
+feasibility check and again for the optimisation. In the CI run above,
+``make cells`` routed sap_drv_x1 in 0.7 s, dly_se_x1 in 1.4 s and
+sap_ptn4 in 54.1 s (55.8 million resources), each to a proven optimum.
+sap_bsa_x1 does not route yet.

@@ -68,8 +68,12 @@ The findings of the first review are listed in the table below.
      - serious
      - Capacitor turned round (gate on NB, well on NN), sized in um^2,
        C_BN given at both supplies, island capacitance a bench fixture.
-     - not built yet: bsa.nb_min_mv in the bsa bench, compared with a
-       hand calculation
+     - bsa.nb_min_mv in benches/bsa.sp with the island's 5.97 fF on NN as
+       a fixture, met on the schematic (-76.0 mV at tt_0p30V_25C), and
+       C_BN at both supplies from tools/cap_bn.py (5.57 fF at -0.3 V,
+       14.94 fF at -1.2 V), both in the datasheet of sap_bsa_x1. Not
+       built yet: the extracted netlist, so the comparison of nb_min with
+       its second simulation has run only on a hand-written fixture.
    * - R4
      - S high at tt_1p20V_25C and at ff, 1.32 V. PMOS gates
        see 1.71 to 1.83 V, above the 1.65 V of "SG13G2 Process
@@ -77,8 +81,10 @@ The findings of the first review are listed in the table below.
      - serious
      - Clamp holding NB at or above -0.33 V at 1.32 V, its cost at 0.3 V
        counted in the loop's score.
-     - not built yet: bsa bench row bsa_gate_stress at both 1.2 V corners
-       with VDD raised 10%
+     - Bench row bsa_gate_stress in benches/bsa.sp, met on the schematic
+       (1.406 V at tt_1p20V_25C, 1.275 V at ss_1p08V_125C, ``signoff sim
+       signoff/saptl.toml bsa --schematic``). Judged on the extracted
+       netlist once sap_bsa_x1 has a layout (pending).
    * - R5
      - Track model on sap_bsa_x1 at paper sizes. Four trunks must cross one
        cut, and the only track between the rows holds gate contacts.
@@ -132,7 +138,13 @@ The findings of the first review are listed in the table below.
      - minor
      - VDD NWell cut to y = 3.39 um above the island, capacitor fingers at
        most 0.58 um wide (section 2.1).
-     - not built yet: drc and lvs on sap_bsa_x1
+     - The skeleton draws a PMOS whose body is not VDD in its own island
+       with the VDD NWell cut back by NW.b1 (unit test "a PMOS with its
+       body off VDD gets an NWell island of its own"). The layout case
+       boost_island is clean in drc, lvs, abutment, lef and original.
+       Fingers are at most 0.49 um, because pSD.i and pSD.b to the
+       substrate tie's implant leave no more. Not built yet: drc and lvs
+       of sap_bsa_x1, which does not route.
    * - m2
      - The on to off ratio of a minimum NMOS at ff, 0.33 V, 125 C is about
        610, not 160.
@@ -210,8 +222,9 @@ The cases of the second review are listed in the table below.
      - serious
      - Locked bench row bsa_boost_present bounds bsa.nb_min_mv at -50 mV at
        both 0.3 V corners (see T5 for the limit and for LVS).
-     - not built yet: LVS of sap_bsa_x1 and the bsa bench at the 0.3 V
-       corners
+     - Bench row bsa_boost_present, met on the schematic (-76.0 mV at
+       tt_0p30V_25C, -92.6 mV at ss_0p27V_m40C). Not built yet: LVS of
+       sap_bsa_x1, which has no layout.
    * - S3
      - The budget covered four of the ten cells and one of the four blocks.
        The whole library came to about 96 minutes on 2 cores.
@@ -266,7 +279,11 @@ findings are listed in the table below.
        winning output and DONE at the setup differential, and a paper
        sizing that fails a row is printed as such (sections 2.1, 4.6 and
        6.2).
-     - not built yet: bsa bench at four corners, then carry4_function
+     - benches/bsa.sp at four corners on the schematic: with latch and
+       input NMOS at L = 0.25 um the winning output and DONE are within
+       0.3% of the rail at every corner with 20% of VDD at the inputs,
+       and the smallest passing differential is 14% of VDD (datasheet of
+       sap_bsa_x1). Not built yet: the extracted runs and carry4_function.
    * - T3
      - A long-L diode on NB at ss_0p27V_m40C and at 1.32 V. Diodes that
        keep the boost carry about 0.5 uA at -0.33 V against the 4 uA that
@@ -275,7 +292,11 @@ findings are listed in the table below.
      - No diode limiter. A series stack under the NN driver, a boost
        disabled at high supply, or no limiter where NB stays above
        -0.33 V without one (sections 2.1 and 4.7).
-     - not built yet: bsa bench at both 1.2 V corners and bsa_ff
+     - benches/bsa.sp and bsa_ff on the schematic: without a limiter NB
+       fell to -452 mV at tt, 1.32 V, so the series stack MNL1 to MNL3
+       under the NN driver is kept, and with it NB stays at -165 mV and
+       the peak oxide voltage at 1.406 V (tt) and 1.403 V (ff, 1.32 V,
+       -40 C). No diode is used.
    * - T4
      - The weakest limiter that passes at tt_1p20V_25C. The overshoot at
        ff, 1.32 V, -40 C is three times larger, and ss_1p08V_125C raised
@@ -283,7 +304,9 @@ findings are listed in the table below.
      - serious
      - Locked row bsa_gate_stress_ff on the command bench bsa_ff, in CI
        and in the loop's admission (sections 4.6 and 6.2).
-     - not built yet: bench row bsa_gate_stress_ff
+     - Bench row bsa_gate_stress_ff on the command bench bsa_ff
+       (benches/bsa_ff.py), met on the schematic at 1.403 V; judged on
+       the extracted netlist once sap_bsa_x1 has a layout.
    * - T5
      - LVS and a working cell. signoff keeps the turned-round capacitor and
        compares its size, and a working cell reaches only -60 to -133 mV
@@ -292,8 +315,12 @@ findings are listed in the table below.
      - bsa_boost_present guards the boost itself at -50 mV, and
        bsa.nb_min_mv is compared with a second simulation of the schematic
        with the extracted capacitances on NB and NN (section 6.2).
-     - not built yet: bench row bsa_boost_present and its second
-       simulation (apsis:bsa_nb_min_second_sim)
+     - Bench row bsa_boost_present (met on the schematic) and
+       tools/nb_second_sim.py with its ctest "nb_second_simulation",
+       which compares bsa.nb_min_mv with the schematic carrying the
+       extracted capacitances on NB and NN within 0.8 to 1.25. It has run
+       only on a hand-written extracted fixture, because sap_bsa_x1 has
+       no layout yet (apsis:bsa_nb_min_second_sim).
 
 5 Later changes
 ===============

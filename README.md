@@ -38,6 +38,8 @@ steps of one build are listed below.
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt |
 | test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, doc/layout_cases.rst |
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
+| boost capacitor | `python3 tools/cap_bn.py` | prints C_BN of sap_bsa_x1 at gate-to-well biases of -0.3, -1.2 and +1.2 V |
+| second simulation of nb_min | `python3 tools/nb_second_sim.py --values build/signoff/saptl/spec/values.csv` | fails unless bsa.nb_min_mv at tt_0p30V_25C is within 0.8 to 1.25 times the schematic with the extracted capacitances on NB and NN |
 
 Every rule value that the generator uses is read from tech/sg13g2.rules, which
 names the rule of "SG13G2 Layout Rules" it comes from. The kit's drive-1
@@ -53,10 +55,18 @@ The cells with layouts are sap_drv_x1 (4 sites), sap_ptn4 (29 sites, its
 width bound) and dly_se_x1 (14 sites). sap_drv_x1 and dly_se_x1 are placed
 with a proven optimum. sap_ptn4 is placed at its width bound with the fewest
 diffusion breaks (3), and its density of 7 is the best found, not proven.
-sap_bsa_x1 has a schematic only. Placement is bounded by a z3 resource count,
-never by time, so a cell gets the same placement on every run. The times are
-in doc/budget.rst. Characterisation, the routed carry4 block and the benches
-are not built yet. Every open item is listed in signoff/pending.
+sap_bsa_x1 is not laid out yet, because the router refuses its placement.
+Its benches (benches/bsa.sp and the bsa_ff command, benches/bsa_ff.py) run on
+its schematic with `signoff sim signoff/saptl.toml bsa bsa_ff --schematic`, and
+its datasheet is doc/cells/sap_bsa_x1.rst. Placement is bounded by a z3
+resource count, never by time, so a cell gets the same placement on every
+run. The times are in doc/budget.rst. Characterisation, the routed carry4
+block and the carry4 bench are not built yet. Every open item is listed in
+signoff/pending.
+
+A PMOS whose body is not VDD, such as the boost capacitor of sap_bsa_x1, is
+drawn in an NWell island of its own in the lower half of the cell, right of
+the rows, with the VDD NWell cut back by NW.b1 around it.
 
 A cell with no PMOS leaves its P row empty. Its gate poly then runs up into
 that row, and the router puts each gate contact on the Metal1 track that the
