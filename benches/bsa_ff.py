@@ -16,8 +16,8 @@ DECK        = "benches/bsa.sp"
 FIGURE      = "vgs_peak_v"
 
 
-class Failed(Exception):
-    pass
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+from nb_second_sim import Failed, printed  # noqa: E402
 
 
 def ff_header(text):
@@ -35,16 +35,11 @@ def ff_header(text):
 
 def peak(log):
     """The one value of vgs_peak_v in an ngspice log. Anything else fails."""
-    for line in log.split("\n"):
-        if re.match(r"\s*(Error|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line, re.I):
-            raise Failed(f"ngspice: {line.strip()}")
-    found = re.findall(rf"(?m)^\s*{FIGURE}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise Failed(f"{FIGURE} was printed {len(found)} times")
+    text = printed(log, FIGURE)
     try:
-        value = float(found[0])
+        value = float(text)
     except ValueError:
-        raise Failed(f"{FIGURE} = {found[0]} is no number") from None
+        raise Failed(f"{FIGURE} = {text} is no number") from None
     if not 0 < value < 10:
         raise Failed(f"{FIGURE} = {value} is no gate voltage")
     return value

@@ -105,14 +105,19 @@ def simulate(folder, text):
     return nb_min(done.stdout)
 
 
-def nb_min(log):
+def printed(log, figure):
+    """The one value printed as figure in an ngspice log, as text; an error line fails."""
     for line in log.split("\n"):
         if re.match(r"\s*(Error|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line, re.I):
             raise Failed(f"ngspice: {line.strip()}")
-    found = re.findall(r"(?m)^\s*nb_min_mv\s*=\s*(\S+)", log)
+    found = re.findall(rf"(?m)^\s*{figure}\s*=\s*(\S+)", log)
     if len(found) != 1:
-        raise Failed(f"nb_min_mv was printed {len(found)} times")
-    return number(found[0])
+        raise Failed(f"{figure} was printed {len(found)} times")
+    return found[0]
+
+
+def nb_min(log):
+    return number(printed(log, "nb_min_mv"))
 
 
 def second_simulation(extracted, schematic, deck, config, out):

@@ -9,6 +9,7 @@
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <map>
 #include <set>
@@ -880,6 +881,39 @@ Placement place_enumerate(const Cell& cell, const Tech& tech, const std::vector<
   best.break_bound_p = break_lower_bound(el, Row::P);
   best.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   return best;
+}
+
+// ============================================================================
+// Saved placements
+// ============================================================================
+
+Placement read_placement(const std::string& path, const Cell& cell, const Tech& tech, const std::vector<Element>& elements) {
+  std::ifstream file(path);
+  if (!file) throw Error("cannot read " + path);
+  Placement pl;
+  pl.elements = elements;
+  pl.slot.assign(elements.size(), -1);
+  pl.flip.assign(elements.size(), false);
+  std::string line;
+  while (std::getline(file, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    std::istringstream words(line);
+    std::string name;
+    int slot, flip;
+    long x;
+    if (!(words >> name >> slot >> flip >> x)) throw Error(path + ": garbled line '" + line + "'");
+    bool found = false;
+    for (std::size_t e = 0; e < elements.size(); ++e)
+      if (elements[e].device + "." + std::to_string(elements[e].finger) == name) pl.slot[e] = slot, pl.flip[e] = flip, found = true;
+    if (!found) throw Error(path + ": unknown element " + name);
+  }
+  for (int s : pl.slot)
+    if (s < 0) throw Error(path + ": placement misses an element");
+  if (!evaluate(cell, tech, pl)) throw Error(path + ": illegal placement");
+  pl.width_bound = width_lower_bound(cell, tech, elements);
+  pl.break_bound_n = break_lower_bound(elements, Row::N);
+  pl.break_bound_p = break_lower_bound(elements, Row::P);
+  return pl;
 }
 
 }  // namespace apsis

@@ -93,4 +93,9 @@ Placement place_enumerate(const Cell& cell, const Tech& tech, const std::vector<
 // Width, density and span of a discrete placement; false where illegal.
 bool evaluate(const Cell& cell, const Tech& tech, Placement& placement);
 
+// A placement as apsis writes it (element slot flip x per line), checked
+// and evaluated.
+Placement read_placement(const std::string& path, const Cell& cell, const Tech& tech,
+                         const std::vector<Element>& elements);
+
 }  // namespace apsis

@@ -186,24 +186,19 @@ TEST_CASE("a carry stack placement at the width bound with density 6 is legal", 
   Rules rules = kit_rules();
   Tech tech(rules);
   Cell cell = read_cdl(source_path("cells/sap_ptn4/sap_ptn4.cdl"));
-  Placement pl;
-  pl.elements = fold(cell, tech.max_width_n(), tech.max_width_p());
-  pl.slot.assign(pl.elements.size(), -1);
-  pl.flip.assign(pl.elements.size(), false);
-  std::istringstream lines(read_text(source_path("tests/cases/sap_ptn4_density6.placement")));
-  std::string line;
-  while (std::getline(lines, line)) {
-    if (line.empty() || line[0] == '#') continue;
-    std::istringstream words(line);
-    std::string name;
-    int slot, flip;
-    REQUIRE(static_cast<bool>(words >> name >> slot >> flip));
-    for (std::size_t e = 0; e < pl.elements.size(); ++e)
-      if (pl.elements[e].device + "." + std::to_string(pl.elements[e].finger) == name) pl.slot[e] = slot, pl.flip[e] = flip;
-  }
-  for (int slot : pl.slot) REQUIRE(slot >= 0);
-  REQUIRE(evaluate(cell, tech, pl));
+  auto elements = fold(cell, tech.max_width_n(), tech.max_width_p());
+  Placement pl = read_placement(source_path("tests/cases/sap_ptn4_density6.placement"), cell, tech, elements);
   REQUIRE(pl.cost.width_sites == width_lower_bound(cell, tech, pl.elements));
   REQUIRE(pl.cost.density == 6);
   REQUIRE(pl.cost.span == 83);
+}
+
+TEST_CASE("a saved placement that is missing, garbled or illegal is refused", "[place]") {
+  Fixture f("nand2");
+  REQUIRE_THROWS_WITH(read_placement(source_path("tests/cases/no_such.placement"), f.cell, f.tech, f.elements),
+                      ContainsSubstring("cannot read"));
+  REQUIRE_THROWS_WITH(read_placement(source_path("tests/cases/nand2_garbled.placement"), f.cell, f.tech, f.elements),
+                      ContainsSubstring("garbled line"));
+  REQUIRE_THROWS_WITH(read_placement(source_path("tests/cases/nand2_illegal.placement"), f.cell, f.tech, f.elements),
+                      ContainsSubstring("illegal placement"));
 }
