@@ -126,10 +126,10 @@ long add_island(Skeleton& sk, const Cell& cell, const Tech& tech) {
   sk.shapes.push_back({layers::activ, tie_left, contact_y - reach, tie_right, contact_y + reach, well});
   contacts.push_back(tie_right - reach);
 
-  // contacts on one Metal1 strap, reached by the router at the well tie,
-  // which has no gate contact above it
-  // The strap reaches up over the next Metal1 track where it would stand
-  // closer than M1.b to a trunk there, and the router starts on that track.
+  // Contacts on one Metal1 strap, which the router reaches at the well tie,
+  // where no gate contact stands above it. The strap covers the next Metal1
+  // track where it would stand closer than M1.b to a trunk there, and the
+  // router then starts on that track.
   long pad_end = half_cont + tech.m1_endcap;
   long strap_top = contact_y + pad_end;
   long next_track = tech.n_contact_y + (contact_y - tech.n_contact_y) / tech.track_y * tech.track_y + tech.track_y;
