@@ -35,19 +35,19 @@ def near_hand(value, hand):
 # ---- CDL ---------------------------------------------------------------------
 class Parser(unittest.TestCase):
     def setUp(self):
-        self.text = (CASES / "cap_bn_before.cdl").read_text()
+        self.text = (CASES / "cap_bn_before.spice").read_text()
 
     def with_capacitor(self, line):
         return self.text.replace(CAPACITOR, line)
 
     def test_capacitor_ahead_of_other_pmos(self):
-        device = cap_bn.read_capacitor(CASES / "cap_bn_before.cdl")
+        device = cap_bn.read_capacitor(CASES / "cap_bn_before.spice")
         self.assertEqual(device.name, "MPCB")
         self.assertAlmostEqual(device.width, 0.98e-6, delta=1e-12)
         self.assertAlmostEqual(device.length, 1.24e-6, delta=1e-12)
 
     def test_capacitor_behind_other_pmos(self):
-        device = cap_bn.read_capacitor(CASES / "cap_bn_after.cdl")
+        device = cap_bn.read_capacitor(CASES / "cap_bn_after.spice")
         self.assertEqual(device.name, "MPCB")
         self.assertAlmostEqual(device.width, 0.98e-6, delta=1e-12)
         self.assertAlmostEqual(device.length, 1.24e-6, delta=1e-12)

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* cap_bn_after.cdl: boost capacitor behind other PMOS
+* cap_bn_after.spice: boost capacitor behind other PMOS
 * ----------------------------------------------------------------------------
 .SUBCKT cap_bn_after EN NB NN VDD VSS
 MN3   NB   NN   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u

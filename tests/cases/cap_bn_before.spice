@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* cap_bn_before.cdl: boost capacitor ahead of other PMOS
+* cap_bn_before.spice: boost capacitor ahead of other PMOS
 * ----------------------------------------------------------------------------
 .SUBCKT cap_bn_before EN NB NN VDD VSS
 MPCB  NN   NB   NN   NN  sg13_lv_pmos w=0.98u l=1.24u
