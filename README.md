@@ -49,6 +49,11 @@ of the same cost, then with span, density and one site of width let go, and
 prints how many it refused. The committed LEF files
 in lef/ must equal the rebuilt ones.
 
+Inner Metal2 never crosses a pin's access column within the pin's height,
+which is the template's rule. Room for the block router's Via1 landing
+beside that column is not reserved, because sap_ptn4 has no routing with
+it; the routed carry4 block will show whether every pin stays reachable.
+
 ## 3 Status
 
 The cells with layouts are sap_drv_x1 (4 sites), sap_ptn4 (29 sites, its
