@@ -167,8 +167,8 @@ The findings of the first review are listed in the table below.
      - Unit test "diffusion-break bound of the carry stack" (bound of 3 on
        the sap_ptn4 schematic), and ``apsis place`` printing the breaks of
        each row beside the bound (sap_ptn4 places with exactly 3), and
-       ``make cells``, which prints the same line before sap_ptn4 is
-       routed and drawn.
+       ``make cells``, which prints the same line for sap_ptn4 with its
+       layout (29 sites at its width bound, 3 breaks against 3).
    * - m5
      - A run with --only ends in SIGNOFF PARTIAL, so the verdict line cannot
        tell a passing loop candidate from a failing one.
