@@ -57,7 +57,8 @@ it; the routed carry4 block will show whether every pin stays reachable.
 ## 3 Status
 
 The cells with layouts are sap_drv_x1 (4 sites), sap_ptn4 (29 sites, its
-width bound) and dly_se_x1 (14 sites). sap_drv_x1 and dly_se_x1 are placed
+width bound) and dly_se_x1 (14 sites), as `make cells` printed them in the CI
+run that doc/budget.rst names. sap_drv_x1 and dly_se_x1 are placed
 with a proven optimum. sap_ptn4 is placed at its width bound with the fewest
 diffusion breaks (3), and its density of 7 is the best found, not proven.
 sap_bsa_x1 is not laid out yet, because the router refuses its placement.
