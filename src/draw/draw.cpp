@@ -76,10 +76,7 @@ Drawing draw(const Cell& cell, const Tech& tech, const Skeleton& sk, const Routi
     out.abstract.pins.push_back(r);
   }
   for (const auto& net : routing.nets)
-    if (net.pin) {
-      const Track& track = routing.tracks[net.track];
-      out.structure.labels.push_back({layers::metal1_label, net.crossings.front(), track.y, net.net});
-    }
+    if (net.pin) out.structure.labels.push_back({layers::metal1_label, net.crossings.front(), net.pin_y, net.net});
 
   // everything else is an obstruction
   for (const auto& r : routing.shapes) {

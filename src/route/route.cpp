@@ -20,6 +20,7 @@ constexpr Layer keepout{-1, 0};
 struct Generator {
   int net = -1;  // index into nets, -1 for fixed shapes
   bool trunk = false;
+  bool tab = false;
   std::vector<int> vars;
   std::vector<std::vector<Rect>> shapes;  // by local assignment, mixed radix over vars
   std::vector<bool> legal;
@@ -77,7 +78,20 @@ bool clash(const Tech& tech, const std::vector<Rect>& a, const std::vector<Rect>
 
 }  // namespace
 
-static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk, bool stubs) {
+// Pin forms, each stage adding to the one before: the pin on the net's
+// Metal1 trunk; an output's Metal2 trunk ending in a Metal1 stub; a pin tab
+// on any Metal1 track, hung from one of the net's contacts.
+enum class PinForms { Trunk, Stubs, Tabs };
+
+struct Tab {
+  int terminal;          // the contact the tab hangs from
+  long y;                // its Metal1 track
+  std::vector<long> xs;  // access columns
+  long x0, x1;           // its extent
+};
+
+static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk, PinForms forms) {
+  const bool stubs = forms != PinForms::Trunk;
   auto start = std::chrono::steady_clock::now();
   Routing result;
   const long h = tech.row_height;
@@ -152,6 +166,46 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
       }
   }
 
+  // A pin tab spans its access columns on a Metal1 track and hangs from a
+  // contact of its net by a Metal1 vertical in the contact's column; the
+  // net's trunk is then an inner wire on either layer, or none for a net of
+  // one terminal.
+  const long m1_landing_side = tech.via1 / 2 + tech.via1_m1;
+  const long m1_landing_end = tech.via1 / 2 + tech.via1_m1_end;
+  std::vector<std::vector<Tab>> tabs(result.nets.size());
+  std::vector<int> tabbed(result.nets.size(), -1);  // the trunk option of a tabbed pin
+  if (forms == PinForms::Tabs)
+    for (std::size_t n = 0; n < result.nets.size(); ++n) {
+      const auto& net = result.nets[n];
+      if (!net.pin) continue;
+      int points = net.output ? 2 : 1;
+      long margin = (tech.m1_space / 2 + tech.grid - 1) / tech.grid * tech.grid;
+      for (int k : net.terminals) {
+        const Terminal& term = sk.terminals[k];
+        if (term.lift) continue;
+        long column = term.x / tech.track_x;
+        for (long first = column - points; first <= column + 1; ++first) {
+          std::vector<long> xs;
+          for (int p = 0; p < points; ++p) xs.push_back((first + p) * tech.track_x);
+          if (xs.front() < tech.track_x || xs.back() > (site_count - 1) * tech.track_x) continue;
+          long x0 = std::min(xs.front(), term.x) - m1_landing_end, x1 = std::max(xs.back(), term.x) + m1_landing_end;
+          // A tab alone meets M1.d.
+          long shortfall = tech.m1_area / (2 * m1_landing_side) + tech.grid - (x1 - x0);
+          if (shortfall > 0) {
+            long grow = (shortfall / 2 + tech.grid) / tech.grid * tech.grid;
+            x0 -= grow, x1 += grow;
+          }
+          if (x0 < margin || x1 > sk.width - margin) continue;
+          for (const auto& track : result.tracks)
+            if (track.layer == layers::metal1) tabs[n].push_back({k, track.y, xs, x0, x1});
+        }
+      }
+      if (tabs[n].empty()) continue;
+      tabbed[n] = static_cast<int>(options[n].size());
+      options[n].push_back({});
+      stub_side[n].push_back(0);
+    }
+
   // variables
   Model model;
   std::vector<int> track_var(result.nets.size(), -1), option_var(result.nets.size(), -1);
@@ -167,12 +221,16 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
     layer_var[k] = static_cast<int>(model.domain.size());
     model.domain.push_back(2);
   }
+  std::vector<int> tab_var(result.nets.size(), -1);  // 0 for none, else a tab
+  for (std::size_t n = 0; n < result.nets.size(); ++n) {
+    if (tabbed[n] < 0) continue;
+    tab_var[n] = static_cast<int>(model.domain.size());
+    model.domain.push_back(1 + static_cast<int>(tabs[n].size()));
+  }
 
   const long via_half = tech.via1 / 2;
   const long m1_half = tech.m1_width / 2;
   const long m2_half = tech.m2_width / 2;
-  const long m1_landing_side = via_half + tech.via1_m1;
-  const long m1_landing_end = via_half + tech.via1_m1_end;
   const long m2_landing_end = via_half + tech.via1_m2_end;
   const long pad_end = tech.cont / 2 + tech.m1_endcap;
   auto via = [&](long x, long y, const std::string& net) { return box(layers::via1, x, y, via_half, via_half, net); };
@@ -185,18 +243,20 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
     std::vector<Rect> out;
     legal = true;
     bool upper = track.layer == layers::metal2;
-    int stub = net.pin ? stub_side[n][o] : 0;
-    if (net.pin && upper != (stub != 0)) legal = false;
+    bool pin = net.pin && o != tabbed[n];
+    int stub = pin ? stub_side[n][o] : 0;
+    if (pin && upper != (stub != 0)) legal = false;
     if (stub != 0 && thin) legal = false;
-    if (net.terminals.size() < 2 && !net.pin) {
-      legal = legal && choice == 0;
+    if (net.terminals.size() < 2 && !pin) {
+      legal = legal && (net.pin ? thin == 0 && side == 0 : choice == 0);
       return out;
     }
-    if (!net.pin && (o != 0 || thin)) legal = false;
+    if (!pin && thin) legal = false;
+    if (!net.pin && o != 0) legal = false;
     long lo = 1L << 40, hi = -(1L << 40);
     long end = upper ? m2_landing_end : m1_half;
     for (int k : net.terminals) lo = std::min(lo, sk.terminals[k].x - end), hi = std::max(hi, sk.terminals[k].x + end);
-    if (net.pin && stub == 0)
+    if (pin && stub == 0)
       for (long cx : options[n][o]) lo = std::min(lo, cx - m1_landing_end), hi = std::max(hi, cx + m1_landing_end);
     // A trunk alone meets the minimum area of its layer.
     {
@@ -234,13 +294,13 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
     } else {
       // A pin is either wide enough for a Via1 along its length, or thin
       // with landing pads at its access points.
-      long half = net.pin && !thin ? m1_landing_side : m1_half;
+      long half = pin && !thin ? m1_landing_side : m1_half;
       out.push_back({layers::metal1, lo, track.y - half, hi, track.y + half, net.net});
-      if (net.pin && thin)
+      if (pin && thin)
         for (long cx : options[n][o]) out.push_back(box(layers::metal1, cx, track.y, m1_landing_end, m1_landing_side, net.net));
     }
     // No inner Metal2 crosses an access column within the pin's height.
-    if (net.pin) {
+    if (pin) {
       long height = !thin ? m1_landing_side : m1_half;
       for (long cx : options[n][o]) out.push_back(box(keepout, cx, track.y, 1, height, net.net));
     }
@@ -399,6 +459,33 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
     model.generators.push_back(g);
   }
 
+  for (std::size_t n = 0; n < result.nets.size(); ++n) {
+    if (tab_var[n] < 0) continue;
+    Generator g;
+    g.net = static_cast<int>(n);
+    g.tab = true;
+    g.vars = {tab_var[n]};
+    g.shapes.push_back({});
+    g.legal.push_back(true);
+    g.cost.push_back(0);
+    g.length.push_back(0);
+    const std::string& name = result.nets[n].net;
+    for (const auto& tab : tabs[n]) {
+      const Terminal& term = sk.terminals[tab.terminal];
+      std::vector<Rect> out;
+      out.push_back({layers::metal1, tab.x0, tab.y - m1_landing_side, tab.x1, tab.y + m1_landing_side, name});
+      long lo = std::min(tab.y, term.y), hi = std::max(tab.y, term.y);
+      if (hi > lo) out.push_back({layers::metal1, term.x - m1_half, lo, term.x + m1_half, hi, name});
+      for (long cx : tab.xs) out.push_back(box(keepout, cx, tab.y, 1, m1_landing_side, name));
+      g.shapes.push_back(out);
+      g.legal.push_back(true);
+      g.cost.push_back(0);
+      g.length.push_back(static_cast<int>((hi - lo) / tech.grid));
+    }
+    bound_of(g);
+    model.generators.push_back(g);
+  }
+
   // z3 model
   z3::context ctx;
   std::vector<z3::expr> vars;
@@ -417,6 +504,22 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
   for (const auto& g : model.generators)
     for (std::size_t a = 0; a < g.shapes.size(); ++a)
       if (!g.legal[a]) hard.push_back(!assignment(g.vars, decode(model, g.vars, static_cast<int>(a))));
+  // a pin is a tab exactly when its trunk takes the inner option
+  for (std::size_t n = 0; n < result.nets.size(); ++n)
+    if (tab_var[n] >= 0) {
+      z3::expr inner = vars[option_var[n]] >= 6 * tabbed[n] && vars[option_var[n]] < 6 * (tabbed[n] + 1);
+      hard.push_back(inner == (vars[tab_var[n]] > 0));
+      // A tabbed pin of one terminal has no trunk: its contact stays as it is.
+      const auto& net = result.nets[n];
+      if (net.terminals.size() == 1) {
+        int k = net.terminals[0];
+        int own = -1;
+        for (int t = 0; t < track_count; ++t)
+          if (result.tracks[t].layer == layers::metal1 && result.tracks[t].y == sk.terminals[k].y) own = t;
+        if (own < 0) hard.push_back(vars[tab_var[n]] == 0);
+        else hard.push_back(z3::implies(vars[tab_var[n]] > 0, vars[track_var[n]] == own && vars[layer_var[k]] == 0));
+      }
+    }
 
   // generators further apart than any spacing never clash
   const double reach = 600;
@@ -517,6 +620,13 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
   for (std::size_t n = 0; n < result.nets.size(); ++n) {
     if (track_var[n] >= 0) result.nets[n].track = value[track_var[n]];
     if (result.nets[n].pin) result.nets[n].crossings = options[n][value[option_var[n]] / 6];
+    if (result.nets[n].pin) result.nets[n].pin_y = result.tracks[result.nets[n].track].y;
+    if (tab_var[n] >= 0 && value[tab_var[n]] > 0) {
+      const Tab& tab = tabs[n][value[tab_var[n]] - 1];
+      result.nets[n].crossings = tab.xs;
+      result.nets[n].pin_y = tab.y;
+      result.nets[n].tab = true;
+    }
   }
   for (std::size_t i = 1; i < model.generators.size(); ++i) {
     const auto& g = model.generators[i];
@@ -530,7 +640,9 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
       result.metal2_shapes += r.layer == layers::metal2;
       result.via_cuts += r.layer == layers::via1;
     }
-    if (g.trunk && result.nets[g.net].pin && !g.shapes[idx].empty()) {
+    if (g.tab && !g.shapes[idx].empty()) result.pins.push_back(g.shapes[idx][0]);
+    bool tabbed_trunk = g.trunk && tab_var[g.net] >= 0 && value[tab_var[g.net]] > 0;
+    if (g.trunk && result.nets[g.net].pin && !tabbed_trunk && !g.shapes[idx].empty()) {
       for (const auto& r : g.shapes[idx])
         if (r.layer == layers::metal1) result.pins.push_back(r);
       result.nets[g.net].lo = g.shapes[idx][0].x0;
@@ -546,11 +658,14 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
 Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
   auto start = std::chrono::steady_clock::now();
   Routing result;
-  try {
-    result = route_once(cell, tech, sk, false);
-  } catch (const Error& error) {
-    if (std::string(error.what()).find("routing is unsatisfiable") == std::string::npos) throw;
-    result = route_once(cell, tech, sk, true);
+  for (PinForms forms : {PinForms::Trunk, PinForms::Stubs, PinForms::Tabs}) {
+    try {
+      result = route_once(cell, tech, sk, forms);
+      break;
+    } catch (const Error& error) {
+      if (forms == PinForms::Tabs || std::string(error.what()).find("routing is unsatisfiable") == std::string::npos)
+        throw;
+    }
   }
   result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   return result;

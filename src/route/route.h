@@ -24,6 +24,8 @@ struct NetRoute {
   std::vector<int> terminals;  // indices into the skeleton's terminals
   int track = -1;              // index into Routing::tracks
   std::vector<long> crossings; // pin access points on x
+  long pin_y = 0;              // the pin's Metal1 track
+  bool tab = false;            // the pin is a tab off the trunk
   long lo = 0, hi = 0;         // trunk extent
 };
 
