@@ -42,6 +42,7 @@ Options parse(int argc, char** argv, int first) {
 void print_placement(const Placement& pl, const std::string& name) {
   std::string status = pl.proven ? "optimal" : "best found, optimum not proven";
   if (pl.refused > 0) status = "optimum " + pl.optimum.str() + (pl.proven ? " proven" : " not proven");
+  if (!pl.source.empty()) status = "read from " + pl.source + (pl.roomy ? ", roomy pitch" : "");
   std::printf("%-12s placement %s (%s), width bound %d sites, breaks N %d (bound %d) P %d (bound %d), %.2f s, "
               "%u z3 resources\n",
               name.c_str(), pl.cost.str().c_str(), status.c_str(), pl.width_bound,
@@ -51,6 +52,7 @@ void print_placement(const Placement& pl, const std::string& name) {
 void write_placement(const std::string& path, const Placement& pl) {
   std::ofstream file(path);
   file << "# element slot flip x_nm\n";
+  if (pl.roomy) file << "pitch roomy\n";
   for (std::size_t e = 0; e < pl.elements.size(); ++e)
     file << pl.elements[e].device << "." << pl.elements[e].finger << " " << pl.slot[e] << " " << pl.flip[e] << " "
          << pl.x[e] << "\n";
@@ -78,11 +80,23 @@ int command_cell(const Options& options) {
         return false;
       }
     };
+    // A floorplan beside the schematic (cells/X/X.placement) stands in for
+    // the solver, as does the last placement with --reuse-placement.
     Placement pl;
-    if (options.reuse) {
-      pl = read_placement(options.out + "/" + cell.name + "/placement.txt", cell, tech, elements);
+    std::string floorplan = fs::path(input).replace_extension(".placement").string();
+    std::string given = options.reuse ? options.out + "/" + cell.name + "/placement.txt"
+                                      : fs::exists(floorplan) ? floorplan : "";
+    if (!given.empty()) {
+      pl = read_placement(given, cell, tech, elements);
       print_placement(pl, cell.name);
-      if (!routes(pl)) throw Error(refusal);
+      if (!routes(pl)) {
+        // The unrouted skeleton, with each terminal labelled by its net.
+        Structure unrouted{cell.name, sk.shapes, {}};
+        for (const auto& t : sk.terminals) unrouted.labels.push_back({layers::metal1_label, t.x, t.y, t.net});
+        fs::create_directories(options.out + "/" + cell.name);
+        write_gds(options.out + "/" + cell.name + "/unrouted.gds", cell.name, {unrouted});
+        throw Error(refusal + " (skeleton in " + options.out + "/" + cell.name + "/unrouted.gds)");
+      }
     } else {
       try {
         pl = place_solver(cell, tech, elements, 0, kPlacementResources, routes);
@@ -91,7 +105,7 @@ int command_cell(const Options& options) {
         throw Error(std::string(error.what()) + "; the router's first refusal: " + refusal);
       }
     }
-    if (!options.reuse) print_placement(pl, cell.name);
+    if (given.empty()) print_placement(pl, cell.name);
     if (pl.refused > 0)
       std::printf("%-12s %d placements refused by the router, the first with: %s\n", cell.name.c_str(), pl.refused,
                   refusal.c_str());

@@ -155,7 +155,7 @@ Skeleton build_skeleton(const Cell& cell, const Tech& tech, const Placement& pl)
   sk.cell = cell.name;
   sk.width = pl.width;
   sk.supplies = {"VSS", "VDD"};
-  Pitch pitch{tech, cell};
+  Pitch pitch{tech, cell, pl.roomy};
   const auto& el = pl.elements;
   const long half_cont = tech.cont / 2;
   const long activ_pad = half_cont + tech.cont_activ;

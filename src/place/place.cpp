@@ -75,8 +75,15 @@ bool Pitch::needs_contact(const std::string& net, const std::vector<Element>& el
   return diffusion != 2 || rows.size() != 1;
 }
 
+// A roomy shared contact stands far enough from both gates for a Metal1
+// strap in its column to pass a gate contact that takes a Via1 (its Metal1
+// pad as wide as the poly pad).
 int Pitch::shared(const Element& a, const Element& b, bool contacted) const {
-  if (contacted) return half(a) + contact_gap(a) + tech.cont + contact_gap(b) + half(b);
+  if (contacted) {
+    int pitch = half(a) + contact_gap(a) + tech.cont + contact_gap(b) + half(b);
+    if (roomy) pitch = std::max(pitch, 2 * (tech.gate_pad() / 2 + tech.m1_space + tech.m1_width / 2));
+    return pitch;
+  }
   int gap = std::max(poly_gap(), tech.grid);
   if (a.width != b.width) gap = std::max(gap, 2 * tech.gate_activ_space + tech.activ_width);
   int pitch = half(a) + gap + half(b);
@@ -170,7 +177,7 @@ int grid_units(int nm, int grid) { return (nm + grid - 1) / grid; }
 }  // namespace
 
 bool evaluate(const Cell& cell, const Tech& tech, Placement& pl) {
-  Pitch pitch{tech, cell};
+  Pitch pitch{tech, cell, pl.roomy};
   const auto& el = pl.elements;
   int count = static_cast<int>(el.size());
 
@@ -439,8 +446,8 @@ int span_lower_bound(const Cell& cell, const std::vector<Element>& el) {
 
 }  // namespace
 
-int width_lower_bound(const Cell& cell, const Tech& tech, const std::vector<Element>& elements) {
-  Pitch pitch{tech, cell};
+int width_lower_bound(const Cell& cell, const Tech& tech, const std::vector<Element>& elements, bool roomy) {
+  Pitch pitch{tech, cell, roomy};
   std::vector<RowStep> order;
   return (extent_lower_bound(pitch, tech, elements, order) * tech.grid + tech.site - 1) / tech.site;
 }
@@ -894,23 +901,40 @@ Placement read_placement(const std::string& path, const Cell& cell, const Tech& 
   pl.elements = elements;
   pl.slot.assign(elements.size(), -1);
   pl.flip.assign(elements.size(), false);
+  // Lines are "element slot flip [x_nm]", with x recomputed on reading, and
+  // "pitch roomy" or "pitch compact" (the default).
   std::string line;
   while (std::getline(file, line)) {
     if (line.empty() || line[0] == '#') continue;
     std::istringstream words(line);
-    std::string name;
+    std::string name, rest;
+    if (line.rfind("pitch", 0) == 0) {
+      std::string word, value;
+      words >> word >> value;
+      if (word != "pitch" || (value != "roomy" && value != "compact") || (words >> rest))
+        throw Error(path + ": garbled line '" + line + "'");
+      pl.roomy = value == "roomy";
+      continue;
+    }
     int slot, flip;
     long x;
-    if (!(words >> name >> slot >> flip >> x)) throw Error(path + ": garbled line '" + line + "'");
+    if (!(words >> name >> slot >> flip) || slot < 0 || (flip != 0 && flip != 1))
+      throw Error(path + ": garbled line '" + line + "'");
+    if (words >> rest && (!(std::istringstream(rest) >> x) || (words >> rest)))
+      throw Error(path + ": garbled line '" + line + "'");
     bool found = false;
     for (std::size_t e = 0; e < elements.size(); ++e)
-      if (elements[e].device + "." + std::to_string(elements[e].finger) == name) pl.slot[e] = slot, pl.flip[e] = flip, found = true;
+      if (elements[e].device + "." + std::to_string(elements[e].finger) == name) {
+        if (pl.slot[e] >= 0) throw Error(path + ": element " + name + " placed twice");
+        pl.slot[e] = slot, pl.flip[e] = flip, found = true;
+      }
     if (!found) throw Error(path + ": unknown element " + name);
   }
   for (int s : pl.slot)
     if (s < 0) throw Error(path + ": placement misses an element");
   if (!evaluate(cell, tech, pl)) throw Error(path + ": illegal placement");
-  pl.width_bound = width_lower_bound(cell, tech, elements);
+  pl.width_bound = width_lower_bound(cell, tech, elements, pl.roomy);
+  pl.source = path;
   pl.break_bound_n = break_lower_bound(elements, Row::N);
   pl.break_bound_p = break_lower_bound(elements, Row::P);
   return pl;

@@ -35,6 +35,8 @@ struct Placement {
   bool proven = false;  // optimum proven within the solver's resource count
   Cost optimum;         // of the best placement, which a caller may refuse
   int refused = 0;      // placements refused before this one
+  bool roomy = false;   // shared contacts spaced for a gate via beside a strap
+  std::string source;   // the file it was read from, if not solved
 
   std::string left(int e) const { return flip[e] ? elements[e].right : elements[e].left; }
   std::string right(int e) const { return flip[e] ? elements[e].left : elements[e].right; }
@@ -45,6 +47,7 @@ struct Placement {
 struct Pitch {
   const Tech& tech;
   const Cell& cell;
+  bool roomy = false;
   int poly_gap() const;
   int half(const Element& e) const { return e.length / 2; }
   int pad_width(const Element& e) const;
@@ -72,7 +75,7 @@ struct RowStep {
 std::vector<RowStep> fewest_strips(const std::vector<Element>& elements, const std::vector<int>& members);
 
 // Width in sites that no placement can beat, from each row alone.
-int width_lower_bound(const Cell& cell, const Tech& tech, const std::vector<Element>& elements);
+int width_lower_bound(const Cell& cell, const Tech& tech, const std::vector<Element>& elements, bool roomy = false);
 
 // Total z3 resource count of one placement.
 constexpr unsigned kPlacementResources = 60000000u;

@@ -202,3 +202,36 @@ TEST_CASE("a saved placement that is missing, garbled or illegal is refused", "[
   REQUIRE_THROWS_WITH(read_placement(source_path("tests/cases/nand2_illegal.placement"), f.cell, f.tech, f.elements),
                       ContainsSubstring("illegal placement"));
 }
+
+TEST_CASE("a roomy shared contact leaves M1.b between its strap and a gate's via pad", "[place]") {
+  Fixture f("nand2");
+  Placement compact = read_placement(source_path("tests/cases/nand2_compact.placement"), f.cell, f.tech, f.elements);
+  Placement roomy = read_placement(source_path("tests/cases/nand2_roomy.placement"), f.cell, f.tech, f.elements);
+  REQUIRE_FALSE(compact.roomy);
+  REQUIRE(roomy.roomy);
+  // The strap is a Metal1 wire on the contact; the gate's pad is as wide as
+  // the poly pad. At the roomy pitch the gap is M1.b exactly; the compact
+  // pitch leaves less.
+  auto gap = [&](const Placement& pl) {
+    Skeleton sk = build_skeleton(f.cell, f.tech, pl);
+    long contact = -1;
+    for (const auto& t : sk.terminals)
+      if (t.net == "Y" && t.row == Row::P && t.x > pl.x[0] && t.x < pl.x[1]) contact = t.x;
+    REQUIRE(contact > 0);
+    long gate = std::min(contact - pl.x[0], pl.x[1] - contact);
+    return gate - f.tech.gate_pad() / 2 - f.tech.m1_width / 2;
+  };
+  REQUIRE(roomy.x[1] - roomy.x[0] == 2 * (f.tech.gate_pad() / 2 + f.tech.m1_space + f.tech.m1_width / 2));
+  REQUIRE(gap(roomy) == f.tech.m1_space);
+  REQUIRE(gap(compact) < f.tech.m1_space);
+  REQUIRE(roomy.width_bound >= compact.width_bound);
+}
+
+TEST_CASE("a floorplan with an unknown pitch or an element twice is refused", "[place]") {
+  Fixture f("nand2");
+  REQUIRE_THROWS_WITH(
+      read_placement(source_path("tests/cases/nand2_pitch_garbled.placement"), f.cell, f.tech, f.elements),
+      ContainsSubstring("garbled line 'pitch wide'"));
+  REQUIRE_THROWS_WITH(read_placement(source_path("tests/cases/nand2_twice.placement"), f.cell, f.tech, f.elements),
+                      ContainsSubstring("element MN1.0 placed twice"));
+}
