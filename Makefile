@@ -15,7 +15,7 @@ KLAYOUT_PY   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 APT_PACKAGES := cmake g++ make catch2 libtomlplusplus-dev nlohmann-json3-dev python3-venv rsync patch
 
 # Cells that apsis lays out so far; the rest stand in signoff/pending.
-LAYOUT_CELLS := sap_drv_x1 sap_ptn4 dly_se_x1
+LAYOUT_CELLS := sap_drv_x1 sap_ptn4 dly_se_x1 sap_bsa_x1
 CASES        := $(wildcard tests/cases/*.cdl)
 PDK_ROOT     ?= /opt/pdk
 KIT_LEF      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef

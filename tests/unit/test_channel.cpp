@@ -79,9 +79,31 @@ TEST_CASE("the carry stack at the widest pass devices routes or names its nets",
   require_named_nets(cell, outcome);
 }
 
-TEST_CASE("the sense latch's channel routes or names its nets", "[channel]") {
+// The sense amplifier from its floorplan: some pins hang on tabs, and each
+// tab meets M1.d on its own.
+TEST_CASE("the sense amplifier routes from its floorplan", "[channel]") {
+  Rules rules = kit_rules();
+  Tech tech(rules);
   Cell cell = read_cdl(source_path("cells/sap_bsa_x1/sap_bsa_x1.cdl"));
-  Outcome outcome = route_cell(cell);
-  std::printf("sap_bsa_x1: %s %s\n", outcome.routed ? "routed," : "not routed:", outcome.message.c_str());
-  require_named_nets(cell, outcome);
+  Placement placement = read_placement(source_path("cells/sap_bsa_x1/sap_bsa_x1.placement"), cell, tech,
+                                       fold(cell, tech.max_width_n(), tech.max_width_p()));
+  REQUIRE(placement.roomy);
+  Skeleton skeleton = build_skeleton(cell, tech, placement);
+  Routing routing = route(cell, tech, skeleton);
+  Drawing drawing = draw(cell, tech, skeleton, routing);
+  int tabs = 0;
+  for (const auto& net : routing.nets) {
+    if (!net.pin) continue;
+    tabs += net.tab;
+    REQUIRE(net.crossings.size() == (net.output ? 2u : 1u));
+  }
+  std::printf("sap_bsa_x1 from its floorplan: %ld sites, %d pins on tabs\n", skeleton.width / tech.site, tabs);
+  REQUIRE(tabs > 0);
+  for (const auto& net : routing.nets)
+    if (net.tab)
+      for (const auto& pin : routing.pins)
+        if (pin.net == net.net) {
+          INFO(pin.net);
+          REQUIRE((pin.x1 - pin.x0) * (pin.y1 - pin.y0) >= tech.m1_area);
+        }
 }
