@@ -14,10 +14,14 @@
 .param v_high = {1.1*vdd}
 
 * ---- setup differential ----------------------------------------------------
-* The smallest differential that passed at all four corners was 14% of VDD,
-* set by tt, 1.2 V, where 13% left the winning output at 1.080 V. Both 0.3 V
-* corners passed at 5%. 20% is applied.
-.param setup = 0.2
+* On the schematic the smallest differential that passed at all four corners
+* was 14% of VDD, set by tt, 1.2 V. On the extracted cell it is 24%, set by
+* ss, 0.27 V, -40 C, where 23% left DONE at 0.071 V and 20% left the latch
+* stalled with the winning output at 0.187 V; tt, 1.2 V passed from 22%. The
+* wiring of the latch nodes (about 2.3 fF each) dumps more charge into NB
+* than the schematic's, and the boost is spent before the latch resolves.
+* 25% is applied.
+.param setup = 0.25
 
 * ---- island fixture --------------------------------------------------------
 * Magic's extraction leaves NWell capacitance out, so the boost capacitor's

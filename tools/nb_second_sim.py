@@ -83,8 +83,11 @@ def schematic_with(schematic, ground, between):
 
 def header(config):
     models = KIT / "libs.tech/ngspice/models"
+    # With trapezoidal integration the schematic plus the extracted NB and
+    # NN capacitance stopped at the EN edge (timestep too small at the
+    # limiter's inner node NL3), so the second simulation integrates by Gear.
     lines = [f".lib {models}/cornerMOSlv.lib mos_{PROCESS}", f".lib {models}/cornerMOShv.lib mos_{PROCESS}",
-             f".temp {TEMPERATURE}", f".param vdd={VDD}"]
+             f".temp {TEMPERATURE}", f".param vdd={VDD}", ".option method=gear"]
     spice = tomllib.loads(Path(config).read_text()).get("spice", {}) if config else {}
     if spice.get("options"):
         lines.append(f".option {spice['options']}")

@@ -3,7 +3,6 @@
 # test_nb_second_sim.py: NB second simulation and its comparison
 # ----------------------------------------------------------------------------
 import importlib.util
-import shutil
 import tempfile
 import unittest
 from pathlib import Path
@@ -120,7 +119,6 @@ class Comparison(unittest.TestCase):
                                           "--extracted", str(CASES / "sap_bsa_x1_extracted.spice")]), 1)
 
 
-@unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
 class Simulation(unittest.TestCase):
     def test_fixture_boosts_and_compares(self):
         with tempfile.TemporaryDirectory() as folder:
