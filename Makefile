@@ -20,7 +20,7 @@ CASES        := $(wildcard tests/cases/*.cdl)
 PDK_ROOT     ?= /opt/pdk
 KIT_LEF      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all deps apsis cells extract signoff check unit enum routes pending test-minmax clean
+.PHONY: all deps apsis cells extract signoff check unit enum routes pending second-sim test-minmax clean
 
 all: deps apsis cells signoff
 
@@ -94,6 +94,14 @@ check: deps
 	  start=$$SECONDS; $(MAKE) --no-print-directory $$target; echo "==== make $$target took $$((SECONDS - start)) s"; \
 	done
 	@start=$$SECONDS; signoff run signoff/saptl.toml; echo "==== signoff run saptl took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory second-sim; echo "==== make second-sim took $$((SECONDS - start)) s"
+
+# bsa.nb_min_mv of the signoff run against the schematic with the extracted
+# capacitance on NB and NN, at tt_0p30V_25C; a ratio outside 0.8 to 1.25
+# fails.
+second-sim:
+	signoff extract signoff/saptl.toml sap_bsa_x1
+	python3 tools/nb_second_sim.py --values $(BUILD)/signoff/saptl/spec/values.csv
 
 test-minmax:
 	@echo "the minimum and maximum test comes with the characteriser, which is not built yet"; exit 1
