@@ -69,11 +69,11 @@ The findings of the first review are listed in the table below.
      - Capacitor turned round (gate on NB, well on NN), sized in um^2,
        C_BN given at both supplies, island capacitance a bench fixture.
      - bsa.nb_min_mv in benches/bsa.sp with the island's 5.97 fF on NN as
-       a fixture, met on the schematic (-76.0 mV at tt_0p30V_25C), and
-       C_BN at both supplies from tools/cap_bn.py (5.57 fF at -0.3 V,
-       14.94 fF at -1.2 V), both in the datasheet of sap_bsa_x1. Not
-       built yet: the extracted netlist, so the comparison of nb_min with
-       its second simulation has run only on a hand-written fixture.
+       a fixture, met on the extracted netlist (-58.5 mV at tt_0p30V_25C,
+       ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net"), and C_BN at both supplies from tools/cap_bn.py (5.57 fF at
+       -0.3 V, 14.94 fF at -1.2 V), both in the datasheet of sap_bsa_x1.
+       ``make second-sim`` compares nb_min with its second simulation
+       (ratio 1.182).
    * - R4
      - S high at tt_1p20V_25C and at ff, 1.32 V. PMOS gates
        see 1.71 to 1.83 V, above the 1.65 V of "SG13G2 Process
@@ -81,10 +81,9 @@ The findings of the first review are listed in the table below.
      - serious
      - Clamp holding NB at or above -0.33 V at 1.32 V, its cost at 0.3 V
        counted in the loop's score.
-     - Bench row bsa_gate_stress in benches/bsa.sp, met on the schematic
-       (1.406 V at tt_1p20V_25C, 1.275 V at ss_1p08V_125C, ``signoff sim
-       signoff/saptl.toml bsa --schematic``). Judged on the extracted
-       netlist once sap_bsa_x1 has a layout (pending).
+     - Bench row bsa_gate_stress in benches/bsa.sp, met on the extracted
+       netlist (1.465 V at tt_1p20V_25C, 1.317 V at ss_1p08V_125C,
+       ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net").
    * - R5
      - Track model on sap_bsa_x1 at paper sizes. Four trunks must cross one
        cut, and the only track between the rows holds gate contacts.
@@ -94,11 +93,10 @@ The findings of the first review are listed in the table below.
        tracks free.
      - Unit tests "the carry stack routes at the paper sizing", "the carry
        stack at the widest pass devices routes or names its nets" and "the
-       sense latch's channel routes or names its nets". sap_ptn4 routes at
-       both sizes. sap_bsa_x1 at its present schematic does not route, and
-       the error names EN, YB, Y and B. drc and lvs of sap_ptn4 in
-       ``signoff run signoff/saptl.toml``. drc and lvs of sap_bsa_x1 are
-       not built yet.
+       sense amplifier routes from its floorplan". sap_ptn4 routes at both
+       sizes. sap_bsa_x1 routes from its floorplan with the roomy pitch
+       and pin tabs, and no placement in the compact pitch routed. drc and
+       lvs of sap_ptn4 and sap_bsa_x1 in ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net".
    * - R6
      - ROOT to S through the five-deep path. S reaches about 0.8 V at
        1.2 V, so its 20 to 80% slew exceeds 20 us.
@@ -222,9 +220,9 @@ The cases of the second review are listed in the table below.
      - serious
      - Locked bench row bsa_boost_present bounds bsa.nb_min_mv at -50 mV at
        both 0.3 V corners (see T5 for the limit and for LVS).
-     - Bench row bsa_boost_present, met on the schematic (-76.0 mV at
-       tt_0p30V_25C, -92.6 mV at ss_0p27V_m40C). Not built yet: LVS of
-       sap_bsa_x1, which has no layout.
+     - Bench row bsa_boost_present, met on the extracted netlist
+       (-58.5 mV at tt_0p30V_25C, -78.2 mV at ss_0p27V_m40C), and lvs of
+       sap_bsa_x1, both in ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net".
    * - S3
      - The budget covered four of the ten cells and one of the four blocks.
        The whole library came to about 96 minutes on 2 cores.
@@ -279,11 +277,13 @@ findings are listed in the table below.
        winning output and DONE at the setup differential, and a paper
        sizing that fails a row is printed as such (sections 2.1, 4.6 and
        6.2).
-     - benches/bsa.sp at four corners on the schematic: with latch and
-       input NMOS at L = 0.25 um the winning output and DONE are within
-       0.3% of the rail at every corner with 20% of VDD at the inputs,
-       and the smallest passing differential is 14% of VDD (datasheet of
-       sap_bsa_x1). Not built yet: the extracted runs and carry4_function.
+     - benches/bsa.sp at four corners on the extracted netlist: with latch
+       and input NMOS at L = 0.25 um the winning output and DONE are within
+       1% of the rail at every corner with 25% of VDD at the inputs
+       (``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net"). The smallest passing differential is 24% of VDD on
+       the extracted cell, set by ss_0p27V_m40C, against 14% on the
+       schematic (datasheet of sap_bsa_x1). Not built yet:
+       carry4_function, which must deliver that differential at EN.
    * - T3
      - A long-L diode on NB at ss_0p27V_m40C and at 1.32 V. Diodes that
        keep the boost carry about 0.5 uA at -0.33 V against the 4 uA that
@@ -294,9 +294,9 @@ findings are listed in the table below.
        -0.33 V without one (sections 2.1 and 4.7).
      - benches/bsa.sp and bsa_ff on the schematic: without a limiter NB
        fell to -452 mV at tt, 1.32 V, so the series stack MNL1 to MNL3
-       under the NN driver is kept, and with it NB stays at -165 mV and
-       the peak oxide voltage at 1.406 V (tt) and 1.403 V (ff, 1.32 V,
-       -40 C). No diode is used.
+       under the NN driver is kept, and with it the peak oxide voltage on
+       the extracted netlist is 1.465 V (tt) and 1.458 V (ff, 1.32 V,
+       -40 C, ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net"). No diode is used.
    * - T4
      - The weakest limiter that passes at tt_1p20V_25C. The overshoot at
        ff, 1.32 V, -40 C is three times larger, and ss_1p08V_125C raised
@@ -305,8 +305,8 @@ findings are listed in the table below.
      - Locked row bsa_gate_stress_ff on the command bench bsa_ff, in CI
        and in the loop's admission (sections 4.6 and 6.2).
      - Bench row bsa_gate_stress_ff on the command bench bsa_ff
-       (benches/bsa_ff.py), met on the schematic at 1.403 V; judged on
-       the extracted netlist once sap_bsa_x1 has a layout.
+       (benches/bsa_ff.py), met on the extracted netlist at 1.458 V
+       (``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net").
    * - T5
      - LVS and a working cell. signoff keeps the turned-round capacitor and
        compares its size, and a working cell reaches only -60 to -133 mV
@@ -315,12 +315,13 @@ findings are listed in the table below.
      - bsa_boost_present guards the boost itself at -50 mV, and
        bsa.nb_min_mv is compared with a second simulation of the schematic
        with the extracted capacitances on NB and NN (section 6.2).
-     - Bench row bsa_boost_present (met on the schematic) and
-       tools/nb_second_sim.py with its ctest "nb_second_simulation",
-       which compares bsa.nb_min_mv with the schematic carrying the
-       extracted capacitances on NB and NN within 0.8 to 1.25. It has run
-       only on a hand-written extracted fixture, because sap_bsa_x1 has
-       no layout yet (apsis:bsa_nb_min_second_sim).
+     - Bench row bsa_boost_present (met on the extracted netlist) and
+       ``make second-sim`` in ``make check``: tools/nb_second_sim.py
+       compares bsa.nb_min_mv of the signoff run with the schematic
+       carrying the extracted capacitances on NB and NN, within 0.8 to
+       1.25 (-69.13 mV against -58.5 mV, ratio 1.182). Its ctest
+       "nb_second_simulation" covers the reader and the bounds on a
+       hand-written fixture.
 
 5 Later changes
 ===============

@@ -32,22 +32,26 @@ steps of one build are listed below.
 
 | step | command | writes |
 |---|---|---|
-| place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt |
-| route a saved placement | `apsis cell CDL --reuse-placement` | the same, from build/NAME/placement.txt |
+| place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt; a floorplan cells/NAME/NAME.placement, where one exists, stands in for the solver |
+| route a saved placement | `apsis cell CDL --reuse-placement` | the same, from build/NAME/placement.txt; where it does not route, build/NAME/unrouted.gds with the terminals labelled |
 | placement only | `apsis place CDL...` | build/NAME/placement.txt; prints width, density and span, the width and the breaks of each row beside their lower bounds, solve time, z3 resource count and whether the optimum is proven |
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt |
 | test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, doc/layout_cases.rst |
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
 | boost capacitor | `python3 tools/cap_bn.py` | prints C_BN of sap_bsa_x1 at gate-to-well biases of -0.3, -1.2 and +1.2 V |
-| second simulation of nb_min | `python3 tools/nb_second_sim.py --values build/signoff/saptl/spec/values.csv` | fails unless bsa.nb_min_mv at tt_0p30V_25C is within 0.8 to 1.25 times the schematic with the extracted capacitances on NB and NN |
+| second simulation of nb_min | `make second-sim` (after the check) | fails unless bsa.nb_min_mv at tt_0p30V_25C is within 0.8 to 1.25 times the schematic with the extracted capacitances on NB and NN |
 
 Every rule value that the generator uses is read from tech/sg13g2.rules, which
 names the rule of "SG13G2 Layout Rules" it comes from. The kit's drive-1
 devices (NMOS 0.74 um, PMOS 1.12 um) are one finger each. Where the best
 placement of a cell does not route, `apsis cell` takes the next best, first
 of the same cost, then with span, density and one site of width let go, and
-prints how many it refused. The committed LEF files
-in lef/ must equal the rebuilt ones.
+prints how many it refused. A pin lies on its net's Metal1 trunk; where no
+routing has one, an output may end its Metal2 trunk in a Metal1 stub, and
+where neither routes, a pin may be a tab on any Metal1 track, hung from one
+of the net's contacts. A floorplan may ask for the roomy pitch, which spaces
+shared contacts so that a contact's Metal1 strap passes a gate contact that
+takes a Via1. The committed LEF files in lef/ must equal the rebuilt ones.
 
 Inner Metal2 never crosses a pin's access column within the pin's height,
 which is the template's rule. Room for the block router's Via1 landing
@@ -57,14 +61,15 @@ it; the routed carry4 block will show whether every pin stays reachable.
 ## 3 Status
 
 The cells with layouts are sap_drv_x1 (4 sites), sap_ptn4 (29 sites, its
-width bound) and dly_se_x1 (14 sites), as `make cells` printed them in the CI
-run that doc/budget.rst names. sap_drv_x1 and dly_se_x1 are placed
-with a proven optimum. sap_ptn4 is placed at its width bound with the fewest
-diffusion breaks (3), and its density of 7 is the best found, not proven.
-sap_bsa_x1 is not laid out yet, because the router refuses its placement.
-Its benches (benches/bsa.sp and the bsa_ff command, benches/bsa_ff.py) run on
-its schematic with `signoff sim signoff/saptl.toml bsa bsa_ff --schematic`, and
-its datasheet is doc/cells/sap_bsa_x1.rst. Placement is bounded by a z3
+width bound), dly_se_x1 (14 sites) and sap_bsa_x1 (48 sites), as `make cells`
+printed them in the CI run that doc/budget.rst names. sap_drv_x1 and
+dly_se_x1 are placed with a proven optimum. sap_ptn4 is placed at its width
+bound with the fewest diffusion breaks (3), and its density of 7 is the best
+found, not proven. sap_bsa_x1 is laid out from its floorplan with the roomy
+pitch, because no placement in the compact pitch routed. Its benches
+(benches/bsa.sp and the bsa_ff command, benches/bsa_ff.py) run on its
+extracted netlist in the check, and its datasheet is
+doc/cells/sap_bsa_x1.rst. Placement is bounded by a z3
 resource count, never by time, so a cell gets the same placement on every
 run. The times are in doc/budget.rst. Characterisation, the routed carry4
 block and the carry4 bench are not built yet. Every open item is listed in
