@@ -182,8 +182,12 @@ floorplan" with the differential edited to 20%, 22%, 23%, 24%, 25% and
 30%. On the schematic the same bench passed from 14% (below). The wiring adds about 2.3 fF to each latch
 node and 2.7 fF to NB, so the charge that the discharging latch node
 dumps into NB spends the boost before the latch resolves at the slow
-corner; with the wiring capacitors removed from the extracted netlist,
-the same deck resolved at 20%.
+corner. In copies of the extracted netlist run with the same deck at
+ss_0p27V_m40C and 20%, the latch resolved (winning output 0.269 V, DONE
+0.270 V) with the wiring capacitors removed, with every wiring capacitor
+halved, and with MPCB's fingers widened from 0.49 to 0.735 um (1.5 times
+C_BN). The capacitor's size is a variable of the sizing loop, which is
+not built yet; the cell keeps the 0.98/1.24 um capacitor and states 25%.
 
 The same bench on the schematic (``signoff sim signoff/saptl.toml bsa
 bsa_ff --schematic`` at commit "sap_bsa_x1: latch and input NMOS at L =
