@@ -70,10 +70,11 @@ The findings of the first review are listed in the table below.
        C_BN given at both supplies, island capacitance a bench fixture.
      - bsa.nb_min_mv in benches/bsa.sp with the island's 5.97 fF on NN as
        a fixture, met on the extracted netlist (-58.5 mV at tt_0p30V_25C,
-       ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net"), and C_BN at both supplies from tools/cap_bn.py (5.57 fF at
-       -0.3 V, 14.94 fF at -1.2 V), both in the datasheet of sap_bsa_x1.
-       ``make second-sim`` compares nb_min with its second simulation
-       (ratio 1.182).
+       ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops
+       Gat.b between gates of one net"), and C_BN at both supplies from
+       tools/cap_bn.py (5.57 fF at -0.3 V, 14.94 fF at -1.2 V), both in the
+       datasheet of sap_bsa_x1. ``make second-sim`` compares nb_min with
+       its second simulation (ratio 1.182).
    * - R4
      - S high at tt_1p20V_25C and at ff, 1.32 V. PMOS gates
        see 1.71 to 1.83 V, above the 1.65 V of "SG13G2 Process
@@ -83,7 +84,8 @@ The findings of the first review are listed in the table below.
        counted in the loop's score.
      - Bench row bsa_gate_stress in benches/bsa.sp, met on the extracted
        netlist (1.465 V at tt_1p20V_25C, 1.317 V at ss_1p08V_125C,
-       ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net").
+       ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops
+       Gat.b between gates of one net").
    * - R5
      - Track model on sap_bsa_x1 at paper sizes. Four trunks must cross one
        cut, and the only track between the rows holds gate contacts.
@@ -96,7 +98,8 @@ The findings of the first review are listed in the table below.
        sense amplifier routes from its floorplan". sap_ptn4 routes at both
        sizes. sap_bsa_x1 routes from its floorplan with the roomy pitch
        and pin tabs, and no placement in the compact pitch routed. drc and
-       lvs of sap_ptn4 and sap_bsa_x1 in ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net".
+       lvs of sap_ptn4 and sap_bsa_x1 in ``signoff run signoff/saptl.toml`` at
+       commit "poly_spacing fault drops Gat.b between gates of one net".
    * - R6
      - ROOT to S through the five-deep path. S reaches about 0.8 V at
        1.2 V, so its 20 to 80% slew exceeds 20 us.
@@ -127,9 +130,13 @@ The findings of the first review are listed in the table below.
        the uncontacted series gates of sap_bsa_x1 and dly_se_x1.
      - Fault poly_spacing (fails = "drc:dly_se_x1", Gat.b on the replica
        chain of dly_se_x1) in signoff's faults check, and the rule that
-       distinct gates never touch. The patched copy fails drc on
-       dly_se_x1, but the fault stays pending while sap_bsa_x1 has no
-       layout, because the clean run then holds a drc error.
+       distinct gates never touch. The planted bug drops Gat.b only
+       between gates of one net, because without Gat.b between distinct
+       gates the gate contacts of sap_bsa_x1 collide and the patched copy
+       cannot build the cell. The fault passes in ``signoff run
+       signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b
+       between gates of one net", caught by drc:dly_se_x1/Gat.b (four
+       Gat.b errors).
    * - m1
      - The NWell island needs NW.b1 vertically too, so about 8.5 um of the
        width of sap_bsa_x1 holds no PMOS.
@@ -222,7 +229,8 @@ The cases of the second review are listed in the table below.
        both 0.3 V corners (see T5 for the limit and for LVS).
      - Bench row bsa_boost_present, met on the extracted netlist
        (-58.5 mV at tt_0p30V_25C, -78.2 mV at ss_0p27V_m40C), and lvs of
-       sap_bsa_x1, both in ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net".
+       sap_bsa_x1, both in ``signoff run signoff/saptl.toml`` at commit
+       "poly_spacing fault drops Gat.b between gates of one net".
    * - S3
      - The budget covered four of the ten cells and one of the four blocks.
        The whole library came to about 96 minutes on 2 cores.
@@ -280,9 +288,10 @@ findings are listed in the table below.
      - benches/bsa.sp at four corners on the extracted netlist: with latch
        and input NMOS at L = 0.25 um the winning output and DONE are within
        1% of the rail at every corner with 25% of VDD at the inputs
-       (``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net"). The smallest passing differential is 24% of VDD on
-       the extracted cell, set by ss_0p27V_m40C, against 14% on the
-       schematic (datasheet of sap_bsa_x1). Not built yet:
+       (``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops
+       Gat.b between gates of one net"). The smallest passing differential is
+       24% of VDD on the extracted cell, set by ss_0p27V_m40C, against 14%
+       on the schematic (datasheet of sap_bsa_x1). Not built yet:
        carry4_function, which must deliver that differential at EN.
    * - T3
      - A long-L diode on NB at ss_0p27V_m40C and at 1.32 V. Diodes that
@@ -296,7 +305,8 @@ findings are listed in the table below.
        fell to -452 mV at tt, 1.32 V, so the series stack MNL1 to MNL3
        under the NN driver is kept, and with it the peak oxide voltage on
        the extracted netlist is 1.465 V (tt) and 1.458 V (ff, 1.32 V,
-       -40 C, ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net"). No diode is used.
+       -40 C, ``signoff run signoff/saptl.toml`` at commit "poly_spacing fault
+       drops Gat.b between gates of one net"). No diode is used.
    * - T4
      - The weakest limiter that passes at tt_1p20V_25C. The overshoot at
        ff, 1.32 V, -40 C is three times larger, and ss_1p08V_125C raised
@@ -306,7 +316,8 @@ findings are listed in the table below.
        and in the loop's admission (sections 4.6 and 6.2).
      - Bench row bsa_gate_stress_ff on the command bench bsa_ff
        (benches/bsa_ff.py), met on the extracted netlist at 1.458 V
-       (``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops Gat.b between gates of one net").
+       (``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops
+       Gat.b between gates of one net").
    * - T5
      - LVS and a working cell. signoff keeps the turned-round capacitor and
        compares its size, and a working cell reaches only -60 to -133 mV

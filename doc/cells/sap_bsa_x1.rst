@@ -24,9 +24,10 @@ before DONE resets NB; at the translated paper sizing it stalled at
 ss_0p27V_m40C. The output inverter PMOS are 0.30 um wide instead of
 0.56 um, because with 0.56 um the winning output at tt_1p20V_25C stayed
 below 90% of VDD up to a differential of 15% of VDD, against 12% with
-0.30 um (sizing runs with the earlier 1.1/1.1 um capacitor). The boost capacitor is turned
-round, with its gate on NB and its drain, source and NWell on NN, so the
-well junction loads the driven node and is never forward-biased. A
+0.30 um (sizing runs with the earlier 1.1/1.1 um capacitor). The boost
+capacitor is turned round, with its gate on NB and its drain, source and
+NWell on NN, so the well junction loads the driven node and is never
+forward-biased. A
 long-L series stack under the NN driver limits the boost at high supply,
 because without it NB fell to -452 mV at tt_1p20V_25C with VDD raised
 to 1.32 V (section 4).
@@ -178,16 +179,18 @@ stalled, with the winning output at 0.187 V and DONE low; tt_1p20V_25C
 passed from 22%, and at 20% its winning output stayed at 1.042 V, below
 the 90% bound of 1.08 V. These runs are the decks of ``signoff sim
 signoff/saptl.toml bsa`` at commit "sap_bsa_x1 laid out from its
-floorplan" with the differential edited to 20%, 22%, 23%, 24%, 25% and
-30%. On the schematic the same bench passed from 14% (below). The wiring adds about 2.3 fF to each latch
-node and 2.7 fF to NB, so the charge that the discharging latch node
-dumps into NB spends the boost before the latch resolves at the slow
-corner. In copies of the extracted netlist run with the same deck at
-ss_0p27V_m40C and 20%, the latch resolved (winning output 0.269 V, DONE
-0.270 V) with the wiring capacitors removed, with every wiring capacitor
-halved, and with MPCB's fingers widened from 0.49 to 0.735 um (1.5 times
-C_BN). The capacitor's size is a variable of the sizing loop, which is
-not built yet; the cell keeps the 0.98/1.24 um capacitor and states 25%.
+floorplan", with the differential edited to 22%, 23% and 24% at
+tt_1p20V_25C and ss_0p27V_m40C, and to 25% and 30% at all four corners.
+On the schematic the same bench passed from 14% (below). The wiring adds
+about 2.3 fF to each latch node and 2.7 fF to NB, so the charge that the
+discharging latch node dumps into NB spends the boost before the latch
+resolves at the slow corner. In copies of the extracted netlist run with
+the same deck at ss_0p27V_m40C and 20%, the latch resolved (winning
+output 0.269 V, DONE 0.270 V) with the wiring capacitors removed, with
+every wiring capacitor halved, and with MPCB's fingers widened from 0.49
+to 0.735 um (1.5 times its gate area). The capacitor's size is a
+variable of the sizing loop, which is not built yet; the cell keeps the
+0.98/1.24 um capacitor and states 25%.
 
 The same bench on the schematic (``signoff sim signoff/saptl.toml bsa
 bsa_ff --schematic`` at commit "sap_bsa_x1: latch and input NMOS at L =
@@ -289,10 +292,11 @@ and 0.471 fF/um), the largest the junction reaches.
 6 Layout
 ========
 
-apsis lays the cell out from its floorplan, cells/sap_bsa_x1/sap_bsa_x1.placement,
-instead of solving the placement. The floorplan runs in three groups from
-left to right: the NOR and DONE buffer with the output inverters, the
-latch with its input pair, precharge PMOS, MN3 and MN4, and the NN driver
+apsis lays the cell out from its floorplan,
+cells/sap_bsa_x1/sap_bsa_x1.placement, instead of solving the placement.
+The floorplan runs in three groups from left to right: the NOR and DONE
+buffer with the output inverters, the latch with its input pair,
+precharge PMOS, MN3 and MN4, and the NN driver
 with the limiter stack. Only A, B, DONE, NB and EN pass between the
 groups. The stack is NMOS only, so it reaches under the cut of the VDD
 NWell and the island follows it at NW.d. Shared contacts use the roomy
