@@ -90,7 +90,9 @@ int command_cell(const Options& options) {
       pl = read_placement(given, cell, tech, elements);
       print_placement(pl, cell.name);
       if (!routes(pl)) {
-        // The unrouted skeleton, with each terminal labelled by its net.
+        // The unrouted skeleton, with each terminal labelled by its net,
+        // where the skeleton itself was built.
+        if (sk.cell != cell.name) throw Error(refusal);
         Structure unrouted{cell.name, sk.shapes, {}};
         for (const auto& t : sk.terminals) unrouted.labels.push_back({layers::metal1_label, t.x, t.y, t.net});
         fs::create_directories(options.out + "/" + cell.name);

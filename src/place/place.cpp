@@ -920,8 +920,10 @@ Placement read_placement(const std::string& path, const Cell& cell, const Tech& 
     long x;
     if (!(words >> name >> slot >> flip) || slot < 0 || (flip != 0 && flip != 1))
       throw Error(path + ": garbled line '" + line + "'");
-    if (words >> rest && (!(std::istringstream(rest) >> x) || (words >> rest)))
-      throw Error(path + ": garbled line '" + line + "'");
+    if (words >> rest) {
+      std::istringstream number(rest);
+      if (!(number >> x) || !number.eof() || (words >> rest)) throw Error(path + ": garbled line '" + line + "'");
+    }
     bool found = false;
     for (std::size_t e = 0; e < elements.size(); ++e)
       if (elements[e].device + "." + std::to_string(elements[e].finger) == name) {

@@ -227,11 +227,13 @@ TEST_CASE("a roomy shared contact leaves M1.b between its strap and a gate's via
   REQUIRE(roomy.width_bound >= compact.width_bound);
 }
 
-TEST_CASE("a floorplan with an unknown pitch or an element twice is refused", "[place]") {
+TEST_CASE("a floorplan with an unknown pitch, an element twice or a garbled centre is refused", "[place]") {
   Fixture f("nand2");
   REQUIRE_THROWS_WITH(
       read_placement(source_path("tests/cases/nand2_pitch_garbled.placement"), f.cell, f.tech, f.elements),
       ContainsSubstring("garbled line 'pitch wide'"));
   REQUIRE_THROWS_WITH(read_placement(source_path("tests/cases/nand2_twice.placement"), f.cell, f.tech, f.elements),
                       ContainsSubstring("element MN1.0 placed twice"));
+  REQUIRE_THROWS_WITH(read_placement(source_path("tests/cases/nand2_x_garbled.placement"), f.cell, f.tech, f.elements),
+                      ContainsSubstring("garbled line 'MP1.0 0 0 12abc'"));
 }
