@@ -20,7 +20,7 @@ CASES        := $(wildcard tests/cases/*.cdl)
 PDK_ROOT     ?= /opt/pdk
 KIT_LEF      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all deps apsis cells extract signoff check unit enum routes pending second-sim test-minmax clean
+.PHONY: all deps apsis cells extract signoff check unit enum routes accept pending second-sim test-minmax clean
 
 all: deps apsis cells signoff
 
@@ -63,9 +63,14 @@ signoff: cells
 unit: apsis
 	cd $(CMAKE_DIR) && KLAYOUT_PY=$(KLAYOUT_PY) ctest --output-on-failure -j $$(nproc)
 
+# The rebuilt list of placement mismatches and case table must equal the
+# committed ones; after a change, `make accept` copies them into doc/ to be
+# committed with the reason.
 enum: apsis
 	$(APSIS) enum $(CASES) $(foreach c,$(LAYOUT_CELLS),cells/$(c)/$(c).cdl) --out $(BUILD)
 	@echo "placement mismatches (listed, never hidden):"; grep -v '^#' $(BUILD)/reports/placement_mismatch.txt || echo "  none"
+	@diff -u doc/placement_mismatch.txt $(BUILD)/reports/placement_mismatch.txt || \
+	  { echo "make enum: the placement mismatches differ from doc/placement_mismatch.txt"; exit 1; }
 
 # Every test case is laid out in full and the drawn checks run on those with
 # a layout; a case that fails is a listed miss and does not stop the build.
@@ -79,11 +84,18 @@ routes: apsis
 	@grep -E 'not proven|best found' $(BUILD)/reports/case_placements.txt > $(BUILD)/reports/placement_misses.txt || true
 	@cat $(BUILD)/reports/case_placements.txt
 	@echo "placements of the test cases not proven optimal (listed, not gating):"; cat $(BUILD)/reports/placement_misses.txt
+	@[ -n "$$(ls $(BUILD)/cases/gds)" ] || { echo "make routes: no case has a layout"; exit 1; }
 	@cells=$$(cd $(BUILD)/cases/gds && ls | sed -n 's/^\(.*\)\.gds$$/"\1"/p' | paste -sd, -); \
 	printf 'include = "signoff/cases.toml"\nname    = "cases"\n\n[library]\ncells = [%s]\n' "$$cells" > $(BUILD)/cases/cases.toml
 	@signoff run $(BUILD)/cases/cases.toml --only drc,lvs,abutment,lef,original > $(BUILD)/cases/signoff.out 2>&1 || [ $$? -eq 1 ]
 	python3 tools/layout_cases.py $(BUILD)/signoff/cases/report.json tests/cases $(BUILD)/cases/lef $(KIT_LEF) \
-	  $(BUILD)/reports/route_misses.txt doc/layout_cases.rst
+	  $(BUILD)/reports/route_misses.txt $(BUILD)/reports/layout_cases.rst
+	@diff -u doc/layout_cases.rst $(BUILD)/reports/layout_cases.rst || \
+	  { echo "make routes: the case table differs from doc/layout_cases.rst"; exit 1; }
+
+accept:
+	cp $(BUILD)/reports/placement_mismatch.txt doc/placement_mismatch.txt
+	cp $(BUILD)/reports/layout_cases.rst doc/layout_cases.rst
 
 pending:
 	@echo "==== signoff/pending ===="; cat signoff/pending

@@ -334,7 +334,63 @@ findings are listed in the table below.
        "nb_second_simulation" covers the reader and the bounds on a
        hand-written fixture.
 
-5 Later changes
+5 Mutation study of the layout code
+===================================
+
+Sixteen mutants of src/ were drawn with a fixed seed at commit "Placement
+reader refuses a gate centre that is only partly a number", and five more
+from the same stream. The study found that ``make routes``
+exited 0 with no case laid out, with a case GDS that could not be read,
+with 25 of 34 cases clean and with abutment failing, and ``apsis enum``
+exited 0 on a mismatch. ``make routes`` and ``make enum`` now fail where a
+check could not run or no case has a layout, and wherever the rebuilt case
+table or mismatch list differs from the committed one (doc/layout_cases.rst,
+doc/placement_mismatch.txt). The survivors of the study in figures that
+apsis computes are listed in the table below with the ctest case that now
+catches each. Each case was run on a copy of the project with each
+mutation named in the last column applied, and failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 33 32
+
+   * - Id
+     - Survivor
+     - Known value
+     - Covered by
+   * - MS1
+     - Stub margin. An output's Metal1 stub could end closer to the cell
+       side than half of M1.b.
+     - A stub ending 90 nm from either side is kept, one 85 nm from it is
+       refused.
+     - "an output stub may end half of M1.b from either cell side, and no
+       closer"; caught with ``<=`` made ``<`` and with the margin rounded
+       down. The router's own call of this check is never decisive with the
+       kit's rules, because a stub's access columns end a site inside each
+       side.
+   * - MS2
+     - Tab access points. A tab's column count was checked only on outputs,
+       because every tabbed pin of sap_bsa_x1 is an output.
+     - One column for an input, two adjacent for an output, each with a
+       Via1 landing, on every tab that sap_bsa_x1's pins may take.
+     - "a pin tab offers one access column for an input, two for an
+       output"; caught with two columns for inputs, one for outputs, and
+       a landing that ends at the first column.
+   * - MS3
+     - Width bound. A bound that dropped was missed, because the test only
+       required the bound to stay at or below the solved width.
+     - nand2 4 sites, dly_se_x1 14, sap_ptn4 29.
+     - "width bounds of nand2, dly_se_x1 and sap_ptn4 are 4, 14 and 29
+       sites"; caught with the bound rounded down, with joins in place of
+       breaks and with one join too many.
+   * - MS4
+     - Tap pSD. The pSD over the VSS tap could move off the template.
+     - x from -0.07 um to width + 0.07 um, y from -0.18 to 0.18 um
+       (section 3).
+     - "the VSS tap's pSD follows the template"; caught with the overhang
+       dropped on the right and with the top 5 nm higher.
+
+6 Later changes
 ===============
 
 Later work that changes the architecture is reviewed in the same way,

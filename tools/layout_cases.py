@@ -74,6 +74,16 @@ def build_table(report, cases, our_sizes, kit_sizes, misses):
     return rows
 
 
+def errors(report):
+    found = []
+    for check in CHECKS + ["abutment"]:
+        section = report["checks"].get(check)
+        if section is None or "items" not in section:
+            raise Garbled(f"report has no {check} section")
+        found += [f"{check} {item['name']}: {item['text']}" for item in section["items"] if item["status"] == "error"]
+    return found
+
+
 def abutment_status(report):
     section = report["checks"].get("abutment")
     if section is None or "items" not in section:
@@ -171,7 +181,13 @@ def main(argv):
             if not colon:
                 raise Garbled(f"{args.misses}: unparsed line {line!r}")
             misses[name.strip()] = text.strip()
+        # A check that could not run fails the step; one that ran and failed is listed.
+        broken = errors(report)
+        if broken:
+            raise Garbled("checks that could not run: " + "; ".join(broken))
         rows = build_table(report, cases, ours, kit_sizes, misses)
+        if all(row["sites"] is None for row in rows):
+            raise Garbled("no case has a layout")
         text = render(rows, abutment_status(report), args.run)
     except (OSError, ValueError, KeyError, Garbled) as error:
         print(f"layout_cases: {error}", file=sys.stderr)

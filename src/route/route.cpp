@@ -78,17 +78,55 @@ bool clash(const Tech& tech, const std::vector<Rect>& a, const std::vector<Rect>
 
 }  // namespace
 
+long side_margin(const Tech& tech, long space) { return (space / 2 + tech.grid - 1) / tech.grid * tech.grid; }
+
+bool within_sides(const Tech& tech, long width, long x0, long x1, long space) {
+  long margin = side_margin(tech, space);
+  return x0 >= margin && x1 <= width - margin;
+}
+
+std::pair<long, long> pin_stub(const Tech& tech, long via_x, const std::vector<long>& columns, int side) {
+  const long landing_side = tech.via1 / 2 + tech.via1_m1;
+  const long landing_end = tech.via1 / 2 + tech.via1_m1_end;
+  long s0 = std::min(via_x, columns.front()) - landing_end, s1 = std::max(via_x, columns.back()) + landing_end;
+  long least = tech.m1_area / (2 * landing_side);
+  if (s1 - s0 < least) (side > 0 ? s1 : s0) += side * ((least - (s1 - s0) + tech.grid - 1) / tech.grid * tech.grid);
+  return {s0, s1};
+}
+
+std::vector<PinTab> pin_tabs(const Tech& tech, const Skeleton& sk, const NetRoute& net, const std::vector<long>& tracks) {
+  std::vector<PinTab> tabs;
+  if (!net.pin) return tabs;
+  const long landing_side = tech.via1 / 2 + tech.via1_m1;
+  const long landing_end = tech.via1 / 2 + tech.via1_m1_end;
+  const long site_count = sk.width / tech.track_x;
+  int points = net.output ? 2 : 1;
+  for (int k : net.terminals) {
+    const Terminal& term = sk.terminals[k];
+    if (term.lift) continue;
+    long column = term.x / tech.track_x;
+    for (long first = column - points; first <= column + 1; ++first) {
+      std::vector<long> xs;
+      for (int p = 0; p < points; ++p) xs.push_back((first + p) * tech.track_x);
+      if (xs.front() < tech.track_x || xs.back() > (site_count - 1) * tech.track_x) continue;
+      long x0 = std::min(xs.front(), term.x) - landing_end, x1 = std::max(xs.back(), term.x) + landing_end;
+      // A tab alone meets M1.d.
+      long shortfall = tech.m1_area / (2 * landing_side) + tech.grid - (x1 - x0);
+      if (shortfall > 0) {
+        long grow = (shortfall / 2 + tech.grid) / tech.grid * tech.grid;
+        x0 -= grow, x1 += grow;
+      }
+      if (!within_sides(tech, sk.width, x0, x1, tech.m1_space)) continue;
+      for (long y : tracks) tabs.push_back({k, y, xs, x0, x1});
+    }
+  }
+  return tabs;
+}
+
 // Pin forms, each stage adding to the one before: the pin on the net's
 // Metal1 trunk; an output's Metal2 trunk ending in a Metal1 stub; a pin tab
 // on any Metal1 track, hung from one of the net's contacts.
 enum class PinForms { Trunk, Stubs, Tabs };
-
-struct Tab {
-  int terminal;          // the contact the tab hangs from
-  long y;                // its Metal1 track
-  std::vector<long> xs;  // access columns
-  long x0, x1;           // its extent
-};
 
 static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk, PinForms forms) {
   const bool stubs = forms != PinForms::Trunk;
@@ -172,34 +210,14 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
   // one terminal.
   const long m1_landing_side = tech.via1 / 2 + tech.via1_m1;
   const long m1_landing_end = tech.via1 / 2 + tech.via1_m1_end;
-  std::vector<std::vector<Tab>> tabs(result.nets.size());
+  std::vector<std::vector<PinTab>> tabs(result.nets.size());
   std::vector<int> tabbed(result.nets.size(), -1);  // the trunk option of a tabbed pin
+  std::vector<long> metal1_tracks;
+  for (const auto& track : result.tracks)
+    if (track.layer == layers::metal1) metal1_tracks.push_back(track.y);
   if (forms == PinForms::Tabs)
     for (std::size_t n = 0; n < result.nets.size(); ++n) {
-      const auto& net = result.nets[n];
-      if (!net.pin) continue;
-      int points = net.output ? 2 : 1;
-      long margin = (tech.m1_space / 2 + tech.grid - 1) / tech.grid * tech.grid;
-      for (int k : net.terminals) {
-        const Terminal& term = sk.terminals[k];
-        if (term.lift) continue;
-        long column = term.x / tech.track_x;
-        for (long first = column - points; first <= column + 1; ++first) {
-          std::vector<long> xs;
-          for (int p = 0; p < points; ++p) xs.push_back((first + p) * tech.track_x);
-          if (xs.front() < tech.track_x || xs.back() > (site_count - 1) * tech.track_x) continue;
-          long x0 = std::min(xs.front(), term.x) - m1_landing_end, x1 = std::max(xs.back(), term.x) + m1_landing_end;
-          // A tab alone meets M1.d.
-          long shortfall = tech.m1_area / (2 * m1_landing_side) + tech.grid - (x1 - x0);
-          if (shortfall > 0) {
-            long grow = (shortfall / 2 + tech.grid) / tech.grid * tech.grid;
-            x0 -= grow, x1 += grow;
-          }
-          if (x0 < margin || x1 > sk.width - margin) continue;
-          for (const auto& track : result.tracks)
-            if (track.layer == layers::metal1) tabs[n].push_back({k, track.y, xs, x0, x1});
-        }
-      }
+      tabs[n] = pin_tabs(tech, sk, result.nets[n], metal1_tracks);
       if (tabs[n].empty()) continue;
       tabbed[n] = static_cast<int>(options[n].size());
       options[n].push_back({});
@@ -272,24 +290,19 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
       }
     }
     // Half a spacing from each side, so any abutting neighbour keeps its own half.
-    long margin = (upper ? tech.m2_space : tech.m1_space) / 2;
-    margin = (margin + tech.grid - 1) / tech.grid * tech.grid;
-    if (lo < margin || hi > sk.width - margin) legal = false;
+    if (!within_sides(tech, sk.width, lo, hi, upper ? tech.m2_space : tech.m1_space)) legal = false;
     if (upper) {
       out.push_back({layers::metal2, lo, track.y - m2_half, hi, track.y + m2_half, net.net});
       if (stub != 0) {
         // via at the trunk's last terminal, Metal1 stub out to the columns
         long via_x = stub > 0 ? hi - m2_landing_end : lo + m2_landing_end;
         const auto& xs = options[n][o];
-        long s0 = std::min(via_x, xs.front()) - m1_landing_end, s1 = std::max(via_x, xs.back()) + m1_landing_end;
-        long least = tech.m1_area / (2 * m1_landing_side);
-        if (s1 - s0 < least) (stub > 0 ? s1 : s0) += stub * ((least - (s1 - s0) + tech.grid - 1) / tech.grid * tech.grid);
+        auto [s0, s1] = pin_stub(tech, via_x, xs, stub);
         out.push_back(via(via_x, track.y, net.net));
         out.push_back({layers::metal1, s0, track.y - m1_landing_side, s1, track.y + m1_landing_side, net.net});
         for (long cx : xs)
           if (cx > lo && cx < hi) legal = false;
-        long m1_margin = (tech.m1_space / 2 + tech.grid - 1) / tech.grid * tech.grid;
-        if (s0 < m1_margin || s1 > sk.width - m1_margin) legal = false;
+        if (!within_sides(tech, sk.width, s0, s1, tech.m1_space)) legal = false;
       }
     } else {
       // A pin is either wide enough for a Via1 along its length, or thin
@@ -476,7 +489,7 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
       out.push_back({layers::metal1, tab.x0, tab.y - m1_landing_side, tab.x1, tab.y + m1_landing_side, name});
       long lo = std::min(tab.y, term.y), hi = std::max(tab.y, term.y);
       if (hi > lo) out.push_back({layers::metal1, term.x - m1_half, lo, term.x + m1_half, hi, name});
-      for (long cx : tab.xs) out.push_back(box(keepout, cx, tab.y, 1, m1_landing_side, name));
+      for (long cx : tab.columns) out.push_back(box(keepout, cx, tab.y, 1, m1_landing_side, name));
       g.shapes.push_back(out);
       g.legal.push_back(true);
       g.cost.push_back(0);
@@ -622,8 +635,8 @@ static Routing route_once(const Cell& cell, const Tech& tech, const Skeleton& sk
     if (result.nets[n].pin) result.nets[n].crossings = options[n][value[option_var[n]] / 6];
     if (result.nets[n].pin) result.nets[n].pin_y = result.tracks[result.nets[n].track].y;
     if (tab_var[n] >= 0 && value[tab_var[n]] > 0) {
-      const Tab& tab = tabs[n][value[tab_var[n]] - 1];
-      result.nets[n].crossings = tab.xs;
+      const PinTab& tab = tabs[n][value[tab_var[n]] - 1];
+      result.nets[n].crossings = tab.columns;
       result.nets[n].pin_y = tab.y;
       result.nets[n].tab = true;
     }

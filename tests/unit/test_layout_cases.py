@@ -64,6 +64,15 @@ expect("garbled report", run(report="{not json")[0] != 0)
 without = copy.deepcopy(report)
 del without["checks"]["lvs"]
 expect("report without lvs", run(report=json.dumps(without))[0] != 0)
+for check in ("drc", "abutment"):
+    broken = copy.deepcopy(report)
+    broken["checks"][check]["items"][0]["status"] = "error"
+    broken["checks"][check]["items"][0]["text"] = "build/cases/gds/nand2.gds is not a readable layout"
+    expect(f"an error item of {check} fails", run(report=json.dumps(broken))[0] != 0)
+with tempfile.TemporaryDirectory() as folder:
+    code = layout_cases.main([str(fixture / "report.json"), str(fixture / "cases"), folder,
+                              str(fixture / "kit.lef"), str(fixture / "misses.txt"), str(Path(folder) / "out.rst")])
+    expect("no case with a layout fails", code != 0)
 expect("unparsed miss line", run(misses="xor2 has no colon\n")[0] != 0)
 with tempfile.TemporaryDirectory() as folder:
     kit = Path(folder) / "kit.lef"

@@ -237,3 +237,16 @@ TEST_CASE("a floorplan with an unknown pitch, an element twice or a garbled cent
   REQUIRE_THROWS_WITH(read_placement(source_path("tests/cases/nand2_x_garbled.placement"), f.cell, f.tech, f.elements),
                       ContainsSubstring("garbled line 'MP1.0 0 0 12abc'"));
 }
+
+// The bounds as they stand: one that drops fails as well as one that rises.
+TEST_CASE("width bounds of nand2, dly_se_x1 and sap_ptn4 are 4, 14 and 29 sites", "[place]") {
+  Rules rules = kit_rules();
+  Tech tech(rules);
+  for (auto [path, sites] : std::vector<std::pair<std::string, int>>{{"tests/cases/nand2.cdl", 4},
+                                                                    {"cells/dly_se_x1/dly_se_x1.cdl", 14},
+                                                                    {"cells/sap_ptn4/sap_ptn4.cdl", 29}}) {
+    Cell cell = read_cdl(source_path(path));
+    INFO(path);
+    REQUIRE(width_lower_bound(cell, tech, fold(cell, tech.max_width_n(), tech.max_width_p())) == sites);
+  }
+}

@@ -77,3 +77,61 @@ TEST_CASE("a cell without PMOS keeps its VDD rail and routes", "[route]") {
   Placement other = place_solver(lost, tech, fold(lost, tech.max_width_n(), tech.max_width_p()));
   REQUIRE_THROWS_WITH(route(lost, tech, build_skeleton(lost, tech, other)), ContainsSubstring("port Z reaches no device"));
 }
+
+// Half of M1.b is 90 nm: a stub that ends there keeps it, 5 nm closer does not.
+TEST_CASE("an output stub may end half of M1.b from either cell side, and no closer", "[route]") {
+  Rules rules = kit_rules();
+  Tech tech(rules);
+  REQUIRE(side_margin(tech, tech.m1_space) == 90);
+
+  // Via1 at 1000 nm, columns at 1440 and 1920 nm, landings 145 nm past each end
+  auto [x0, x1] = pin_stub(tech, 1000, {1440, 1920}, 1);
+  REQUIRE(x0 == 855);
+  REQUIRE(x1 == 2065);
+  REQUIRE(within_sides(tech, x1 + 90, x0, x1, tech.m1_space));
+  REQUIRE_FALSE(within_sides(tech, x1 + 85, x0, x1, tech.m1_space));
+
+  auto [left0, left1] = pin_stub(tech, 1300, {235, 715}, -1);
+  REQUIRE(left0 == 90);
+  REQUIRE(left1 == 1445);
+  REQUIRE(within_sides(tech, 4800, left0, left1, tech.m1_space));
+  REQUIRE_FALSE(within_sides(tech, 4800, left0 - 5, left1, tech.m1_space));
+}
+
+// A tab covers one access column for an input and two for an output, each
+// with a Via1 landing, and reaches its own contact's column.
+TEST_CASE("a pin tab offers one access column for an input, two for an output", "[route]") {
+  Rules rules = kit_rules();
+  Tech tech(rules);
+  Cell cell = read_cdl(source_path("cells/sap_bsa_x1/sap_bsa_x1.cdl"));
+  Placement placement = read_placement(source_path("cells/sap_bsa_x1/sap_bsa_x1.placement"), cell, tech,
+                                       fold(cell, tech.max_width_n(), tech.max_width_p()));
+  Skeleton sk = build_skeleton(cell, tech, placement);
+  const long landing_end = tech.via1 / 2 + tech.via1_m1_end;
+  for (const auto& port : cell.ports) {
+    if (cell.is_supply(port.name)) continue;
+    NetRoute net;
+    net.net = port.name;
+    net.pin = true;
+    net.output = port.direction != PinDirection::Input;
+    for (std::size_t k = 0; k < sk.terminals.size(); ++k)
+      if (sk.terminals[k].net == port.name) net.terminals.push_back(static_cast<int>(k));
+    std::vector<PinTab> tabs = pin_tabs(tech, sk, net, {840, 1260, 2100, 2520, 2940});
+    INFO(port.name);
+    REQUIRE_FALSE(tabs.empty());
+    for (const auto& tab : tabs) {
+      REQUIRE(tab.columns.size() == (net.output ? 2u : 1u));
+      if (net.output) REQUIRE(tab.columns[1] - tab.columns[0] == 480);
+      for (long column : tab.columns) {
+        REQUIRE(column % 480 == 0);
+        REQUIRE(tab.x0 <= column - landing_end);
+        REQUIRE(tab.x1 >= column + landing_end);
+      }
+      long contact = sk.terminals[tab.terminal].x;
+      REQUIRE(tab.x0 <= contact - landing_end);
+      REQUIRE(tab.x1 >= contact + landing_end);
+      REQUIRE((tab.x1 - tab.x0) * 2 * (tech.via1 / 2 + tech.via1_m1) >= tech.m1_area);
+      REQUIRE(within_sides(tech, sk.width, tab.x0, tab.x1, tech.m1_space));
+    }
+  }
+}

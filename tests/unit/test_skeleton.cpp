@@ -129,3 +129,23 @@ TEST_CASE("an island device that is no capacitor or does not fold is refused", "
   REQUIRE_THROWS_AS(build("MC Y A Y Y sg13_lv_pmos w=0.59u l=1.24u"), Error);
   REQUIRE_NOTHROW(build("MC Y A Y Y sg13_lv_pmos w=0.49u l=1.24u"));
 }
+
+// Section 3 of the template: pSD from y = -0.18 to 0.18 um and x from
+// -0.07 um to width + 0.07 um over the VSS tap.
+TEST_CASE("the VSS tap's pSD follows the template", "[skeleton]") {
+  for (const char* path : {"tests/cases/nand2.cdl", "cells/sap_drv_x1/sap_drv_x1.cdl"}) {
+    Rules rules = kit_rules();
+    Tech tech(rules);
+    Cell cell = read_cdl(source_path(path));
+    Skeleton sk = build_skeleton(cell, tech, place_solver(cell, tech, fold(cell, tech.max_width_n(), tech.max_width_p())));
+    std::vector<Rect> over_tap;
+    for (const auto& r : sk.shapes)
+      if (r.layer == layers::psd && r.y0 <= 0 && r.y1 >= 0) over_tap.push_back(r);
+    INFO(path);
+    REQUIRE(over_tap.size() == 1);
+    REQUIRE(over_tap[0].x0 == -70);
+    REQUIRE(over_tap[0].x1 == sk.width + 70);
+    REQUIRE(over_tap[0].y0 == -180);
+    REQUIRE(over_tap[0].y1 == 180);
+  }
+}

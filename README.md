@@ -35,8 +35,9 @@ steps of one build are listed below.
 | place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt; a floorplan cells/NAME/NAME.placement, where one exists, stands in for the solver |
 | route a saved placement | `apsis cell CDL --reuse-placement` | the same, from build/NAME/placement.txt; where it does not route, build/NAME/unrouted.gds with the terminals labelled |
 | placement only | `apsis place CDL...` | build/NAME/placement.txt; prints width, density and span, the width and the breaks of each row beside their lower bounds, solve time, z3 resource count and whether the optimum is proven |
-| solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt |
-| test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, doc/layout_cases.rst |
+| solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt; `make enum` fails unless it equals doc/placement_mismatch.txt |
+| test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, build/reports/layout_cases.rst; fails unless that equals doc/layout_cases.rst, or where a check could not run or no case has a layout |
+| accept a changed table | `make accept` | copies both rebuilt tables into doc/, to be committed with the reason for the change |
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
 | boost capacitor | `python3 tools/cap_bn.py` | prints C_BN of sap_bsa_x1 at gate-to-well biases of -0.3, -1.2 and +1.2 V |
 | second simulation of nb_min | `make second-sim` (after the check) | fails unless bsa.nb_min_mv at tt_0p30V_25C is within 0.8 to 1.25 times the schematic with the extracted capacitances on NB and NN |
