@@ -80,11 +80,11 @@ routes: apsis
 	  'name=$$(basename {} .cdl); $(APSIS) cell {} --out $(BUILD)/cases > $(BUILD)/cases/out/$$name.txt 2>&1 || \
 	   echo "$$name: $$(grep "^apsis:" $(BUILD)/cases/out/$$name.txt)" > $(BUILD)/cases/out/$$name.miss'
 	@find $(BUILD)/cases/out -name '*.miss' -exec cat {} + | sort > $(BUILD)/reports/route_misses.txt
+	@[ -n "$$(ls $(BUILD)/cases/gds)" ] || { echo "make routes: no case has a layout"; exit 1; }
 	@grep -hE '^[a-z0-9_]+ +placement |the optimum' $(BUILD)/cases/out/*.txt | sort > $(BUILD)/reports/case_placements.txt
 	@grep -E 'not proven|best found' $(BUILD)/reports/case_placements.txt > $(BUILD)/reports/placement_misses.txt || true
 	@cat $(BUILD)/reports/case_placements.txt
 	@echo "placements of the test cases not proven optimal (listed, not gating):"; cat $(BUILD)/reports/placement_misses.txt
-	@[ -n "$$(ls $(BUILD)/cases/gds)" ] || { echo "make routes: no case has a layout"; exit 1; }
 	@cells=$$(cd $(BUILD)/cases/gds && ls | sed -n 's/^\(.*\)\.gds$$/"\1"/p' | paste -sd, -); \
 	printf 'include = "signoff/cases.toml"\nname    = "cases"\n\n[library]\ncells = [%s]\n' "$$cells" > $(BUILD)/cases/cases.toml
 	@signoff run $(BUILD)/cases/cases.toml --only drc,lvs,abutment,lef,original > $(BUILD)/cases/signoff.out 2>&1 || [ $$? -eq 1 ]
