@@ -20,7 +20,7 @@ CASES        := $(wildcard tests/cases/*.cdl)
 PDK_ROOT     ?= /opt/pdk
 KIT_LEF      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all deps apsis cells extract signoff check unit enum routes accept pending second-sim test-minmax clean
+.PHONY: all deps apsis cells extract signoff check unit enum routes accept pending second-sim carry4-compare doc test-minmax clean
 
 all: deps apsis cells signoff
 
@@ -107,6 +107,7 @@ check: deps
 	done
 	@start=$$SECONDS; signoff run signoff/saptl.toml; echo "==== signoff run saptl took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory second-sim; echo "==== make second-sim took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory carry4-compare; echo "==== make carry4-compare took $$((SECONDS - start)) s"
 
 # bsa.nb_min_mv of the signoff run against the schematic with the extracted
 # capacitance on NB and NN, at tt_0p30V_25C; a ratio outside 0.8 to 1.25
@@ -114,6 +115,27 @@ check: deps
 second-sim:
 	signoff extract signoff/saptl.toml sap_bsa_x1
 	python3 tools/nb_second_sim.py --values $(BUILD)/signoff/saptl/spec/values.csv
+
+# The carry4 bench's d_ptn_ns and leak_standby_nw at tt_0p30V_25C against a
+# second simulation of the stack's schematic with the extracted capacitance
+# lumped on each node (ratio 0.7 to 1.4), and against the sum of the off and
+# input gate currents of the block's devices at the standby operating point
+# (within a factor of 1.5).
+CARRY4_RUN := $(BUILD)/signoff/saptl/spec/carry4/tt_0p30V_25C
+
+carry4-compare:
+	signoff extract signoff/saptl.toml $(LAYOUT_CELLS)
+	python3 tools/ptn_second_sim.py --run $(CARRY4_RUN)
+	python3 tools/leak_hand.py --run $(CARRY4_RUN)
+
+# Waveforms of the carry4 worst vector at each corner of the last signoff run,
+# as SVG in build/doc (not committed).
+doc:
+	@runs=$$(ls -d $(BUILD)/signoff/saptl/spec/carry4/*/ 2>/dev/null); [ -n "$$runs" ] || \
+	  { echo "make doc: no carry4 run in $(BUILD)/signoff/saptl; run make signoff first"; exit 1; }; \
+	for run in $$runs; do corner=$$(basename $$run); \
+	  python3 tools/carry4_plot.py $$run $(BUILD)/doc/carry4_$$corner.svg && echo "wrote $(BUILD)/doc/carry4_$$corner.svg"; \
+	done
 
 test-minmax:
 	@echo "the minimum and maximum test comes with the characteriser, which is not built yet"; exit 1

@@ -118,3 +118,10 @@ boxide35  oxide35  0 v = max(v(oxide34), abs(v(done_high)-v(xhigh.nb)))
 .meas tran nb_high_mv param='1000*nb_high'
 
 .meas tran vgs_peak_v max v(oxide35)      from=0 to={4*step}
+
+* ---- EN to DONE --------------------------------------------------------------
+* The carry4 bench sizes its evaluation window from this figure.
+.meas tran en_rise      when v(en)='vdd/2'          rise=1
+.meas tran done_rise_s  when v(done)='vdd/2'        rise=1
+.meas tran done_rise_sb when v(done_mirror)='vdd/2' rise=1
+.meas tran en_done_ns   param='1e9*(max(done_rise_s, done_rise_sb) - en_rise)'

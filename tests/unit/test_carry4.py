@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# test_carry4.py: carry4 bench vectors, offset and measurements
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+import unittest
+from pathlib import Path
+
+ROOT  = Path(__file__).resolve().parents[2]
+spec  = importlib.util.spec_from_file_location("carry4", ROOT / "benches/carry4.py")
+carry4 = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(carry4)
+Failed = carry4.Failed
+spec  = importlib.util.spec_from_file_location("carry4_plot", ROOT / "tools/carry4_plot.py")
+plot  = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plot)
+
+PAIR = """.SUBCKT pair S SB NB TA TB VSS
+MN1 TA S NB VSS sg13_lv_nmos w={w} l={l}
+MN2 TB SB NB VSS sg13_lv_nmos w={w2} l={l}
+MPX TA TB VSS VSS sg13_lv_pmos w=0.15u l=0.13u
+.ENDS
+"""
+MISMATCH = ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_pmos_delvto_mm  = 0.0022\n"
+
+
+def pair(w="0.15u", l="0.25u", w2=None):
+    return PAIR.format(w=w, l=l, w2=w2 or w)
+
+
+class Offset(unittest.TestCase):
+    def test_hand_value_of_the_paper_pair(self):
+        # 3 * sqrt(2) * 3.9 mV / sqrt(0.15 * 0.25) = 85.45 mV
+        self.assertAlmostEqual(carry4.offset_v(pair(), MISMATCH) * 1e3, 85.45, delta=0.01)
+
+    def test_wider_pair_of_the_plan(self):
+        # 0.6/1.0 um: 3 * sqrt(2) * 3.9 / sqrt(0.6) = 21.36 mV
+        self.assertAlmostEqual(carry4.offset_v(pair("0.6u", "1.0u"), MISMATCH) * 1e3, 21.36, delta=0.01)
+
+    def test_kit_library_gives_the_same(self):
+        self.assertAlmostEqual(carry4.offset_v(pair(), carry4.MISMATCH.read_text()) * 1e3, 85.45, delta=0.01)
+
+    def test_schematic_pair_is_read(self):
+        self.assertGreater(carry4.offset_v(carry4.BSA_CDL.read_text(), MISMATCH), 0)
+
+    def test_unequal_pair_fails(self):
+        with self.assertRaises(Failed):
+            carry4.offset_v(pair(w2="0.30u"), MISMATCH)
+
+    def test_missing_half_fails(self):
+        with self.assertRaises(Failed):
+            carry4.offset_v(pair().replace("MN2 TB SB", "MN2 TB XX"), MISMATCH)
+
+    def test_pmos_pair_fails(self):
+        with self.assertRaises(Failed):
+            carry4.offset_v(pair().replace("S NB VSS sg13_lv_nmos", "S NB VSS sg13_lv_pmos"), MISMATCH)
+
+    def test_missing_parameter_fails(self):
+        with self.assertRaises(Failed):
+            carry4.offset_v(pair(), ".param sg13g2_lv_pmos_delvto_mm = 0.0022\n")
+
+    def test_garbled_size_fails(self):
+        with self.assertRaises(Failed):
+            carry4.offset_v(pair(w="wide"), MISMATCH)
+
+
+class Vectors(unittest.TestCase):
+    def test_set(self):
+        every = carry4.vectors()
+        self.assertEqual(len(every), 2 + 2 * carry4.BITS + carry4.RANDOM)
+        self.assertEqual([(v["a"], v["b"], v["ci"], v["carry"]) for v in every[:2]], [(15, 0, 1, 1), (15, 0, 0, 0)])
+        for bit in range(carry4.BITS):
+            generate, kill = every[2 + 2 * bit], every[3 + 2 * bit]
+            self.assertEqual((generate["a"] & generate["b"], generate["carry"]), (1 << bit, 1))
+            self.assertEqual(((kill["a"] | kill["b"]) & (1 << bit), kill["ci"], kill["carry"]), (0, 1, 0))
+
+    def test_fixed_seed(self):
+        self.assertEqual(carry4.vectors(), carry4.vectors())
+
+    def test_carry(self):
+        self.assertEqual(carry4.carry_out(8, 8, 0), 1)
+        self.assertEqual(carry4.carry_out(7, 8, 0), 0)
+        self.assertEqual(carry4.carry_out(7, 8, 1), 1)
+
+
+class Crossing(unittest.TestCase):
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 0.0, 1.0, 1.0]
+
+    def test_interpolated(self):
+        self.assertAlmostEqual(carry4.crossing(self.times, self.values, 0.25, True, 0, 3), 1.25)
+
+    def test_just_inside_and_just_outside_the_window(self):
+        self.assertAlmostEqual(carry4.crossing(self.times, self.values, 0.25, True, 0, 1.2501), 1.25)
+        self.assertIsNone(carry4.crossing(self.times, self.values, 0.25, True, 0, 1.2499))
+        self.assertIsNone(carry4.crossing(self.times, self.values, 0.25, True, 1.2501, 3))
+
+    def test_sense(self):
+        self.assertIsNone(carry4.crossing(self.times, self.values, 0.25, False, 0, 3))
+        self.assertAlmostEqual(carry4.crossing(self.times, [1 - v for v in self.values], 0.75, False, 0, 3), 1.25)
+
+    def test_never(self):
+        self.assertIsNone(carry4.crossing(self.times, [0.0] * 4, 0.25, True, 0, 3))
+
+
+def waves(carry=1, done=True, winner=0.3, loser=0.0, setup_at=2.0):
+    """Hand-made waveforms of one vector: GO at 1, ROOT at 1.5, setup at
+    setup_at, EN at 4, winning output at 5, DONE at 6."""
+    times = [0.0, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
+
+    def edge(at, high=0.3):
+        return [0.0 if t < at else high for t in times]
+    differential = [0.0 if t < setup_at else 0.2 for t in times]
+    high, low = ("s", "sb") if carry else ("sb", "s")
+    out = {"time": times, "go": edge(1.0), "pre": [0.3] * 10, "root": edge(1.5), high: differential, low: [0.0] * 10,
+           "en": edge(4.0), "done": edge(6.0) if done else [0.0] * 10}
+    win, lose = ("y", "yb") if carry else ("yb", "y")
+    out[win] = edge(5.0, winner)
+    out[lose] = [loser] * 10
+    return out
+
+
+class Measure(unittest.TestCase):
+    vector = {"carry": 1}
+
+    def test_right_vector(self):
+        found = carry4.measure(waves(), self.vector, 0.0, 1.0, 8.0, 0.3, 0.25)
+        self.assertEqual(found["faults"], [])
+        parts = carry4.terms(found)
+        self.assertAlmostEqual(sum(parts[name] for name in ("d_driver", "d_ptn", "d_wait", "d_bsa", "d_nor")),
+                               parts["d_carry"])
+        self.assertGreater(parts["d_wait"], 0)
+
+    def test_se_margin_by_hand(self):
+        # GO 0.5, ROOT 1.25, EN 3.5 halfway between samples; the 0.075 V
+        # differential comes 0.375 of the way from 1.5 to 2, at 1.6875
+        parts = carry4.terms(carry4.measure(waves(), self.vector, 0.0, 1.0, 8.0, 0.3, 0.25))
+        self.assertAlmostEqual(parts["d_ptn"], 1.6875 - 1.25)
+        self.assertAlmostEqual(parts["se_margin_pct"], 100 * (3.5 - 1.6875) / (1.6875 - 0.5))
+
+    def test_early_enable_gives_a_negative_margin(self):
+        parts = carry4.terms(carry4.measure(waves(setup_at=5.0), self.vector, 0.0, 1.0, 8.0, 0.3, 0.25))
+        self.assertLess(parts["se_margin_pct"], 0)
+
+    def test_wrong_output_is_an_error(self):
+        found = carry4.measure(waves(loser=0.3), self.vector, 0.0, 1.0, 8.0, 0.3, 0.25)
+        self.assertEqual(len(found["faults"]), 1)
+
+    def test_output_just_inside_and_outside_ten_percent(self):
+        self.assertEqual(carry4.measure(waves(winner=0.2701), self.vector, 0, 1, 8, 0.3, 0.25)["faults"], [])
+        self.assertEqual(len(carry4.measure(waves(winner=0.2699), self.vector, 0, 1, 8, 0.3, 0.25)["faults"]), 1)
+        self.assertEqual(carry4.measure(waves(loser=0.0299), self.vector, 0, 1, 8, 0.3, 0.25)["faults"], [])
+        self.assertEqual(len(carry4.measure(waves(loser=0.0301), self.vector, 0, 1, 8, 0.3, 0.25)["faults"]), 1)
+
+    def test_done_never_rising_is_an_error_and_no_delay(self):
+        found = carry4.measure(waves(done=False), self.vector, 0.0, 1.0, 8.0, 0.3, 0.25)
+        self.assertEqual(len(found["faults"]), 2)
+        self.assertIsNone(carry4.terms(found))
+
+    def test_done_after_the_window_is_an_error(self):
+        # DONE crosses 0.15 V at 5.5, after this window's end
+        found = carry4.measure(waves(), self.vector, 0.0, 1.0, 5.4, 0.3, 0.25)
+        self.assertTrue(found["faults"])
+
+    def test_other_sense(self):
+        found = carry4.measure(waves(carry=0), {"carry": 0}, 0.0, 1.0, 8.0, 0.3, 0.25)
+        self.assertEqual(found["faults"], [])
+
+
+class Worst(unittest.TestCase):
+    def found(self, setup):
+        return {"go": 1.0, "setup": setup}
+
+    def test_both_orders(self):
+        self.assertEqual(carry4.worst([self.found(2.0), self.found(3.0)]), 1)
+        self.assertEqual(carry4.worst([self.found(3.0), self.found(2.0)]), 0)
+
+    def test_never_reached_is_worst(self):
+        self.assertEqual(carry4.worst([self.found(9.0), self.found(None)]), 1)
+        self.assertEqual(carry4.worst([self.found(None), self.found(9.0)]), 0)
+
+    def test_tie_keeps_the_first(self):
+        self.assertEqual(carry4.worst([self.found(2.0), self.found(2.0)]), 0)
+
+    def test_missing_go_fails(self):
+        with self.assertRaises(Failed):
+            carry4.worst([{"go": None, "setup": 2.0}])
+
+    def test_empty_fails(self):
+        with self.assertRaises(Failed):
+            carry4.worst([])
+
+
+class Inputs(unittest.TestCase):
+    def test_waves(self):
+        columns = carry4.read_waves(" time v(go)\n 0 0\n 1 0.3\n")
+        self.assertEqual(columns["go"], [0.0, 0.3])
+
+    def test_garbled_waves_fail(self):
+        for text in ("", " time v(go)\n", " time v(go)\n 0 0\n 1\n", " time v(go)\n 0 0\n 1 nan?\n"):
+            with self.assertRaises(Failed):
+                carry4.read_waves(text)
+
+    def test_printed(self):
+        self.assertEqual(carry4.printed("en_done_ns = 4.5\n", "en_done_ns"), 4.5)
+        for text in ("", "en_done_ns = 4.5\nen_done_ns = 4.6\n", "en_done_ns = failed\n"):
+            with self.assertRaises(Failed):
+                carry4.printed(text, "en_done_ns")
+
+    def test_window(self):
+        timing = carry4.Timing(2.0, 1.0)
+        self.assertEqual(timing.window, 7.0)
+        self.assertEqual(timing.end(0), timing.start(1))
+        with self.assertRaises(Failed):
+            carry4.Timing(0.0, 1.0)
+        with self.assertRaises(Failed):
+            carry4.Timing(1.0, -1.0)
+
+    def test_pwl_times_must_rise(self):
+        with self.assertRaises(Failed):
+            carry4.pwl([(0.0, 0.0), (1.0, 1.0), (1.0, 0.0)])
+
+
+class Plot(unittest.TestCase):
+    def waves(self):
+        return {"time": [0.0, 1.0, 2.0, 3.0, 4.0, 5.0], "go": [0, 0.3, 0.3, 0, 0.3, 0.3],
+                **{name: [0.0] * 6 for name in plot.TRACES if name != "go"}}
+
+    def test_window_of_the_second_vector(self):
+        self.assertEqual(plot.window(self.waves(), 0, 0.3), (1.0, 3.0))
+        self.assertEqual(plot.window(self.waves(), 1, 0.3), (4.0, 5.0))
+
+    def test_vector_past_the_run_fails(self):
+        with self.assertRaises(plot.Failed):
+            plot.window(self.waves(), 2, 0.3)
+
+    def test_log_must_name_one_worst_vector(self):
+        self.assertEqual(plot.worst_index("worst vector 3: kill at bit 0\n")[0], 3)
+        for text in ("", "worst vector 3: a\nworst vector 4: b\n"):
+            with self.assertRaises(plot.Failed):
+                plot.worst_index(text)
+
+    def test_waves_missing_a_trace_fail(self):
+        with self.assertRaises(plot.Failed):
+            plot.read_waves(" time v(go)\n 0 0\n 1 0.3\n")
+
+
+if __name__ == "__main__":
+    unittest.main()
