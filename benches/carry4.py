@@ -22,12 +22,19 @@ SIGMAS    = 3
 RAIL      = 0.10   # an output within this share of VDD of its rail
 WINDOWS   = 3      # evaluation window in GO-to-setup times, plus EN to DONE
 NOMINAL   = 12     # run without offset: GO-to-setup time taken as this many EN-to-DONE times
-POINTS    = 20     # largest time step: this share of the GO-to-setup time
 STANDBY   = {"a": 0, "b": 0, "ci": 0}
-# With the default relative tolerance of 1e-3 the transient at ss_0p27V_m40C
-# stopped on a time step too small at a kit AND gate holding G0 low, with
-# trapezoidal and with Gear integration alike.
-TOLERANCE = ".option reltol=1e-4"
+# Simulator settings by supply: (threshold, options, steps per GO-to-setup
+# time). Below threshold every current is under the default abstol of
+# 1e-12 A, so the step control never reacts and Newton has to cross whole
+# edges in one step. The kit's PSP model has no voltage limiting, a
+# diverging iterate ends in NaN, and ngspice retries from that iterate, so
+# the run at ss_0p27V_m40C stopped with "time step too small". The tighter
+# settings halved the error against a reference run with a still smaller
+# step at both 0.3 V corners, but they do not cure the stop: with the step
+# cut by 4.2 or 6 instead of 4 the same deck stopped again. At the 1.2 V
+# corners they changed no figure by more than 1% and took twice as long.
+SETTINGS  = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 trtol=1", 80),
+             (math.inf, ".option reltol=1e-4", 20)]
 
 
 class Failed(Exception):
@@ -214,17 +221,25 @@ def pwl(points):
     return "pwl(" + " ".join(out) + ")"
 
 
+def settings(vdd):
+    for below, options, points in SETTINGS:
+        if vdd < below:
+            return options, points
+    raise Failed(f"no simulator settings for VDD = {vdd} V")
+
+
 class Timing:
     """Standby, precharge and window lengths of one corner, in s."""
 
-    def __init__(self, go_to_setup, en_to_done):
+    def __init__(self, go_to_setup, en_to_done, vdd):
         if not (go_to_setup > 0 and en_to_done > 0):
             raise Failed(f"GO to setup {go_to_setup} s and EN to DONE {en_to_done} s must be positive")
         self.window = WINDOWS * go_to_setup + en_to_done
         self.precharge = self.window / 4
         self.standby = self.precharge / 4
         self.edge = go_to_setup / 200
-        self.step = go_to_setup / POINTS
+        self.options, points = settings(vdd)
+        self.step = go_to_setup / points
 
     def start(self, index):
         return self.standby + index * (self.precharge + self.window)
@@ -292,7 +307,7 @@ def carry4_deck(header, netlist, vector_list, timing, vdd, offset, waves):
     bits = " ".join(f"g{b}" for b in range(BITS)) + " " + " ".join(f"gb{b}" for b in range(BITS)) + " " \
         + " ".join(f"p{b}" for b in range(BITS)) + " " + " ".join(f"pb{b}" for b in range(BITS))
     lines = ["* carry4 on the extracted cells", header, f'.include "{netlist}"', "",
-             TOLERANCE, "vdd vdd 0 {vdd}", "vblock vddb 0 {vdd}", f".param c_island = {island_fixture()}"]
+             timing.options, "vdd vdd 0 {vdd}", "vblock vddb 0 {vdd}", f".param c_island = {island_fixture()}"]
     lines += stimulus(vector_list, timing, vdd, offset)
     lines += drivers(inputs)
     lines += ["xdrv go root pre vddb 0 sap_drv_x1",
@@ -372,11 +387,45 @@ def en_to_done(folder, header, netlist):
     return printed(text, "en_done_ns") * 1e-9
 
 
-def run_vectors(folder, name, header, netlist, vector_list, timing, vdd, offset):
-    """Waveforms of the run and the standby leakage at its operating point."""
+def run_vectors(folder, name, header, netlist, vector_list, timing, vdd, offset, setup):
+    """Waveforms of the run and the standby leakage at its operating point.
+    A run that stops still fails, with what its vectors showed before."""
     deck = carry4_deck(header, netlist, vector_list, timing, vdd, offset, f"{name}.txt")
-    text = ngspice(folder, name, deck)
+    try:
+        text = ngspice(folder, name, deck)
+    except Failed as error:
+        raise Failed(f"{error}; {stopped_report(folder / f'{name}.txt', vector_list, timing, vdd, setup)}") from None
     return read_waves((folder / f"{name}.txt").read_text()), standby_leak(text)
+
+
+def stopped_report(path, vector_list, timing, vdd, setup):
+    """The worst of the vectors that ran to the end of their window before
+    a run stopped, as text."""
+    try:
+        waves = read_waves(path.read_text())
+    except (Failed, OSError):
+        return "it wrote no waveforms"
+    last = waves["time"][-1]
+    finished = [index for index in range(len(vector_list)) if timing.end(index) <= last]
+    if not finished:
+        return f"it stopped at {last:.4g} s, before the first vector ended"
+    measured = [measure(waves, vector_list[index], timing.start(index), timing.go_at(index), timing.end(index),
+                        vdd, setup) for index in finished]
+    chosen = worst(measured)
+    vector = vector_list[chosen]
+    text = f"it stopped at {last:.4g} s, after {len(finished)} of {len(vector_list)} vectors; the worst of them is " \
+           f"vector {chosen} ({vector['name']})"
+    if measured[chosen]["setup"] is None:
+        return text + f", whose differential peaked at {peak(waves, vector, timing, chosen) * 1e3:.4g} mV, short " \
+                      f"of the setup differential of {setup * vdd * 1e3:.4g} mV"
+    return text + f", GO to setup {measured[chosen]['setup'] - measured[chosen]['go']:.4g} s"
+
+
+def peak(waves, vector, timing, index):
+    """Largest lead of the expected winner over the loser in a vector's window."""
+    high, low = ("s", "sb") if vector["carry"] else ("sb", "s")
+    start, end = timing.go_at(index), timing.end(index)
+    return max(h - l for when, h, l in zip(waves["time"], waves[high], waves[low]) if start <= when <= end)
 
 
 def carry4(folder, header, netlist, vdd):
@@ -387,17 +436,18 @@ def carry4(folder, header, netlist, vdd):
     # The run without offset, in a long window, finds the worst vector and
     # its GO-to-setup time, which sizes the window of the run with offset.
     every = vectors()
-    first = Timing(NOMINAL * en_done, en_done)
-    waves, leak = run_vectors(folder, "nominal", header, netlist, every, first, vdd, None)
+    first = Timing(NOMINAL * en_done, en_done, vdd)
+    waves, leak = run_vectors(folder, "nominal", header, netlist, every, first, vdd, None, setup)
     nominal = [measure(waves, vector, first.start(index), first.go_at(index), first.end(index), vdd, setup)
                for index, vector in enumerate(every)]
     chosen = worst(nominal)
     if nominal[chosen]["setup"] is None:
-        raise Failed(f"vector {chosen} ({every[chosen]['name']}) did not reach the setup differential within "
-                     f"{first.window:.4g} s")
+        raise Failed(f"vector {chosen} ({every[chosen]['name']}): the differential peaked at "
+                     f"{peak(waves, every[chosen], first, chosen) * 1e3:.4g} mV, short of the setup differential of "
+                     f"{setup * vdd * 1e3:.4g} mV, within {first.window:.4g} s")
     reach = nominal[chosen]["setup"] - nominal[chosen]["go"]
-    timing = Timing(reach, en_done)
-    waves, _ = run_vectors(folder, "offset", header, netlist, every, timing, vdd, offset)
+    timing = Timing(reach, en_done, vdd)
+    waves, _ = run_vectors(folder, "offset", header, netlist, every, timing, vdd, offset, setup)
     with_offset = [measure(waves, vector, timing.start(index), timing.go_at(index), timing.end(index), vdd, setup)
                    for index, vector in enumerate(every)]
     errors = sum(1 for found in with_offset if found["faults"])
@@ -436,12 +486,12 @@ def carry4(folder, header, netlist, vdd):
 def ripple(folder, header, netlist, vdd):
     """CI to C4 of a ripple carry of kit gates, all-propagate, both edges."""
     en_done = en_to_done(folder, header, netlist)
-    timing = Timing(NOMINAL * en_done, en_done)
+    timing = Timing(NOMINAL * en_done, en_done, vdd)
     every = vectors()
     tests = [dict(every[1]), dict(every[0]), dict(every[1])]
     inputs = [f"{kind}{bit}" for kind in ("g", "gb", "p", "pb") for bit in range(BITS)] + ["ci"]
     lines = ["* ripple carry of kit gates", header, f'.include "{netlist}"', "",
-             TOLERANCE, "vdd vdd 0 {vdd}", "vchain vddr 0 {vdd}"]
+             timing.options, "vdd vdd 0 {vdd}", "vchain vddr 0 {vdd}"]
     lines += [line for line in stimulus(tests, timing, vdd, None) if not line.startswith("vgo")]
     lines += [line for line in drivers(inputs) if not line.startswith(("xgo", "xcib"))]
     lines += ["xc1 nc1 p0 ci g0 vddr 0 sg13g2_a21oi_1",

@@ -209,17 +209,46 @@ class Inputs(unittest.TestCase):
                 carry4.printed(text, "en_done_ns")
 
     def test_window(self):
-        timing = carry4.Timing(2.0, 1.0)
+        timing = carry4.Timing(2.0, 1.0, 0.3)
         self.assertEqual(timing.window, 7.0)
         self.assertEqual(timing.end(0), timing.start(1))
         with self.assertRaises(Failed):
-            carry4.Timing(0.0, 1.0)
+            carry4.Timing(0.0, 1.0, 0.3)
         with self.assertRaises(Failed):
-            carry4.Timing(1.0, -1.0)
+            carry4.Timing(1.0, -1.0, 0.3)
+
+    def test_settings_by_supply(self):
+        self.assertIn("abstol=1e-15", carry4.settings(0.3)[0])
+        self.assertIn("abstol=1e-15", carry4.settings(0.5999)[0])
+        self.assertNotIn("abstol", carry4.settings(0.6)[0])
+        self.assertNotIn("abstol", carry4.settings(1.2)[0])
+        self.assertEqual(carry4.Timing(8.0, 1.0, 0.3).step, 8.0 / 80)
+        self.assertEqual(carry4.Timing(8.0, 1.0, 1.2).step, 8.0 / 20)
 
     def test_pwl_times_must_rise(self):
         with self.assertRaises(Failed):
             carry4.pwl([(0.0, 0.0), (1.0, 1.0), (1.0, 0.0)])
+
+
+class Stopped(unittest.TestCase):
+    def test_report_of_a_run_that_stopped(self):
+        import tempfile
+        vector_list = [{"name": "first", "carry": 1}, {"name": "second", "carry": 1}]
+        timing = carry4.Timing(1.0, 1.0, 1.2)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "w.txt"
+            self.assertIn("no waveforms", carry4.stopped_report(path, vector_list, timing, 0.3, 0.25))
+            end = timing.end(0)
+            rows = [" time v(go) v(pre) v(root) v(s) v(sb) v(en) v(y) v(yb) v(done)"]
+            for k in range(101):
+                t = end * k / 100
+                go = 0.3 if t > timing.go_at(0) else 0.0
+                rows.append(f" {t} {go} 0 {go} {0.05 * go} 0 {go} {go} 0 {go}")
+            rows.append(f" {end * 1.01} 0 0 0 0 0 0 0 0 0")
+            path.write_text("\n".join(rows) + "\n")
+            text = carry4.stopped_report(path, vector_list, timing, 0.3, 0.25)
+            self.assertIn("after 1 of 2 vectors", text)
+            self.assertIn("peaked at 15 mV", text)
 
 
 class Plot(unittest.TestCase):

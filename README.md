@@ -41,6 +41,8 @@ steps of one build are listed below.
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
 | boost capacitor | `python3 tools/cap_bn.py` | prints C_BN of sap_bsa_x1 at gate-to-well biases of -0.3, -1.2 and +1.2 V |
 | second simulation of nb_min | `make second-sim` (after the check) | fails unless bsa.nb_min_mv at tt_0p30V_25C is within 0.8 to 1.25 times the schematic with the extracted capacitances on NB and NN |
+| carry4 comparisons | `make carry4-compare` (after the check) | fails unless carry4.d_ptn_ns at tt_0p30V_25C is within 0.7 to 1.4 times a second simulation of the stack's schematic with the extracted capacitors (tools/ptn_second_sim.py), and carry4.leak_standby_nw within a factor of 1.5 of the sum of the off and input gate currents at the standby operating point (tools/leak_hand.py) |
+| carry4 waveforms | `make doc` (after the check) | build/doc/carry4_CORNER.svg, the worst vector of each corner (not committed) |
 
 Every rule value that the generator uses is read from tech/sg13g2.rules, which
 names the rule of "SG13G2 Layout Rules" it comes from. The kit's drive-1
@@ -72,9 +74,12 @@ pitch, because no placement in the compact pitch routed. Its benches
 extracted netlist in the check, and its datasheet is
 doc/cells/sap_bsa_x1.rst. Placement is bounded by a z3
 resource count, never by time, so a cell gets the same placement on every
-run. The times are in doc/budget.rst. Characterisation, the routed carry4
-block and the carry4 bench are not built yet. Every open item is listed in
-signoff/pending.
+run. The times are in doc/budget.rst. The carry4 bench (benches/carry4.py)
+runs the four cells as the block on their extracted netlists, with the
+kit's operand gates and a 3-sigma input offset on the sense amplifier, and
+the kit's ripple carry beside it (bench ripple4); doc/carry4.rst gives its
+figures. Characterisation and the routed carry4 block are not built yet.
+Every open item is listed in signoff/pending.
 
 A PMOS whose body is not VDD, such as the boost capacitor of sap_bsa_x1, is
 drawn in an NWell island of its own in the lower half of the cell, right of
