@@ -38,28 +38,7 @@ struct Routing {
   std::vector<Rect> pins;   // Metal1 pin shapes with their nets
   int metal2_shapes = 0, via_cuts = 0;
   double seconds = 0;
-  unsigned resources = 0;  // A pin tab: a Metal1 landing over the pin's access columns on a Metal1
-// track, hung from one of its net's contacts.
-struct PinTab {
-  int terminal;               // the contact it hangs from
-  long y;                     // its Metal1 track
-  std::vector<long> columns;  // access columns
-  long x0, x1;                // its extent
-};
-
-// Half a layer's spacing on the grid, which every wire keeps from both cell
-// sides so that any abutting neighbour keeps its own half.
-long side_margin(const Tech& tech, long space);
-bool within_sides(const Tech& tech, long width, long x0, long x1, long space);
-
-// Extent on x of an output's Metal1 stub from its Via1 at via_x out over its
-// access columns, on the side given (+1 right, -1 left).
-std::pair<long, long> pin_stub(const Tech& tech, long via_x, const std::vector<long>& columns, int side);
-
-// Every tab that a pin may take on the Metal1 tracks given.
-std::vector<PinTab> pin_tabs(const Tech& tech, const Skeleton& sk, const NetRoute& net, const std::vector<long>& tracks);
-
-// z3 resource count of the optimisation
+  unsigned resources = 0;  // z3 resource count of the optimisation
   bool proven = false;     // optimum proven within the count
 };
 
