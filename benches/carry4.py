@@ -12,6 +12,9 @@ import sys
 from pathlib import Path
 
 ROOT      = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from nb_second_sim import Failed, number  # noqa: E402
+
 BSA_CDL   = ROOT / "cells/sap_bsa_x1/sap_bsa_x1.cdl"
 BSA_DECK  = ROOT / "benches/bsa.sp"
 MISMATCH  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
@@ -37,10 +40,6 @@ SETTINGS  = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 trtol=1", 80),
              (math.inf, ".option reltol=1e-4", 20)]
 
 
-class Failed(Exception):
-    pass
-
-
 # ---- vectors -----------------------------------------------------------------
 def carry_out(a, b, ci):
     return (a + b + ci) >> BITS
@@ -64,14 +63,6 @@ def vectors():
 
 
 # ---- input offset --------------------------------------------------------------
-def number(word):
-    scales = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}
-    found = re.fullmatch(r"([-+]?\d+\.?\d*(?:e[-+]?\d+)?)([unpm]?)", word.strip().lower())
-    if not found:
-        raise Failed(f"{word!r} is no number")
-    return float(found[1]) * scales.get(found[2], 1)
-
-
 def input_pair(cdl):
     """W and L in m of the devices gated by S and by SB, which must match."""
     sizes = {}
@@ -115,6 +106,8 @@ def read_waves(text):
     if len(lines) < 3:
         raise Failed("the waveform file holds no data")
     names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
+    if names[0] != "time":
+        raise Failed("the waveform file has no time column first")
     columns = {name: [] for name in names}
     for row in lines[1:]:
         if len(row) != len(names):

@@ -14,26 +14,15 @@ LEFT   = 70
 TOP    = 40
 
 
-class Failed(Exception):
-    pass
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from carry4 import Failed  # noqa: E402
+from carry4 import read_waves as read_columns  # noqa: E402
 
 
 def read_waves(text):
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise Failed("the waveform file holds no data")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
-    if missing := [name for name in ("time",) + TRACES if name not in names]:
+    columns = read_columns(text)
+    if missing := [name for name in ("time",) + TRACES if name not in columns]:
         raise Failed(f"the waveform file has no {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for row in lines[1:]:
-        if len(row) != len(names):
-            raise Failed(f"waveform row of {len(row)} values under {len(names)} names")
-        try:
-            for name, word in zip(names, row):
-                columns[name].append(float(word))
-        except ValueError:
-            raise Failed(f"waveform row {' '.join(row)!r} is no numbers") from None
     return columns
 
 

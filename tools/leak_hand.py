@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# leak_hand.py: carry4 standby leakage added up by hand
+# leak_hand.py: carry4 standby leakage from device off currents
 # ----------------------------------------------------------------------------
 import argparse
 import math
@@ -24,19 +24,10 @@ MATERIAL    = 0.1    # left-out power, share of the hand sum
 LARGEST     = 3
 CLASSES     = ("on", "off, holding", "off, idle", "gate on a high input")
 TERMINALS   = ("d", "g", "s", "b")
-SCALES      = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 KIT         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
-
-class Failed(Exception):
-    pass
-
-
-def number(word):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.strip().lower())
-    if not found:
-        raise Failed(f"{word!r} is no number")
-    return float(found[1]) * SCALES.get(found[2], 1)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from nb_second_sim import Failed, number  # noqa: E402
 
 
 def subcircuit(text, name):

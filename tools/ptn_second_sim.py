@@ -17,21 +17,15 @@ GROUND      = "VSS"
 RATIO_LOW   = 0.7
 RATIO_HIGH  = 1.4
 STEPS       = 2000
-SCALES      = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 KIT         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS    = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PROBES      = ("root", "pre", "en", "s", "sb", "y", "yb", "done")
 
-
-class Failed(Exception):
-    pass
-
-
-def number(word):
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", word.strip().lower())
-    if not found:
-        raise Failed(f"{word!r} is no number")
-    return float(found[1]) * SCALES.get(found[2], 1)
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from nb_second_sim import Failed, number  # noqa: E402
+from carry4 import crossing, read_waves  # noqa: E402
+from carry4 import value_at as interpolated  # noqa: E402
 
 
 def subcircuit(text, name):
@@ -171,51 +165,6 @@ def go_edges(deck, vdd):
         elif v0 > vdd / 2 >= v1:
             falls.append(t0)
     return rises, falls
-
-
-def read_waves(text):
-    """Columns of an ngspice wrdata file with one time scale and names."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise Failed("the waveform file holds no data")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
-    columns = {name: [] for name in names}
-    for row in lines[1:]:
-        if len(row) != len(names):
-            raise Failed(f"waveform row of {len(row)} values under {len(names)} names")
-        try:
-            for name, word in zip(names, row):
-                columns[name].append(float(word))
-        except ValueError:
-            raise Failed(f"waveform row {' '.join(row)!r} is no numbers") from None
-    if "time" not in columns:
-        raise Failed("the waveform file has no time column")
-    return columns
-
-
-def crossing(times, values, level, rising, start, end):
-    """First time in [start, end] at which values cross level in the given
-    sense, by linear interpolation; None where they do not."""
-    for k in range(1, len(times)):
-        t0, t1 = times[k - 1], times[k]
-        if t1 < start:
-            continue
-        if t0 > end:
-            break
-        v0, v1 = values[k - 1], values[k]
-        if (v0 < level <= v1) if rising else (v0 > level >= v1):
-            at = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            if start <= at <= end:
-                return at
-    return None
-
-
-def interpolated(times, values, when):
-    for k in range(1, len(times)):
-        if times[k] >= when:
-            t0, t1 = times[k - 1], times[k]
-            return values[k - 1] + (values[k] - values[k - 1]) * (when - t0) / (t1 - t0) if t1 > t0 else values[k]
-    raise Failed(f"the waveform ends at {times[-1]:.4g} s, before {when:.4g} s")
 
 
 def bench_window(waves, rises, falls, index, vdd):

@@ -198,7 +198,8 @@ class Inputs(unittest.TestCase):
         self.assertEqual(columns["go"], [0.0, 0.3])
 
     def test_garbled_waves_fail(self):
-        for text in ("", " time v(go)\n", " time v(go)\n 0 0\n 1\n", " time v(go)\n 0 0\n 1 nan?\n"):
+        for text in ("", " time v(go)\n", " time v(go)\n 0 0\n 1\n", " time v(go)\n 0 0\n 1 nan?\n",
+                     " t v(go)\n 0 0\n 1 0.3\n"):
             with self.assertRaises(Failed):
                 carry4.read_waves(text)
 
