@@ -35,7 +35,8 @@ STANDBY   = {"a": 0, "b": 0, "ci": 0}
 # settings halved the error against a reference run with a still smaller
 # step at both 0.3 V corners, but they do not cure the stop: with the step
 # cut by 4.2 or 6 instead of 4 the same deck stopped again. At the 1.2 V
-# corners they changed no figure by more than 1% and took twice as long.
+# corners they changed no figure by more than 1% and took about three times
+# as long.
 SETTINGS  = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 trtol=1", 80),
              (math.inf, ".option reltol=1e-4", 20)]
 
@@ -113,10 +114,13 @@ def read_waves(text):
         if len(row) != len(names):
             raise Failed(f"waveform row of {len(row)} values under {len(names)} names")
         try:
-            for name, word in zip(names, row):
-                columns[name].append(float(word))
+            values = [float(word) for word in row]
         except ValueError:
             raise Failed(f"waveform row {' '.join(row)!r} is no numbers") from None
+        if not all(math.isfinite(value) for value in values):
+            raise Failed(f"waveform row {' '.join(row)!r} is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
     return columns
 
 

@@ -17,8 +17,9 @@ short schematic-level ngspice runs with the kit's models. No layout was
 drawn and nothing was extracted for the review. Every finding was checked
 against the plan, and the plan was changed as its fix says.
 
-A second review of the plan raised four further cases, and a review of
-their fixes raised five more. Each was checked against the plan and held.
+A second review of the plan raised four further cases, a review of
+their fixes raised five more, and a review of the next stage three more.
+Each was checked against the plan and held.
 
 Section numbers in the tables refer to "Apsis architecture". The paper is
 "A Subthreshold Bootstrapped SAPTL-Based Adder Design", and rule names are
@@ -27,9 +28,9 @@ those of "SG13G2 Layout Rules".
 The last column names the check, bench row, fault or test that covers a
 finding. Where that item does not exist yet, the entry starts with "not
 built yet" and names what will cover it. CI runs
-``signoff run signoff/saptl.toml``, which applies the drc, lvs, pex,
-abutment, lef and original checks to sap_drv_x1 and dly_se_x1 and plants
-the poly_spacing fault.
+``signoff run signoff/saptl.toml``, which applies the drawn checks to
+the four central cells, runs the bsa, bsa_ff and carry4 benches on their
+extracted netlists and plants the faults.
 
 2 First review
 ==============
@@ -50,8 +51,14 @@ The findings of the first review are listed in the table below.
        the replica arrived.
      - fatal
      - EN is GO and (far end arrived), through a non-inverting detector.
-     - not built yet: bench rows carry4_se_margin_low and
-       carry4_se_margin_high at four corners, fault se_early
+     - Bench rows carry4_se_margin_low and carry4_se_margin_high of the
+       carry4 bench (benches/carry4.py), measured but not met: EN rises
+       1.5 ns, 2.8 ns and 3.4 us after GO at tt_1p20V_25C, ss_1p08V_125C
+       and tt_0p30V_25C, before the worst vector's differential reaches
+       the setup differential (se_margin -48.5%, -61.1% and -91.6%), and
+       ss_0p27V_m40C gives no value (``signoff sim signoff/saptl.toml carry4 ripple4`` at commit "carry4 bench: tighter simulator settings below threshold, and a stopped run reports its worst finished vector"). Fault se_early is planted
+       but cannot be caught while carry4_function fails without it
+       (doc/carry4.rst).
    * - R2
      - A plain-inverter detector (55 to 60% trip) fired 2.7 to 164 times
        later than the 10% differential, never within 5 ms at
@@ -59,9 +66,11 @@ The findings of the first review are listed in the table below.
      - fatal
      - Detector tripping near 20% of VDD, replica loaded like the worst
        path with its own PRE reset, sizes left to the loop.
-     - not built yet: bench rows carry4_function and
-       carry4_se_margin_low/high (20 to 200%) at four corners, Monte Carlo
-       on the sense enable
+     - Bench rows carry4_function and carry4_se_margin_low/high at four
+       corners, measured in the same run and not met: the replica does
+       not track the worst vector, whose losing output rises with the
+       winning one (doc/carry4.rst, section 3). Not built yet: Monte Carlo
+       on the sense enable.
    * - R3
      - NB after NN falls at tt_0p30V_25C. The island junction on NB
        (about 5.6 fF) halves the boost, and extraction omits it.
@@ -121,7 +130,13 @@ The findings of the first review are listed in the table below.
      - Figures from schematic runs in the plan, step times per corner,
        paper's Table 2 shown beside results, channel length the main loop
        variable.
-     - not built yet: carry4 bench at ss_0p27V_m40C
+     - carry4 bench with its time step from the measured GO-to-setup time
+       at each corner, and the kit's ripple carry beside it (doc/carry4.rst):
+       carry4 takes 7.53 us from GO to DONE at tt_0p30V_25C against 0.71 us
+       for the ripple carry. At ss_0p27V_m40C the run stops before its
+       last vectors and the worst vector's differential stays at 65.1 mV,
+       below the 67.5 mV setup differential, so the bench gives no value
+       there (same run).
    * - R9
      - The poly_spacing patch in a copy. sap_ptn4 has no uncontacted node,
        and two gates merged into one shape, so LVS failed instead of DRC.
@@ -334,7 +349,56 @@ findings are listed in the table below.
        "nb_second_simulation" covers the reader and the bounds on a
        hand-written fixture.
 
-5 Mutation study of the layout code
+5 Review of the next stage
+==========================
+
+Before the carry4 bench, the characterisation and the routed block were
+built, a review ran the four extracted cells wired as carry4 at the four
+corners. Its findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - sap_ptn4 characterised with levels on S and SB and no ROOT to S or
+       SB arc fails signoff's liberty check, because it is a row cell.
+     - serious
+     - Publish ROOT to S and SB and PRE to S and SB with their three-state
+       arcs, measured between the pin's levels (section 4.5).
+     - not built yet: logic, liberty and arcs of sap_ptn4
+   * - U2
+     - carry4 at ss_0p27V_m40C. A window sized from the 10% differential
+       ends with DONE low on every vector.
+     - serious
+     - Windows from three times the measured GO-to-setup time plus the bsa
+       bench's EN-to-DONE time, and DONE not risen by the window's end
+       counted as an error (sections 5 and 6.2).
+     - carry4 bench (benches/carry4.py): windows of 13.5 ns, 30.8 ns and
+       125 us at tt_1p20V_25C, ss_1p08V_125C and tt_0p30V_25C
+       (``signoff sim signoff/saptl.toml carry4 ripple4`` at commit "carry4 bench: tighter simulator settings below threshold, and a stopped run reports its worst finished vector"). At ss_0p27V_m40C the worst vector never reaches the setup
+       differential, so the window cannot be sized and the bench fails.
+       Unit case: DONE after the window's end is an error.
+   * - U3
+     - EN driven at ROOT time still gave the right output at every corner,
+       so the se_early fault could not be caught.
+     - fatal
+     - The 3-sigma input offset from the kit's mismatch parameters applied
+       against the expected result in every vector, and se_early joining
+       the replica's start to its far end (sections 2.1, 6.2 and 6.4).
+     - carry4 bench with the offset computed from the schematic's input
+       pair and sg13g2_moslv_mismatch.lib (85.45 mV, unit case against the
+       hand value). With it carry4_function fails at tt_0p30V_25C (36 of
+       42 vectors) and passes at both 1.2 V corners, where the fault
+       se_early does not change the result (0 errors with and without
+       it), so the fault is not caught yet (doc/carry4.rst).
+
+6 Mutation study of the layout code
 ===================================
 
 Sixteen mutants of src/ were drawn with a fixed seed at commit "Placement
@@ -390,7 +454,7 @@ mutation named in the last column applied, and failed there.
      - "the VSS tap's pSD follows the template"; caught with the overhang
        dropped on the right and with the top 5 nm higher.
 
-6 Later changes
+7 Later changes
 ===============
 
 Later work that changes the architecture is reviewed in the same way,

@@ -199,7 +199,7 @@ class Inputs(unittest.TestCase):
 
     def test_garbled_waves_fail(self):
         for text in ("", " time v(go)\n", " time v(go)\n 0 0\n 1\n", " time v(go)\n 0 0\n 1 nan?\n",
-                     " t v(go)\n 0 0\n 1 0.3\n"):
+                     " t v(go)\n 0 0\n 1 0.3\n", " time v(go)\n 0 0\n 1 nan\n"):
             with self.assertRaises(Failed):
                 carry4.read_waves(text)
 
