@@ -388,6 +388,7 @@ def run_vectors(folder, name, header, netlist, vector_list, timing, vdd, offset,
     """Waveforms of the run and the standby leakage at its operating point.
     A run that stops still fails, with what its vectors showed before."""
     deck = carry4_deck(header, netlist, vector_list, timing, vdd, offset, f"{name}.txt")
+    (folder / f"{name}.txt").unlink(missing_ok=True)
     try:
         text = ngspice(folder, name, deck)
     except Failed as error:
@@ -499,6 +500,7 @@ def ripple(folder, header, netlist, vdd):
               "", ".control", *standby_power("vchain", "vddr", inputs), "set wr_singlescale", "set wr_vecnames",
               f"tran {timing.step:.6g} {timing.end(len(tests) - 1) + timing.edge:.9g} 0 {timing.step:.6g}",
               "wrdata ripple.txt v(ci) v(c4)", ".endc", ".end", ""]
+    (folder / "ripple.txt").unlink(missing_ok=True)
     leak = standby_leak(ngspice(folder, "ripple", "\n".join(lines)))
     waves = read_waves((folder / "ripple.txt").read_text())
     t, half = waves["time"], vdd / 2
