@@ -133,9 +133,10 @@ carry4-compare:
 doc:
 	@runs=$$(ls -d $(BUILD)/signoff/saptl/spec/carry4/*/ 2>/dev/null); [ -n "$$runs" ] || \
 	  { echo "make doc: no carry4 run in $(BUILD)/signoff/saptl; run make signoff first"; exit 1; }; \
-	for run in $$runs; do corner=$$(basename $$run); \
-	  python3 tools/carry4_plot.py $$run $(BUILD)/doc/carry4_$$corner.svg && echo "wrote $(BUILD)/doc/carry4_$$corner.svg"; \
-	done
+	missed=0; for run in $$runs; do corner=$$(basename $$run); \
+	  if python3 tools/carry4_plot.py $$run $(BUILD)/doc/carry4_$$corner.svg; then echo "wrote $(BUILD)/doc/carry4_$$corner.svg"; \
+	  else echo "make doc: no plot at $$corner"; missed=$$((missed + 1)); fi; \
+	done; [ $$missed -eq 0 ]
 
 test-minmax:
 	@echo "the minimum and maximum test comes with the characteriser, which is not built yet"; exit 1

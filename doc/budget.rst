@@ -13,11 +13,12 @@ CI must end within 60 minutes on a machine with 2 cores, with the whole
 library built: ten cells, four configurations and four routed blocks. The
 shares are those of section 8 of "Apsis architecture". The measured column
 comes from ``taskset -c 0,1 bash .ci/run`` on a fresh clone of main with an
-empty HOME and CI=true, run on 2026-12-20 at commit "Datasheet, review
-table and README: sap_bsa_x1 laid out and measured on its extracted
-netlist", with all four central cells laid out. The apt step did not run
-because every package was already installed. Step times are listed in the
-table below.
+empty HOME and CI=true, run on 2026-12-20 at commit "carry4 bench: tighter
+simulator settings below threshold, and a stopped run reports its worst
+finished vector", with all four central cells laid out and the carry4
+bench at four corners. It took 2016 s. The apt step did not run because
+every package was already installed. Step times are listed in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -29,18 +30,18 @@ table below.
      - What the measured run covered
    * - install (apt, PyPI z3-solver) and build of apsis
      - 5 min
-     - 49 s
-     - make deps 8 s, make apsis 41 s; no apt install
+     - 54 s
+     - make deps 9 s, make apsis 45 s; no apt install
    * - unit tests, enumeration, test-case layouts and their drawn checks
      - 3 min
-     - 196 s
-     - make unit 94 s (45 tests, among them the track-model cases that
-       place and route sap_ptn4 at two sizings and route sap_bsa_x1 from
-       its floorplan), make enum 1 s, make routes 101 s (33 cases laid
-       out and checked)
+     - 223 s
+     - make unit 112 s (among them the track-model cases of sap_ptn4 and
+       sap_bsa_x1, and the ctest cases of the carry4 bench and its two
+       comparison tools), make enum 2 s, make routes 109 s (34 cases laid
+       out, 33 checked, the table compared with the committed one)
    * - layout of the ten cells
      - 2 min
-     - 100 s
+     - 109 s
      - make cells: sap_drv_x1, sap_ptn4, dly_se_x1 and sap_bsa_x1
    * - characterisation, ten cells at four corners
      - 13 min
@@ -50,14 +51,16 @@ table below.
      - 6 min
      - not built
      -
-   * - ``signoff run`` of saptl, with its four faults, and the second
-       simulation of NB
+   * - ``signoff run`` of saptl, with its four faults and the carry4 bench
+       at four corners, and the second calculations
      - 14 min
-     - 354 s
-     - signoff 338 s: four cells laid out and checked, the bsa benches on
-       the extracted netlist, the poly_spacing and gp_swap faults planted
-       (197 s, each building apsis and the cells in its copy), the other
-       two faults not built; make second-sim 16 s
+     - 1631 s
+     - signoff 1610 s, with the logic check 476 s, the spec check 544 s
+       (the bsa benches and the carry4 bench at four corners) and the
+       faults 1064 s (poly_spacing, gp_swap and se_early planted, each
+       building apsis and the cells in its copy, se_early running the
+       carry4 bench at four corners again; min_arc not built); make
+       second-sim 13 s; make carry4-compare 8 s
    * - ``signoff run`` of sum, delay and hdr
      - 8 min
      - not built
@@ -68,15 +71,18 @@ table below.
      -
    * - total
      - 54 min
-     - 699 s
+     - 2016 s
      - whole .ci/run
 
-The tests step is over its share of 3 minutes, and signoff/pending lists
-it (apsis:ci_budget_tests). The run at commit "sap_bsa_x1: latch and
-input NMOS at L = 0.25 um, 0.98/1.24 um boost capacitor", before
-sap_bsa_x1 was laid out, took 861 s, with the tests step at 311 s,
-because its track-model case of sap_bsa_x1 placed the cell and routed
-refused placements.
+The tests step is over its share of 3 minutes, and so is the signoff step
+over its 14 minutes. signoff/pending lists both (apsis:ci_budget_tests and
+apsis:ci_budget_signoff). The spec check, with the carry4 bench at four
+corners and the bsa benches, took 544 s on the 2 cores, about 4.5
+minutes of one core a corner, against the 3 minutes a run that section 8
+plans. The run at ss_0p27V_m40C stops early (doc/carry4.rst), so a run
+that completes there will take longer. The earlier run at commit "Datasheet, review
+table and README: sap_bsa_x1 laid out and measured on its extracted
+netlist", before the carry4 bench, took 699 s.
 Every step that is not built yet keeps its share, and signoff/pending
 lists it (apsis:ci_budget_all).
 
