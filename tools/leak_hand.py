@@ -6,7 +6,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -27,7 +26,7 @@ TERMINALS   = ("d", "g", "s", "b")
 KIT         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from nb_second_sim import Failed, number  # noqa: E402
+from nb_second_sim import Failed, number, run_ngspice  # noqa: E402
 
 
 def subcircuit(text, name):
@@ -106,22 +105,7 @@ def same_devices(run_cells, texts):
 
 # ---- ngspice -----------------------------------------------------------------
 def simulate(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise Failed(f"no osdi files in {KIT}/libs.tech/ngspice/osdi")
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]) + "\n")
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                          text=True, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise Failed(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
-    for line in log.split("\n"):
-        if re.match(r"\s*(Error|Fatal)\b|.*simulation\(s\) aborted|.*no such vector|.*singular matrix", line, re.I):
-            raise Failed(f"ngspice: {line.strip()} (see {folder}/{name}.log)")
-    return log
+    return run_ngspice(folder, name, text)
 
 
 def printed(log, figure):

@@ -95,17 +95,30 @@ def header(config):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, text):
+def run_ngspice(folder, name, text):
+    """One single-thread ngspice run of text as folder/name.sp with the kit's
+    OSDI models; its log, and a failure on any error line."""
     folder.mkdir(parents=True, exist_ok=True)
     osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise Failed(f"no osdi models in {KIT}/libs.tech/ngspice/osdi")
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]) + "\n")
-    (folder / "second.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True,
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    (folder / "second.log").write_text(done.stdout + done.stderr)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
-        raise Failed(f"ngspice exited with {done.returncode}; see {folder}/second.log")
-    return nb_min(done.stdout)
+        raise Failed(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
+    for line in log.split("\n"):
+        if re.match(r"\s*(Error|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small|.*no such vector|"
+                    r".*singular matrix|.*\bfailed\b", line, re.I):
+            raise Failed(f"ngspice: {line.strip()} (see {folder}/{name}.log)")
+    return log
+
+
+def simulate(folder, text):
+    return nb_min(run_ngspice(folder, "second", text))
 
 
 def printed(log, figure):

@@ -5,7 +5,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -23,7 +22,7 @@ PROBES      = ("root", "pre", "en", "s", "sb", "y", "yb", "done")
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from nb_second_sim import Failed, number  # noqa: E402
+from nb_second_sim import Failed, number, run_ngspice  # noqa: E402
 from carry4 import crossing, read_waves  # noqa: E402
 from carry4 import value_at as interpolated  # noqa: E402
 
@@ -232,23 +231,8 @@ def second_deck(header, cells, vector, waves, begin, end, vdd, island):
 
 
 def simulate(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        raise Failed(f"no osdi models in {KIT}/libs.tech/ngspice/osdi")
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ng_nomodcheck",
-                                                  *(f"osdi {path}" for path in osdi)]) + "\n")
-    (folder / "second.sp").write_text(deck)
     (folder / "second.txt").unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    (folder / "second.log").write_text(log)
-    if done.returncode != 0:
-        raise Failed(f"ngspice exited with {done.returncode}; see {folder}/second.log")
-    for line in log.split("\n"):
-        if re.match(r"\s*(Error|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small|.*\bfailed\b", line, re.I):
-            raise Failed(f"ngspice: {line.strip()} (see {folder}/second.log)")
+    run_ngspice(folder, "second", deck)
     if not (folder / "second.txt").exists():
         raise Failed(f"ngspice wrote no waveforms; see {folder}/second.log")
     return read_waves((folder / "second.txt").read_text())
