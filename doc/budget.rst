@@ -76,10 +76,12 @@ below.
 
 The tests step is over its share of 3 minutes, and so is the signoff step
 over its 14 minutes. signoff/pending lists both (apsis:ci_budget_tests and
-apsis:ci_budget_signoff). The spec check, with the carry4 bench at four
-corners and the bsa benches, took 544 s on the 2 cores, about 4.5
-minutes of one core a corner, against the 3 minutes a run that section 8
-plans. The run at ss_0p27V_m40C stops early (doc/carry4.rst), so a run
+apsis:ci_budget_signoff). In that run the carry4 bench took 477 s for
+its four corners on the 2 cores (175 s at tt_1p20V_25C, 185 s at
+ss_1p08V_125C, 302 s at tt_0p30V_25C and 186 s at ss_0p27V_m40C, each on
+one core), against the 3 minutes a run that section 8 plans. The se_early
+fault took 877 s, 179 s to build the cells in its copy and 698 s to run
+the carry4 bench there at four corners. The run at ss_0p27V_m40C stops early (doc/carry4.rst), so a run
 that completes there will take longer. The earlier run at commit "Datasheet, review
 table and README: sap_bsa_x1 laid out and measured on its extracted
 netlist", before the carry4 bench, took 699 s.
