@@ -14,6 +14,7 @@ from pathlib import Path
 ROOT      = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 from nb_second_sim import Failed, number  # noqa: E402
+from nb_second_sim import printed_value as printed  # noqa: E402
 
 BSA_CDL   = ROOT / "cells/sap_bsa_x1/sap_bsa_x1.cdl"
 BSA_DECK  = ROOT / "benches/bsa.sp"
@@ -365,16 +366,6 @@ def ngspice(folder, name, deck):
         if re.match(r"(?i)\s*error\b", line) or "failed" in line.lower():
             raise Failed(f"ngspice: {line.strip()} (see {folder}/{name}.log)")
     return done.stdout
-
-
-def printed(text, name):
-    values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)", text)
-    if len(values) != 1:
-        raise Failed(f"{name} printed {len(values)} times, not once")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise Failed(f"{name} = {values[0]} is no number") from None
 
 
 def en_to_done(folder, header, netlist):

@@ -16,6 +16,7 @@ TOP    = 40
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from carry4 import Failed  # noqa: E402
+from nb_second_sim import header_vdd  # noqa: E402
 from carry4 import read_waves as read_columns  # noqa: E402
 
 
@@ -75,11 +76,7 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         run = Path(args.run)
-        header = (run / "header.spice").read_text()
-        found = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header)
-        if not found:
-            raise Failed(f"{run}/header.spice sets no vdd")
-        vdd = float(found[1])
+        vdd = header_vdd((run / "header.spice").read_text())
         index, name = worst_index((run / "command.log").read_text())
         waves = read_waves((run / "nominal.txt").read_text())
         start, end = window(waves, index, vdd)

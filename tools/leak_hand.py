@@ -26,7 +26,8 @@ TERMINALS   = ("d", "g", "s", "b")
 KIT         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from nb_second_sim import Failed, number, run_ngspice  # noqa: E402
+from nb_second_sim import Failed, header_vdd, number, run_ngspice  # noqa: E402
+from nb_second_sim import printed_value as printed  # noqa: E402
 
 
 def subcircuit(text, name):
@@ -106,30 +107,6 @@ def same_devices(run_cells, texts):
 # ---- ngspice -----------------------------------------------------------------
 def simulate(folder, name, text):
     return run_ngspice(folder, name, text)
-
-
-def printed(log, figure):
-    """The one value printed as figure in an ngspice log."""
-    found = re.findall(rf"(?m)^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$", log)
-    if len(found) != 1:
-        raise Failed(f"{figure} was printed {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise Failed(f"{figure} = {found[0]} is no number") from None
-    if not math.isfinite(value):
-        raise Failed(f"{figure} = {found[0]} is not finite")
-    return value
-
-
-def header_vdd(header):
-    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header)
-    if len(found) != 1:
-        raise Failed(f"the header sets vdd {len(found)} times, not once")
-    vdd = number(found[0])
-    if not vdd > 0:
-        raise Failed(f"vdd = {found[0]} is not positive")
-    return vdd
 
 
 # ---- standby operating point -------------------------------------------------

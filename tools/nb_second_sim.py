@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import csv
+import math
 import os
 import re
 import subprocess
@@ -130,6 +131,31 @@ def printed(log, figure):
     if len(found) != 1:
         raise Failed(f"{figure} was printed {len(found)} times")
     return found[0]
+
+
+def printed_value(log, figure):
+    """The one finite number printed as figure in an ngspice log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(figure)}\s*=\s*(\S+)\s*$", log)
+    if len(found) != 1:
+        raise Failed(f"{figure} was printed {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise Failed(f"{figure} = {found[0]} is no number") from None
+    if not math.isfinite(value):
+        raise Failed(f"{figure} = {found[0]} is not finite")
+    return value
+
+
+def header_vdd(header):
+    """VDD of a corner's header, set exactly once."""
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", header)
+    if len(found) != 1:
+        raise Failed(f"the header sets vdd {len(found)} times, not once")
+    vdd = number(found[0])
+    if not vdd > 0:
+        raise Failed(f"vdd = {found[0]} is not positive")
+    return vdd
 
 
 def nb_min(log):

@@ -22,7 +22,7 @@ PROBES      = ("root", "pre", "en", "s", "sb", "y", "yb", "done")
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from nb_second_sim import Failed, number, run_ngspice  # noqa: E402
+from nb_second_sim import Failed, header_vdd, number, run_ngspice  # noqa: E402
 from carry4 import crossing, read_waves  # noqa: E402
 from carry4 import value_at as interpolated  # noqa: E402
 
@@ -128,16 +128,6 @@ def bench_log(text):
     if not d_ptn > 0:
         raise Failed(f"d_ptn_ns = {values[0]} is not positive")
     return {"index": int(index), "name": name, "a": int(a, 2), "b": int(b, 2), "ci": int(ci), "d_ptn": d_ptn}
-
-
-def header_vdd(text):
-    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise Failed(f"the header sets vdd {len(found)} times, not once")
-    vdd = number(found[0])
-    if not vdd > 0:
-        raise Failed(f"vdd = {found[0]} is not positive")
-    return vdd
 
 
 def deck_parameter(text, name):
