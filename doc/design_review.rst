@@ -396,7 +396,10 @@ corners. Its findings are listed in the table below.
        hand value). With it carry4_function fails at tt_0p30V_25C (36 of
        42 vectors) and passes at both 1.2 V corners, where the fault
        se_early does not change the result (0 errors with and without
-       it), so the fault is not caught yet (doc/carry4.rst).
+       it), so the fault is not caught yet (``taskset -c 0,1 bash
+       .ci/run`` at commit "carry4 bench: tighter simulator settings below
+       threshold, and a stopped run reports its worst finished vector",
+       doc/carry4.rst).
 
 6 Mutation study of the layout code
 ===================================
