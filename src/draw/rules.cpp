@@ -67,6 +67,7 @@ Tech::Tech(const Rules& r)
       rail_width(r["rail_width"]),
       activ_width(r["activ_width"]),
       activ_space(r["activ_space"]),
+      activ_drain(r["activ_drain_extension"]),
       gate_length_min(r["gate_length_min"]),
       gate_space(r["gate_space"]),
       gate_extension(r["gate_extension"]),

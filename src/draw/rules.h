@@ -32,7 +32,7 @@ struct Tech {
   explicit Tech(const Rules& rules);
   const Rules& rules;
   int grid, row_height, site, rail_width;
-  int activ_width, activ_space, gate_length_min, gate_space, gate_extension, gate_activ_space;
+  int activ_width, activ_space, activ_drain, gate_length_min, gate_space, gate_extension, gate_activ_space;
   int cont, cont_space, cont_activ, cont_poly, cont_poly_activ, cont_gate;
   int m1_width, m1_space, m1_endcap;
   long m1_area;

@@ -84,8 +84,11 @@ int Pitch::shared(const Element& a, const Element& b, bool contacted) const {
     if (roomy) pitch = std::max(pitch, 2 * (tech.gate_pad() / 2 + tech.m1_space + tech.m1_width / 2));
     return pitch;
   }
+  // At a width step the wider finger's Activ keeps Act.c beyond its gate,
+  // and the step keeps Gat.d from the narrower gate.
   int gap = std::max(poly_gap(), tech.grid);
-  if (a.width != b.width) gap = std::max(gap, 2 * tech.gate_activ_space + tech.activ_width);
+  if (a.width != b.width)
+    gap = std::max({gap, 2 * tech.gate_activ_space + tech.activ_width, tech.activ_drain + tech.gate_activ_space});
   int pitch = half(a) + gap + half(b);
   if (a.gate != b.gate) pitch = std::max(pitch, (pad_width(a) + pad_width(b)) / 2 + std::max(poly_gap(), tech.grid));
   return pitch;

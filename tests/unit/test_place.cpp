@@ -41,6 +41,20 @@ TEST_CASE("pitches follow the rule table", "[place]") {
   REQUIRE(pitch.shared(wide, wide, false) == 310);
 }
 
+TEST_CASE("an uncontacted width step keeps Act.c beyond the wider gate", "[place]") {
+  Fixture f("nand2");
+  Pitch pitch{f.tech, f.cell};
+  Element wide = f.elements[2], narrow = f.elements[2];
+  wide.width = 600;
+  narrow.width = 150;
+  const int gates = pitch.half(wide) + pitch.half(narrow);
+  // the wider Activ runs to Gat.d before the narrower gate: 300 - 70 = 230
+  REQUIRE(pitch.shared(wide, narrow, false) - gates == 300);
+  REQUIRE(pitch.shared(narrow, wide, false) - gates == 300);
+  REQUIRE(pitch.shared(wide, narrow, false) - gates - f.tech.gate_activ_space == f.tech.activ_drain);
+  REQUIRE(f.tech.activ_drain == 230);
+}
+
 TEST_CASE("two gates sharing a contact sit exactly one contacted pitch apart", "[place]") {
   Fixture f("wide_buf");
   Placement placement = place_solver(f.cell, f.tech, f.elements);
