@@ -13,15 +13,16 @@
 .param t_end = {2*step}
 .param v_high = {1.1*vdd}
 
-* ---- setup differential ----------------------------------------------------
-* On the schematic the smallest differential that passed at all four corners
-* was 14% of VDD, set by tt, 1.2 V. On the extracted cell it is 24%, set by
-* ss, 0.27 V, -40 C, where 23% left DONE at 0.071 V and 20% left the latch
-* stalled with the winning output at 0.187 V; tt, 1.2 V passed from 22%. The
-* wiring of the latch nodes (about 2.3 fF each) dumps more charge into NB
-* than the schematic's, and the boost is spent before the latch resolves.
-* 25% is applied.
-.param setup = 0.25
+* ---- setup differential and input offset ----------------------------------
+* The differential is applied with the input pair's 3-sigma offset against
+* the winner, so the winning input sits setup*VDD - offset above the loser.
+* The offset is 3 * sqrt(2) * 3.9 mV / sqrt(W*L) of sg13g2_lv_nmos_delvto_mm
+* in sg13g2_moslv_mismatch.lib for the 0.6/1.0 um pair of sap_bsa_x1.cdl;
+* the carry4 bench computes it from the schematic and fails if this figure
+* differs. The setup differential is the smallest passing one in steps of 1%
+* at the two corners of each supply, plus 1% (doc/cells/sap_bsa_x1.rst).
+.param offset = 21.36m
+.param setup  = {vdd < 0.6 ? 0.12 : 0.18}
 
 * ---- island fixture --------------------------------------------------------
 * Magic's extraction leaves NWell capacitance out, so the boost capacitor's
@@ -38,12 +39,12 @@ ven      en_in    0 pwl(0 0 {t_en} 0 {t_en+step/200} {vdd})
 xen      en       en_in    vdd      0 sg13g2_buf_1
 
 * ---- S above SB ------------------------------------------------------------
-vs       s        0 pwl(0 0 {step/2} 0 {step/2+step/50} {setup*vdd})
+vs       s        0 pwl(0 0 {step/2} 0 {step/2+step/50} {setup*vdd-offset})
 xdut     s        0        en       y        yb       done     vdd      0 sap_bsa_x1
 cdut     xdut.nn  0 {c_island}
 
 * ---- SB above S ------------------------------------------------------------
-vsb      sb_mirror 0 pwl(0 0 {step/2} 0 {step/2+step/50} {setup*vdd})
+vsb      sb_mirror 0 pwl(0 0 {step/2} 0 {step/2+step/50} {setup*vdd-offset})
 xmirror  0        sb_mirror en      y_mirror yb_mirror done_mirror vdd 0 sap_bsa_x1
 cmirror  xmirror.nn 0 {c_island}
 
@@ -99,6 +100,12 @@ boxide34  oxide34  0 v = max(v(oxide33), abs(v(done_high)))
 boxide35  oxide35  0 v = max(v(oxide34), abs(v(done_high)-v(xhigh.nb)))
 
 * ---- run and figures -------------------------------------------------------
+* The step scale follows VDD alone, so at tt, 0.3 V one step is a thousand
+* times the latch's EN-to-DONE time and the NB dip after EN fell between
+* time points (nb_min -26 mV against -71 mV with finer points). The pulse
+* train sets a time point every step/20000 for step/50 after EN.
+vgrid    grid     0 pulse(0 1 {t_en} {step/80000} {step/80000} {step/80000} {step/20000} 400)
+rgrid    grid     0 1meg
 .tran {step/2000} {4*step}
 
 .meas tran win_s      find v(y)           at={t_end}
@@ -118,6 +125,9 @@ boxide35  oxide35  0 v = max(v(oxide34), abs(v(done_high)-v(xhigh.nb)))
 .meas tran nb_high_mv param='1000*nb_high'
 
 .meas tran vgs_peak_v max v(oxide35)      from=0 to={4*step}
+
+.meas tran setup_pct  param='100*setup'
+.meas tran offset_mv  param='1000*offset'
 
 * ---- EN to DONE --------------------------------------------------------------
 * The carry4 bench sizes its evaluation window from this figure.

@@ -24,6 +24,7 @@ RANDOM    = 32
 BITS      = 4
 SIGMAS    = 3
 RAIL      = 0.10   # an output within this share of VDD of its rail
+OFFSET_TOLERANCE = 0.05e-3
 WINDOWS   = 3      # evaluation window in GO-to-setup times, plus EN to DONE
 NOMINAL   = 12     # run without offset: GO-to-setup time taken as this many EN-to-DONE times
 STANDBY   = {"a": 0, "b": 0, "ci": 0}
@@ -345,14 +346,21 @@ def island_fixture():
     return found[1]
 
 
-def setup_share():
-    found = re.search(r"(?m)^\.param\s+setup\s*=\s*(\S+)", BSA_DECK.read_text())
-    if not found:
-        raise Failed(f"{BSA_DECK} sets no setup differential")
-    share = float(found[1])
+def setup_share(text):
+    """The setup differential as a share of VDD, printed by the bsa bench."""
+    share = printed(text, "setup_pct") / 100
     if not 0 < share < 1:
         raise Failed(f"setup differential {share} is no share of VDD")
     return share
+
+
+def same_offset(text, offset):
+    """The bsa bench's offset must be the one computed from the schematic."""
+    stated = printed(text, "offset_mv") * 1e-3
+    if abs(stated - offset) > OFFSET_TOLERANCE:
+        raise Failed(f"the bsa bench applies {stated * 1e3:.4g} mV of offset, the schematic's pair gives "
+                     f"{offset * 1e3:.4g} mV")
+    return stated
 
 
 # ---- runs ----------------------------------------------------------------------
@@ -368,10 +376,13 @@ def ngspice(folder, name, deck):
     return done.stdout
 
 
-def en_to_done(folder, header, netlist):
-    """EN to DONE of the bsa bench at this corner."""
-    text = ngspice(folder, "bsa", "* bsa for the carry4 window\n" + header + f'.include "{netlist}"\n'
+def bsa_run(folder, header, netlist):
+    """The bsa bench's printed figures at this corner."""
+    return ngspice(folder, "bsa", "* bsa for the carry4 window\n" + header + f'.include "{netlist}"\n'
                    + f'.include "{BSA_DECK}"\n.end\n')
+
+
+def en_to_done(text):
     return printed(text, "en_done_ns") * 1e-9
 
 
@@ -418,9 +429,10 @@ def peak(waves, vector, timing, index):
 
 
 def carry4(folder, header, netlist, vdd):
-    setup = setup_share()
     offset = offset_v(BSA_CDL.read_text(), MISMATCH.read_text())
-    en_done = en_to_done(folder, header, netlist)
+    bsa = bsa_run(folder, header, netlist)
+    same_offset(bsa, offset)
+    setup, en_done = setup_share(bsa), en_to_done(bsa)
 
     # The run without offset, in a long window, finds the worst vector and
     # its GO-to-setup time, which sizes the window of the run with offset.
@@ -462,6 +474,7 @@ def carry4(folder, header, netlist, vdd):
           f"carry in {vector['ci']}")
     print(f"input offset {offset * 1e3:.2f} mV, window {timing.window:.6g} s with the offset and "
           f"{first.window:.6g} s without")
+    print(f"setup_pct = {setup * 100:.6g}")
     print(f"errors = {errors}")
     print(f"leak_standby_nw = {leak * 1e9:.6g}")
     if parts is None:
@@ -474,7 +487,7 @@ def carry4(folder, header, netlist, vdd):
 
 def ripple(folder, header, netlist, vdd):
     """CI to C4 of a ripple carry of kit gates, all-propagate, both edges."""
-    en_done = en_to_done(folder, header, netlist)
+    en_done = en_to_done(bsa_run(folder, header, netlist))
     timing = Timing(NOMINAL * en_done, en_done, vdd)
     every = vectors()
     tests = [dict(every[1]), dict(every[0]), dict(every[1])]

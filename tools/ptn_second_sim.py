@@ -22,7 +22,7 @@ PROBES      = ("root", "pre", "en", "s", "sb", "y", "yb", "done")
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from nb_second_sim import Failed, header_vdd, number, run_ngspice  # noqa: E402
+from nb_second_sim import Failed, header_vdd, number, printed_value, run_ngspice  # noqa: E402
 from carry4 import crossing, read_waves  # noqa: E402
 from carry4 import value_at as interpolated  # noqa: E402
 
@@ -275,11 +275,12 @@ def lumped_cells(schematics, extracted, folder):
 def second_simulation(run, out, schematics, extracted, bsa_deck):
     run, folder = Path(run), Path(out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vector = bench_log((run / "command.log").read_text())
+    log = (run / "command.log").read_text()
+    vector = bench_log(log)
     header = (run / "header.spice").read_text()
     vdd = header_vdd(header)
     bsa = Path(bsa_deck).read_text()
-    setup, island = deck_parameter(bsa, "setup"), deck_parameter(bsa, "c_island")
+    setup, island = printed_value(log, "setup_pct") / 100, deck_parameter(bsa, "c_island")
     if not 0 < setup < 1:
         raise Failed(f"setup differential {setup} is no share of VDD")
     cells, table = lumped_cells(schematics, extracted, folder)

@@ -18,8 +18,11 @@ MNLA  A    B    TA   VSS sg13_lv_nmos w=0.15u l=0.25u
 MNLB  B    A    TB   VSS sg13_lv_nmos w=0.15u l=0.25u
 
 * input pair
-MN1   TA   S    NB   VSS sg13_lv_nmos w=0.15u l=0.25u
-MN2   TB   SB   NB   VSS sg13_lv_nmos w=0.15u l=0.25u
+* 0.6/1.0 um sets the pair's 3-sigma input offset to 21.4 mV, against 85 mV
+* at 0.15/0.25 um, and a long channel is far stronger below threshold, so
+* the latch resolves from a smaller differential at the 0.3 V corners.
+MN1   TA   S    NB   VSS sg13_lv_nmos w=0.6u l=1.0u
+MN2   TB   SB   NB   VSS sg13_lv_nmos w=0.6u l=1.0u
 
 * output inverters
 * With 0.56 um PMOS the winning output at tt, 1.2 V stayed below 90% of VDD
@@ -40,8 +43,10 @@ MPD   DONE FB   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
 MND   DONE FB   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * boost driver
+* MNN uses L = 0.5 um so that NN falls before the wide input pair drains
+* the boost at the 0.3 V corners; above threshold it is the slower length.
 MPN   NN   EN   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
-MNN   NN   EN   NL1  VSS sg13_lv_nmos w=0.15u l=0.13u
+MNN   NN   EN   NL1  VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * boost limiter
 * Without this stack NB fell to -0.45 V at tt, 1.32 V in benches/bsa.sp. The

@@ -231,6 +231,30 @@ class Inputs(unittest.TestCase):
             carry4.pwl([(0.0, 0.0), (1.0, 1.0), (1.0, 0.0)])
 
 
+class BsaFigures(unittest.TestCase):
+    def test_setup_share(self):
+        self.assertAlmostEqual(carry4.setup_share("setup_pct = 13\n"), 0.13)
+        for text in ("", "setup_pct = 0\n", "setup_pct = 100\n", "setup_pct = -5\n", "setup_pct = 1e\n",
+                     "setup_pct = 13\nsetup_pct = 17\n"):
+            with self.assertRaises(Failed, msg=text):
+                carry4.setup_share(text)
+
+    def test_offset_just_inside_and_just_outside(self):
+        offset = 21.36e-3
+        self.assertAlmostEqual(carry4.same_offset("offset_mv = 21.40\n", offset), 21.40e-3)
+        self.assertAlmostEqual(carry4.same_offset("offset_mv = 21.32\n", offset), 21.32e-3)
+        for text in ("offset_mv = 21.42\n", "offset_mv = 21.30\n", "offset_mv = 85.45\n", "", "offset_mv = x\n"):
+            with self.assertRaises(Failed, msg=text):
+                carry4.same_offset(text, offset)
+
+    def test_bench_offset_is_the_schematic_pair(self):
+        deck = carry4.BSA_DECK.read_text()
+        stated = [line.split("=", 1)[1].strip() for line in deck.splitlines() if line.startswith(".param offset")]
+        self.assertEqual(len(stated), 1)
+        computed = carry4.offset_v(carry4.BSA_CDL.read_text(), carry4.MISMATCH.read_text())
+        carry4.same_offset(f"offset_mv = {carry4.number(stated[0]) * 1e3}\n", computed)
+
+
 class Stopped(unittest.TestCase):
     def test_report_of_a_run_that_stopped(self):
         import tempfile
