@@ -22,11 +22,15 @@ MNL VSS FAR VSS VSS sg13_lv_nmos w=0.50u l=0.50u
 MNF FAR PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * low-trip detector
-* The long-L pull-down against a weak PMOS trips near a fifth of VDD.
+* The pull-down length sets how the trip moves between the corners, because
+* the reverse short-channel effect makes a long NMOS strong below threshold.
+* At 0.5 um EN came relatively early at the 0.3 V corners, at 0.18 um late;
+* at 0.25 um EN follows the setup differential by 58% to 119% of
+* D_driver + D_PTN at all four corners (doc/cells/dly_se_x1.rst).
 MPD1 DET FAR VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 MPD2 DET GO VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-MND1 DET FAR DX VSS sg13_lv_nmos w=0.60u l=0.50u
-MND2 DX GO VSS VSS sg13_lv_nmos w=0.60u l=0.50u
+MND1 DET FAR DX VSS sg13_lv_nmos w=0.60u l=0.25u
+MND2 DX GO VSS VSS sg13_lv_nmos w=0.60u l=0.25u
 
 * enable output
 MPE EN DET VDD VDD sg13_lv_pmos w=0.30u l=0.13u

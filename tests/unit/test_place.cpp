@@ -253,11 +253,11 @@ TEST_CASE("a floorplan with an unknown pitch, an element twice or a garbled cent
 }
 
 // The bounds as they stand: one that drops fails as well as one that rises.
-TEST_CASE("width bounds of nand2, dly_se_x1 and sap_ptn4 are 4, 14 and 29 sites", "[place]") {
+TEST_CASE("width bounds of nand2, dly_se_x1 and sap_ptn4 are 4, 13 and 29 sites", "[place]") {
   Rules rules = kit_rules();
   Tech tech(rules);
   for (auto [path, sites] : std::vector<std::pair<std::string, int>>{{"tests/cases/nand2.cdl", 4},
-                                                                    {"cells/dly_se_x1/dly_se_x1.cdl", 14},
+                                                                    {"cells/dly_se_x1/dly_se_x1.cdl", 13},
                                                                     {"cells/sap_ptn4/sap_ptn4.cdl", 29}}) {
     Cell cell = read_cdl(source_path(path));
     INFO(path);
