@@ -100,11 +100,13 @@ threshold difference, placed in series with the expected winner's input
 of sap_bsa_x1. The bench computes it from the W and L of the devices gated
 by S and SB in the schematic and from sg13g2_lv_nmos_delvto_mm in the
 kit's sg13g2_moslv_mismatch.lib (3.9 mV for 1 um^2, times the square root
-of 2 for the pair). For the 0.15/0.25 um pair this is 85.45 mV.
+of 2 for the pair). For the 0.6/1.0 um pair this is 21.36 mV, and the
+bench fails if the bsa bench applies a different offset.
 
-The figures are listed in the table below. Every edge is taken at VDD/2,
-and the setup differential is 25% of VDD, the figure that the datasheet of
-sap_bsa_x1 states.
+The figures are listed in the table below. Every edge is taken at VDD/2.
+The setup differential is the one that the datasheet of sap_bsa_x1 states
+for the corner's supply (12% of VDD at 0.3 V, 18% at 1.2 V), which the
+bench reads from the bsa bench's run at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -142,13 +144,12 @@ edge in its window.
 =========
 
 The figures of the worst vector at each corner are listed in the table
-below. They come from ``signoff sim signoff/saptl.toml carry4 ripple4``
-at commit "carry4 bench: tighter simulator settings below threshold, and
-a stopped run reports its worst finished vector", and the CI run of that
-commit gave the same. At the three corners that completed, the worst
-vector was vector 3 (kill at bit 0, A = 1110, B = 0000, CI high), and
-every vector of the run without offset was right. ``make doc`` draws the
-worst vector's waveforms at each corner into build/doc/carry4_CORNER.svg.
+below. They come from ``signoff sim signoff/saptl.toml bsa carry4`` at
+commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the
+setup differential at all four corners". The worst vector was vector 3
+(kill at bit 0, A = 1110, B = 0000, CI high) at every corner, and every
+vector of both runs was right. ``make doc`` draws the worst vector's
+waveforms at each corner into build/doc/carry4_CORNER.svg.
 
 .. list-table::
    :header-rows: 1
@@ -162,94 +163,125 @@ worst vector's waveforms at each corner into build/doc/carry4_CORNER.svg.
    * - errors (of 42)
      - 0
      - 0
-     - 36
-     - no value
+     - 0
+     - 0
    * - se_margin_pct
+     - 66.5
+     - 69.5
+     - 118.7
+     - 58.3
+   * - d_driver_ns
+     - 0.115
+     - 0.194
+     - 308
+     - 351,700
+   * - d_ptn_ns
+     - 0.699
+     - 1.40
+     - 2,311
+     - 4,101,000
+   * - d_wait_ns
+     - 0.541
+     - 1.11
+     - 3,108
+     - 2,595,000
+   * - d_bsa_ns
+     - 0.663
+     - 1.35
+     - 446
+     - -546,800
+   * - d_nor_ns
+     - 0.173
+     - 0.340
+     - 441
+     - 732,000
+   * - d_carry_ns
+     - 2.19
+     - 4.39
+     - 6,615
+     - 7,232,000
+   * - leak_standby_nw
+     - 0.632
+     - 4.99
+     - 0.0655
+     - 0.0000895
+   * - evaluation window with offset
+     - 8.65 ns
+     - 14.4 ns
+     - 11.1 us
+     - 15.6 ms
+
+EN follows the setup differential by 58% to 119% of D_driver + D_PTN,
+inside the 20% to 200% of carry4_se_margin_low and carry4_se_margin_high
+at every corner. d_bsa_ns is negative at ss_0p27V_m40C because EN's edge
+takes 2.2 ms from 10% to 90% of VDD there, and the amplifier starts
+once EN passes the trip of its NN driver, before EN reaches VDD/2
+(doc/cells/dly_se_x1.rst gives the margin at EN's 10% point). The run at
+ss_0p27V_m40C completed with the simulator settings of section 2.
+
+The figures of the paper sizing are those of the same bench at commit
+"carry4 bench: tighter simulator settings below threshold, and a stopped
+run reports its worst finished vector" (0.15/0.25 um input pair, 85.45 mV
+offset, detector pull-down at L = 0.5 um, setup differential 25% of VDD).
+They are listed in the table below beside the figures above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+     - tt_0p30V_25C
+     - ss_0p27V_m40C
+   * - errors, paper sizing
+     - 0
+     - 0
+     - 36
+     - no value (ngspice stopped)
+   * - errors, this sizing
+     - 0
+     - 0
+     - 0
+     - 0
+   * - se_margin_pct, paper sizing
      - -48.5
      - -61.1
      - -91.6
      - no value
-   * - d_driver_ns
-     - 0.117
-     - 0.196
-     - 311
+   * - se_margin_pct, this sizing
+     - 66.5
+     - 69.5
+     - 118.7
+     - 58.3
+   * - d_carry, paper sizing
+     - 2.45 ns
+     - 5.29 ns
+     - 7.53 us
      - no value
-   * - d_ptn_ns
-     - 2.73
-     - 6.95
-     - 40,500
+   * - d_carry, this sizing
+     - 2.19 ns
+     - 4.39 ns
+     - 6.62 us
+     - 7.23 ms
+   * - standby leakage, paper sizing
+     - 0.364 nW
+     - 1.87 nW
+     - 0.0292 nW
      - no value
-   * - d_wait_ns
-     - -1.38
-     - -4.37
-     - -37,400
-     - no value
-   * - d_bsa_ns
-     - 0.801
-     - 2.15
-     - 2,740
-     - no value
-   * - d_nor_ns
-     - 0.176
-     - 0.364
-     - 1,350
-     - no value
-   * - d_carry_ns
-     - 2.45
-     - 5.29
-     - 7,530
-     - no value
-   * - leak_standby_nw
-     - 0.364
-     - 1.87
-     - 0.0292
-     - no value
-   * - evaluation window with offset
-     - 13.5 ns
-     - 30.8 ns
-     - 125 us
-     - no value
+   * - standby leakage, this sizing
+     - 0.632 nW
+     - 4.99 nW
+     - 0.0655 nW
+     - 0.0000895 nW
 
-EN comes too early at every corner. It rose 1.46 to 1.51 ns after GO at
-tt_1p20V_25C, 2.78 to 2.89 ns at ss_1p08V_125C and 3.44 to 3.45 us at
-tt_0p30V_25C, while the differential reached the setup differential 0.21
-to 2.85 ns, 0.40 to 7.15 ns and 1.8 to 40.8 us after GO. At both 1.2 V
-corners the latch still resolved every vector right with the offset,
-because the differential kept growing faster than the offset while the
-latch regenerated. At tt_0p30V_25C 36 of 42 vectors resolved wrong with
-the 85.45 mV offset (24 with YB high where Y should win, 12 the other way).
-
-In the worst vector the losing output rises as well. S, on the losing
-side, is joined through CI to N0, which leaks from N1 through the off
-propagate device of position 0, and it couples about 4.3 fF to nets on
-the winning side. At tt_0p30V_25C the stack alone did not reach the setup
-differential within the window: in a copy of that corner's deck at
-commit "carry4 bench on the extracted cells with the 3-sigma input
-offset, the kit's ripple carry beside it, the se_early fault, and the
-D_PTN and standby leakage comparisons", with EN held low, SB - S ended
-the window at 72 mV against the 75 mV setup differential. The bench
-reached it only after the sense amplifier had fired, when its latch
-pulled S down by about 7 mV, so d_ptn_ns of the worst vector there
-depends on the amplifier.
-
-At ss_0p27V_m40C the bench gives no figure. ngspice stopped after 34 of
-the 42 vectors (time step too small, at 8.15 s of the run without
-offset), and by then the worst vector, again vector 3, had reached only
-65.1 mV against the setup differential of 67.5 mV. So its GO-to-setup
-time, and with it the evaluation window of the run with offset, cannot be
-measured, and the bench fails. The stop was traced to a Newton step that
-diverged to NaN in the kit's PSP model, which has no voltage limiting,
-after which ngspice retries from the diverged iterate. The settings that
-the bench uses below 0.6 V (Gear integration, reltol 1e-4, abstol 1e-15,
-trtol 1, the largest step an eightieth of the GO-to-setup time) completed
-a probe copy of the deck of commit "carry4 bench on the extracted cells
-with the 3-sigma input offset, the kit's ripple carry beside it, the
-se_early fault, and the D_PTN and standby leakage comparisons", but the
-bench's own deck, whose timing differs slightly, still stopped, so they
-are a mitigation, not a cure.
-
-The standby leakage is dominated by the long-channel detector stack of
-dly_se_x1 and the off PMOS of both root stages (section 5).
+The wider input pair cuts the offset from 85.45 to 21.36 mV and lets the
+latch resolve from a few percent of VDD, so the setup differential falls
+from 25% to 12% of VDD at the 0.3 V corners, where the stack's outputs
+rise by only about one thermal voltage for each e-fold of time. Its cost
+is standby leakage: the two long devices leak 14.1 pW each at
+tt_0p30V_25C, and the block's standby leakage there is 2.2 times that of
+the paper sizing (section 5).
 
 4 Ripple carry of kit gates
 ===========================
@@ -258,8 +290,12 @@ The ripple carry of kit gates (bench ripple4) chains sg13g2_a21oi_1 and
 sg13g2_o21ai_1 alternately, on the same operand gates, CI driver and C4
 load as carry4. Its delay is taken from CI to C4 with every position
 propagating, on both edges, and its standby leakage in the same state and
-with the same method as carry4. The figures are listed beside carry4's in
-the table below, from the same run.
+with the same method as carry4. Its figures come from ``signoff sim
+signoff/saptl.toml bsa bsa_ff carry4 ripple4`` on the cells of commit
+"sap_bsa_x1: 0.6/1.0 um input pair and 0.5 um NN driver; the bsa bench
+applies the 3-sigma offset and states the setup differential by supply"
+(the ripple carry does not use the project's cells), and carry4's from
+section 3. They are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -271,36 +307,38 @@ the table below, from the same run.
      - tt_0p30V_25C
      - ss_0p27V_m40C
    * - ripple CI to C4, rising
-     - 0.277 ns
-     - 0.440 ns
-     - 707 ns
-     - 337 us
+     - 0.280 ns
+     - 0.444 ns
+     - 708 ns
+     - 336 us
    * - ripple CI to C4, falling
-     - 0.260 ns
-     - 0.429 ns
-     - 492 ns
-     - 243 us
+     - 0.259 ns
+     - 0.428 ns
+     - 491 ns
+     - 242 us
    * - carry4 GO to DONE, worst vector
-     - 2.45 ns
-     - 5.29 ns
-     - 7.53 us
-     - no value
+     - 2.19 ns
+     - 4.39 ns
+     - 6.62 us
+     - 7.23 ms
    * - ripple standby leakage
      - 0.467 nW
      - 1.75 nW
      - 0.0186 nW
      - 0.0000590 nW
    * - carry4 standby leakage
-     - 0.364 nW
-     - 1.87 nW
-     - 0.0292 nW
-     - no value
+     - 0.632 nW
+     - 4.99 nW
+     - 0.0655 nW
+     - 0.0000895 nW
 
-At the present sizing carry4 is 9 to 12 times slower than the ripple
-carry of kit gates and leaks 1.6 times as much at tt_0p30V_25C. Section
+At this sizing carry4 is 8 to 10 times slower than the ripple carry of
+kit gates at the 1.2 V corners and at tt_0p30V_25C, and 22 times slower
+at ss_0p27V_m40C, and it leaks 3.5 times as much at tt_0p30V_25C. Section
 2.3 of "Apsis architecture" expects this of the minimum-length stack:
 the minimum SG13G2 NMOS has a threshold near 0.54 V, and five such
-devices in series pass a high only slowly below threshold.
+devices in series pass a high only slowly below threshold. The stack's
+channel length is the lever that the sizing loop is to use.
 
 The paper ("A Subthreshold Bootstrapped SAPTL-Based Adder Design", Table
 2) gives a worst-case delay of 175.48 ns for its 16-bit adder at 0.3 V,
@@ -314,9 +352,8 @@ are a reference, not a target, at this sizing.
 Two figures that signoff does not simulate again are compared with a
 second calculation in ``make carry4-compare``, which ``make check`` runs
 after the signoff run. Both use the bench's run at tt_0p30V_25C. The
-results of the CI run at commit "carry4 bench: tighter simulator
-settings below threshold, and a stopped run reports its worst finished
-vector" (doc/budget.rst) are listed in the table below.
+results of ``make carry4-compare`` on the run of section 3 are listed in
+the table below.
 
 .. list-table::
    :header-rows: 1
@@ -332,14 +369,14 @@ vector" (doc/budget.rst) are listed in the table below.
        capacitor between its own two nets, the amplifier's schematic
        treated the same way, ROOT, PRE and EN copied from the bench's
        waveforms of the worst vector
-     - bench 40,511 ns, second 34,930 ns
-     - 0.862
+     - bench 2,311 ns, second 2,244 ns
+     - 0.971
      - 0.7 to 1.4
    * - carry4.leak_standby_nw
      - tools/leak_hand.py: the off current of every off device holding a
        voltage, from a single-device operating point, times that voltage,
        plus the gate current drawn through the inputs held high
-     - bench 0.02921 nW, hand 0.02904 nW
+     - bench 0.06550 nW, hand 0.06512 nW
      - 0.994
      - 1/1.5 to 1.5
 
@@ -348,9 +385,9 @@ simulation gave 0.12 times the bench's D_PTN on the tt_0p30V_25C run of
 commit "carry4 bench on the extracted cells with the 3-sigma input
 offset, the kit's ripple carry beside it, the se_early fault, and the
 D_PTN and standby leakage comparisons", because the stack's losing side
-couples to the winning side. Of the hand sum, the detector stack of
-dly_se_x1 (two 0.6/0.5 um NMOS in series) draws 28% and the off PMOS of
-the two root stages 15% each.
+couples to the winning side. Of the hand sum, sap_bsa_x1 draws 51.1 pW,
+most of it in MN1, MN2 and MNLB (14.1, 14.1 and 7.9 pW), dly_se_x1 9.2 pW
+and sap_drv_x1 4.8 pW.
 
 The bench's own post-processing is covered by ctest "carry4_bench"
 (tests/unit/test_carry4.py): the offset against the hand values of 85.45
@@ -360,20 +397,28 @@ vector with unequal values in both orders, outputs just inside and
 outside 10% of their rail, and missing or garbled logs and waveforms,
 which fail.
 
-6 Open items
-============
+6 Faults and open items
+=======================
+
+The se_early fault (tests/faults/se_fires_early.patch) takes the replica
+chain out of dly_se_x1, so EN rises one detector delay after GO. In a
+copy of commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN
+follows the setup differential at all four corners" with the patch
+applied, ``make cells`` and ``signoff sim signoff/saptl.toml carry4``
+gave 5 errors of 42 at tt_0p30V_25C, so carry4_function fails, and
+se_margin fell to -67% and -71% at the 1.2 V corners and -71% at
+tt_0p30V_25C. At the 1.2 V corners every vector was still right, because
+the differential grows faster than the latch regenerates there. The run
+at ss_0p27V_m40C of that copy stopped in ngspice.
 
 The items below stand in signoff/pending.
 
-- carry4_function, carry4_se_margin_low and carry4_se_margin_high at the
-  figures of section 3. The input pair and the sense-enable are
-  redesigned against the offset in the next stage, with the limits, the
-  offset, the vectors and the windows unchanged.
-- The se_early fault (tests/faults/se_fires_early.patch) is planted, but
-  it catches nothing. In the same CI run carry4_function gave 0 errors
-  with the fault at both 1.2 V corners, as without it, and 42 instead of
-  36 at tt_0p30V_25C, where the row fails anyway. The run at
-  ss_0p27V_m40C stopped there too.
-- The run at ss_0p27V_m40C stops in ngspice (section 3).
+- The carry4 run at ss_0p27V_m40C completes with the present cells, but
+  it stopped at the GO edge of vector 9 (time step too small at the
+  output of the kit's and2 gate for G0) with the detector at L = 0.5 um
+  and in the se_early copy. The stop was traced to a Newton step that
+  diverged to NaN in the kit's PSP model, which has no voltage limiting,
+  after which ngspice retries from the diverged iterate. The settings of
+  section 2 below 0.6 V are a mitigation, not a cure.
 - The carry4 bench does not run on the routed block yet, because carry4
   is not placed and routed.

@@ -52,13 +52,11 @@ The findings of the first review are listed in the table below.
      - fatal
      - EN is GO and (far end arrived), through a non-inverting detector.
      - Bench rows carry4_se_margin_low and carry4_se_margin_high of the
-       carry4 bench (benches/carry4.py), measured but not met: EN rises
-       1.5 ns, 2.8 ns and 3.4 us after GO at tt_1p20V_25C, ss_1p08V_125C
-       and tt_0p30V_25C, before the worst vector's differential reaches
-       the setup differential (se_margin -48.5%, -61.1% and -91.6%), and
-       ss_0p27V_m40C gives no value (``signoff sim signoff/saptl.toml carry4 ripple4`` at commit "carry4 bench: tighter simulator settings below threshold, and a stopped run reports its worst finished vector"). Fault se_early is planted
-       but cannot be caught while carry4_function fails without it
-       (doc/carry4.rst).
+       carry4 bench (benches/carry4.py), met at all four corners: EN
+       follows the setup differential by 66.5%, 69.5%, 118.7% and 58.3%
+       of D_driver + D_PTN (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup differential at all four corners"). Fault se_early, with which
+       carry4_function fails at tt_0p30V_25C (5 errors of 42) in a copy
+       of that commit (doc/carry4.rst, section 6).
    * - R2
      - A plain-inverter detector (55 to 60% trip) fired 2.7 to 164 times
        later than the 10% differential, never within 5 ms at
@@ -67,10 +65,11 @@ The findings of the first review are listed in the table below.
      - Detector tripping near 20% of VDD, replica loaded like the worst
        path with its own PRE reset, sizes left to the loop.
      - Bench rows carry4_function and carry4_se_margin_low/high at four
-       corners, measured in the same run and not met: the replica does
-       not track the worst vector, whose losing output rises with the
-       winning one (doc/carry4.rst, section 3). Not built yet: Monte Carlo
-       on the sense enable.
+       corners, met in the same run: 0 errors of 42 with the 21.36 mV
+       offset at every corner. The detector's pull-down length was chosen
+       on the extracted cells so that EN tracks the stack from 0.27 V to
+       1.2 V (doc/cells/dly_se_x1.rst). Not built yet: Monte Carlo on the
+       sense enable.
    * - R3
      - NB after NN falls at tt_0p30V_25C. The island junction on NB
        (about 5.6 fF) halves the boost, and extraction omits it.
@@ -132,11 +131,12 @@ The findings of the first review are listed in the table below.
        variable.
      - carry4 bench with its time step from the measured GO-to-setup time
        at each corner, and the kit's ripple carry beside it (doc/carry4.rst):
-       carry4 takes 7.53 us from GO to DONE at tt_0p30V_25C against 0.71 us
-       for the ripple carry. At ss_0p27V_m40C the run stops before its
-       last vectors and the worst vector's differential stays at 65.1 mV,
-       below the 67.5 mV setup differential, so the bench gives no value
-       there (same run).
+       carry4 takes 6.62 us from GO to DONE at tt_0p30V_25C against 0.71 us
+       for the ripple carry, and 7.23 ms at ss_0p27V_m40C against 0.34 ms
+       (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1:
+       detector pull-down at L = 0.25 um, so EN follows the setup
+       differential at all four corners", and ripple4 in the run of
+       doc/carry4.rst, section 4).
    * - R9
      - The poly_spacing patch in a copy. sap_ptn4 has no uncontacted node,
        and two gates merged into one shape, so LVS failed instead of DRC.
@@ -300,14 +300,14 @@ findings are listed in the table below.
        winning output and DONE at the setup differential, and a paper
        sizing that fails a row is printed as such (sections 2.1, 4.6 and
        6.2).
-     - benches/bsa.sp at four corners on the extracted netlist: with latch
-       and input NMOS at L = 0.25 um the winning output and DONE are within
-       1% of the rail at every corner with 25% of VDD at the inputs
-       (``signoff run signoff/saptl.toml`` at commit "poly_spacing fault drops
-       Gat.b between gates of one net"). The smallest passing differential is
-       24% of VDD on the extracted cell, set by ss_0p27V_m40C, against 14%
-       on the schematic (datasheet of sap_bsa_x1). Not built yet:
-       carry4_function, which must deliver that differential at EN.
+     - benches/bsa.sp at four corners on the extracted netlist, with the
+       input offset applied: with latch NMOS at L = 0.25 um and the
+       0.6/1.0 um input pair the winning output and DONE end within 2% of
+       the rail at every corner, at the setup differential of 12% of VDD
+       at 0.3 V and 18% at 1.2 V (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup differential at all four corners"). The smallest passing
+       differentials are 11% (ss_0p27V_m40C) and 17% (tt_1p20V_25C)
+       (datasheet of sap_bsa_x1). carry4_function passes at all four
+       corners in the same run.
    * - T3
      - A long-L diode on NB at ss_0p27V_m40C and at 1.32 V. Diodes that
        keep the boost carry about 0.5 uA at -0.33 V against the 4 uA that
@@ -379,11 +379,9 @@ corners. Its findings are listed in the table below.
      - Windows from three times the measured GO-to-setup time plus the bsa
        bench's EN-to-DONE time, and DONE not risen by the window's end
        counted as an error (sections 5 and 6.2).
-     - carry4 bench (benches/carry4.py): windows of 13.5 ns, 30.8 ns and
-       125 us at tt_1p20V_25C, ss_1p08V_125C and tt_0p30V_25C
-       (``signoff sim signoff/saptl.toml carry4 ripple4`` at commit "carry4 bench: tighter simulator settings below threshold, and a stopped run reports its worst finished vector"). At ss_0p27V_m40C the worst vector never reaches the setup
-       differential, so the window cannot be sized and the bench fails.
-       Unit case: DONE after the window's end is an error.
+     - carry4 bench (benches/carry4.py): windows of 8.65 ns, 14.4 ns,
+       11.1 us and 15.6 ms at the four corners, with every vector right
+       (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup differential at all four corners"). Unit case: DONE after the window's end is an error.
    * - U3
      - EN driven at ROOT time still gave the right output at every corner,
        so the se_early fault could not be caught.
@@ -392,14 +390,12 @@ corners. Its findings are listed in the table below.
        against the expected result in every vector, and se_early joining
        the replica's start to its far end (sections 2.1, 6.2 and 6.4).
      - carry4 bench with the offset computed from the schematic's input
-       pair and sg13g2_moslv_mismatch.lib (85.45 mV, unit case against the
-       hand value). With it carry4_function fails at tt_0p30V_25C (36 of
-       42 vectors) and passes at both 1.2 V corners, where the fault
-       se_early does not change the result (0 errors with and without
-       it), so the fault is not caught yet (``taskset -c 0,1 bash
-       .ci/run`` at commit "carry4 bench: tighter simulator settings below
-       threshold, and a stopped run reports its worst finished vector",
-       doc/carry4.rst).
+       pair and sg13g2_moslv_mismatch.lib (21.36 mV for the 0.6/1.0 um
+       pair, unit cases against the hand values of 85.45 and 21.36 mV,
+       and against the offset that the bsa bench applies). carry4_function
+       passes at all four corners (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup differential at all four corners"), and with se_early applied to a
+       copy of that commit it fails at tt_0p30V_25C with 5 errors of 42
+       (doc/carry4.rst, section 6). The CI run's faults check plants it.
 
 6 Mutation study of the layout code
 ===================================
@@ -446,8 +442,9 @@ mutation named in the last column applied, and failed there.
    * - MS3
      - Width bound. A bound that dropped was missed, because the test only
        required the bound to stay at or below the solved width.
-     - nand2 4 sites, dly_se_x1 14, sap_ptn4 29.
-     - "width bounds of nand2, dly_se_x1 and sap_ptn4 are 4, 14 and 29
+     - nand2 4 sites, dly_se_x1 14, sap_ptn4 29 (dly_se_x1 13 since its
+       detector NMOS are 0.25 um long).
+     - "width bounds of nand2, dly_se_x1 and sap_ptn4 are 4, 13 and 29
        sites"; caught with the bound rounded down, with joins in place of
        breaks and with one join too many.
    * - MS4

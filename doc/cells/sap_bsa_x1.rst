@@ -18,19 +18,24 @@ output inverters restore Y or YB to the rail. DONE, buffered from the NOR
 of Y and YB, rises with the winning output and turns MN4 on, which
 returns NB to ground. MN3 holds NB at ground during precharge.
 
-The cell differs from the paper's circuit in four ways. The latch and
-input NMOS use L = 0.25 um, so that the latch resolves on the boost alone
-before DONE resets NB; at the translated paper sizing it stalled at
-ss_0p27V_m40C. The output inverter PMOS are 0.30 um wide instead of
-0.56 um, because with 0.56 um the winning output at tt_1p20V_25C stayed
-below 90% of VDD up to a differential of 15% of VDD, against 12% with
-0.30 um (sizing runs with the earlier 1.1/1.1 um capacitor). The boost
-capacitor is turned round, with its gate on NB and its drain, source and
-NWell on NN, so the well junction loads the driven node and is never
-forward-biased. A
-long-L series stack under the NN driver limits the boost at high supply,
-because without it NB fell to -452 mV at tt_1p20V_25C with VDD raised
-to 1.32 V (section 4).
+The cell differs from the paper's circuit in five ways. The input pair
+is 0.6/1.0 um, which sets its 3-sigma input offset to 21.36 mV against
+85.45 mV at 0.15/0.25 um, and a long channel is far stronger below
+threshold, so the latch resolves from a few percent of VDD at the 0.3 V
+corners (section 4). The NN driver MNN has L = 0.5 um, so that NN falls
+before the wide pair has drained the boost at the 0.3 V corners, while
+above threshold it is the slower length. The latch NMOS use L = 0.25 um,
+so that the latch resolves on the boost alone before DONE resets NB; at
+the translated paper sizing it stalled at ss_0p27V_m40C. The output
+inverter PMOS are 0.30 um wide instead of 0.56 um, because with 0.56 um
+the winning output at tt_1p20V_25C stayed below 90% of VDD up to a
+differential of 15% of VDD, against 12% with 0.30 um (sizing runs with
+the earlier 1.1/1.1 um capacitor). The boost capacitor is turned round,
+with its gate on NB and its drain, source and NWell on NN, so the well
+junction loads the driven node and is never forward-biased. A long-L
+series stack under the NN driver limits the boost at high supply,
+because without it NB fell to -452 mV at tt_1p20V_25C with VDD raised to
+1.32 V (section 4).
 
 2 Ports
 =======
@@ -83,7 +88,7 @@ are listed in the table below. All are sg13_lv_nmos or sg13_lv_pmos.
      - 0.15/0.25
      - Latch NMOS
    * - MN1, MN2
-     - 0.15/0.25
+     - 0.6/1.0
      - Input pair, sources on NB
    * - MPY, MPYB and MNY, MNYB
      - 0.30/0.13 and 0.15/0.13
@@ -95,7 +100,7 @@ are listed in the table below. All are sg13_lv_nmos or sg13_lv_pmos.
      - 0.15/0.13
      - DONE buffer
    * - MPN, MNN
-     - 0.15/0.13
+     - 0.15/0.13 and 0.15/0.5
      - NN driver
    * - MNL1, MNL2, MNL3
      - 0.15/1.0
@@ -118,140 +123,178 @@ island's top edge.
 
 The figures below were measured on the extracted netlist of the layout of
 section 6, with the kit buffer sg13g2_buf_1 driving EN and the island's
-junction capacitance (5.97 fF, section 5) added on NN. They come from
-``signoff sim signoff/saptl.toml bsa bsa_ff`` at commit "bsa bench at 25%
-of VDD, the smallest passing differential on the extracted cell being
-24%", with the differential at the inputs set to 25% of VDD, and the
-whole ``signoff run signoff/saptl.toml`` of the same commit gave the same
-values. The results per corner are listed in the table below.
+junction capacitance (5.97 fF, section 5) added on NN. The bench
+(benches/bsa.sp) applies the setup differential with the input pair's
+3-sigma offset of 21.36 mV against the winner, so the winning input sits
+setup*VDD - 21.36 mV above the loser. They come from ``signoff sim
+signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down
+at L = 0.25 um, so EN follows the setup differential at all four
+corners", and bsa_ff from ``signoff sim signoff/saptl.toml bsa_ff`` at the
+same commit. The results per corner are listed in the table below.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
    * - Corner
-     - VDD (V)
+     - Setup differential (% of VDD)
      - Winning output (V)
      - DONE (V)
      - NB lowest (mV)
      - NB at VDD + 10% (mV)
      - Peak oxide voltage at VDD + 10% (V)
    * - tt_1p20V_25C
-     - 1.20
+     - 18
+     - 1.182
      - 1.200
-     - 1.200
-     - -129.3
-     - -115.9
-     - 1.465
+     - -134.2
+     - -112.7
+     - 1.477
    * - ss_1p08V_125C
-     - 1.08
+     - 18
      - 1.080
      - 1.080
-     - -127.4
-     - -117.6
-     - 1.317
+     - -108.7
+     - -92.3
+     - 1.326
    * - tt_0p30V_25C
-     - 0.30
+     - 12
      - 0.300
      - 0.300
-     - -58.5
-     - -41.6
-     - 0.876
-   * - ss_0p27V_m40C
-     - 0.27
-     - 0.268
-     - 0.270
+     - -80.1
      - -78.2
-     - -94.5
-     - 0.337
+     - 0.390
+   * - ss_0p27V_m40C
+     - 12
+     - 0.270
+     - 0.270
+     - -97.1
+     - -109.9
+     - 0.352
 
-At ff, 1.32 V, -40 C (bench bsa_ff) the peak oxide voltage is 1.458 V,
+At ff, 1.32 V, -40 C (bench bsa_ff) the peak oxide voltage is 1.472 V,
 against the 1.65 V limit of "SG13G2 Process Specification". NB stays
-below -50 mV at both 0.3 V corners (row bsa_boost_present). The 0.876 V
-peak at tt_0p30V_25C is EN against NL2, the limiter's inner node, at the
-falling edge of EN, where the node is kicked below ground through the
-long gates (a probe of each oxide term on the same deck).
+below -50 mV at both 0.3 V corners (row bsa_boost_present). EN to DONE
+is 6.21 ns, 9.61 ns, 3.22 us and 2.29 ms at the four corners.
 
-The setup differential is 25% of VDD. On the extracted cell the smallest
-differential that passed at all four corners was 24% of VDD. It is set by
-ss_0p27V_m40C, where 23% left DONE at 0.071 V and 20% left the latch
-stalled, with the winning output at 0.187 V and DONE low; tt_1p20V_25C
-passed from 22%, and at 20% its winning output stayed at 1.042 V, below
-the 90% bound of 1.08 V. These runs are the decks of ``signoff sim
-signoff/saptl.toml bsa`` at commit "sap_bsa_x1 laid out from its
-floorplan", with the differential edited to 22%, 23% and 24% at
-tt_1p20V_25C and ss_0p27V_m40C, and to 25% and 30% at all four corners.
-On the schematic the same bench passed from 14% (below). The wiring adds
-about 2.3 fF to each latch node and 2.7 fF to NB, so the charge that the
-discharging latch node dumps into NB spends the boost before the latch
-resolves at the slow corner. In copies of the extracted netlist run with
-the same deck at ss_0p27V_m40C and 20%, the latch resolved (winning
-output 0.269 V, DONE 0.270 V) with the wiring capacitors removed, with
-every wiring capacitor halved, and with MPCB's fingers widened from 0.49
-to 0.735 um (1.5 times its gate area). The capacitor's size is a
-variable of the sizing loop, which is not built yet; the cell keeps the
-0.98/1.24 um capacitor and states 25%.
-
-The same bench on the schematic (``signoff sim signoff/saptl.toml bsa
-bsa_ff --schematic`` at commit "sap_bsa_x1: latch and input NMOS at L =
-0.25 um, 0.98/1.24 um boost capacitor", differential 20% of VDD) gave the
-figures listed in the table below.
+The setup differential is stated by supply: 12% of VDD at the 0.3 V
+corners and 18% at the 1.2 V corners, each the smallest passing
+differential at the two corners of that supply plus 1%, with the offset
+applied. The sweeps used the decks of ``signoff sim signoff/saptl.toml
+bsa`` of this layout with the setup parameter set from 8% to 17% in steps
+of 1%, and a run passes when the winning output and DONE end within 10%
+of VDD of the rail and the losing output within 10% of ground. The
+results are listed in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 25 25 50
 
    * - Corner
-     - VDD (V)
-     - Winning output (V)
-     - DONE (V)
-     - NB lowest (mV)
-     - NB at VDD + 10% (mV)
-     - Peak oxide voltage at VDD + 10% (V)
+     - Smallest passing
+     - Just below it
    * - tt_1p20V_25C
-     - 1.20
-     - 1.197
-     - 1.200
-     - -173.9
-     - -164.5
-     - 1.406
+     - 17%
+     - 16%: winning output 0.982 V
    * - ss_1p08V_125C
-     - 1.08
-     - 1.080
-     - 1.080
-     - -167.9
-     - -161.6
-     - 1.275
+     - 9%
+     - 8%: winning output 0.931 V
    * - tt_0p30V_25C
-     - 0.30
-     - 0.300
-     - 0.300
-     - -76.0
-     - -75.9
-     - 0.464
+     - 9% or less
+     - not run below 9%
    * - ss_0p27V_m40C
-     - 0.27
-     - 0.270
-     - 0.270
-     - -92.6
-     - -110.7
-     - 0.357
+     - 11%
+     - 10%: losing output 0.070 V
 
-On the schematic the smallest passing differential was 14% of VDD, set by
-tt_1p20V_25C, where 13% left the winning output at 1.080 V; both 0.3 V
-corners passed at 5%, and bsa_ff gave 1.403 V.
+At 1.2 V the boost is bled away by the limiter, so the latch node
+discharges through the input pair with S barely above threshold, and the
+winning output must reach its rail within the bench's 20 ns of
+evaluation. At ss_0p27V_m40C the offset is 7.9% of VDD, and the latch
+itself needs about 3%.
+
+The input pair trades input capacitance and standby leakage against its
+offset. Probe runs chose it: the bsa deck of commit "Review table: U3
+names the CI run that measured the function row with and without
+se_early" at ss_0p27V_m40C, on copies of that commit's extracted netlist
+with the W and L of MN1 and MN2 (and of MNN) edited in place, junction
+areas unchanged, and the differential applied without offset in steps of
+4% from 4%. The capacitance of S is from an AC analysis at 1 kHz of the
+same copies with EN low and S at 12% of VDD. The results are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 17 17 18
+
+   * - Input pair (MNN)
+     - 3-sigma offset (mV)
+     - C of S (fF)
+     - Smallest passing, no offset
+     - NB lowest there (mV)
+     - Offset plus smallest (% of 0.27 V)
+   * - 0.15/0.25 (0.15/0.13)
+     - 85.45
+     - 0.64
+     - 24%
+     - -79.8
+     - 56%
+   * - 0.3/0.5 (0.15/0.13)
+     - 42.72
+     - 1.04
+     - 8%
+     - -56.9
+     - 24%
+   * - 0.4/0.8 (0.15/0.13)
+     - 29.24
+     - 1.45
+     - 4% or less
+     - -42.7
+     - 15% or less
+   * - 0.6/1.0 (0.15/0.13)
+     - 21.36
+     - 2.10
+     - 8% or less
+     - -22.3
+     - 16% or less
+   * - 0.6/1.0 (0.15/0.5)
+     - 21.36
+     - 2.10
+     - 4% or less
+     - -98.6
+     - 12% or less
+
+The wide pair alone loads NB so that the boost fails its row, because
+the pair discharges the latch nodes into NB while NN is still falling.
+The 0.5 um NN driver restores it, and it also slows NN above threshold,
+so the gate stress at 1.2 V did not rise. The S node of the stack carries
+about 2.2 fF of the pair on the laid-out cell (2.21 fF at ss_0p27V_m40C,
+2.26 fF at tt_0p30V_25C and 2.29 fF at tt_1p20V_25C, the same analysis on
+the extracted netlist of section 6), against 0.64 to 0.72 fF before. The
+cost in standby leakage is the pair's off current: with the drains at
+VDD through the latch and the sources on NB, MN1 and MN2 draw 14.1 pW
+each at tt_0p30V_25C, the largest terms of the carry4 block's hand sum
+(doc/carry4.rst).
+
+On the schematic of the earlier sizing (0.15/0.25 um pair, 0.15/0.13 um
+MNN; ``signoff sim signoff/saptl.toml bsa bsa_ff --schematic`` at commit
+"sap_bsa_x1: latch and input NMOS at L = 0.25 um, 0.98/1.24 um boost
+capacitor") the smallest passing differential was 14% of VDD without
+offset, set by tt_1p20V_25C, against 24% on the extracted cell of that
+sizing. The wiring of the latch nodes (about 2.3 fF each) dumps charge
+into NB before the latch resolves, and the wide pair with the slower NN
+driver removes that limit at the 0.3 V corners.
 
 Without the limiter (MNL1 to MNL3 replaced by shorts in a copy of the
-schematic, same schematic commit), NB fell to -452 mV at tt_1p20V_25C
+schematic of the earlier sizing, same commit), NB fell to -452 mV at tt_1p20V_25C
 with VDD at 1.32 V and to -438 mV at ss_1p08V_125C, and the peak oxide
 voltage was 1.531 V at tt and 1.538 V at ff, 1.32 V, -40 C. NB below
 -0.33 V is the condition for a limiter, so the stack is kept.
 
 The second simulation of NB (``make second-sim``: the schematic with the
-extracted capacitance on NB and NN, 1.956 fF, 1.726 fF and 0.703 fF
-between them, at tt_0p30V_25C) gave -69.13 mV against the bench's
--58.5 mV, a ratio of 1.182 inside the test's 0.8 to 1.25. The rest of the
-wiring, on the latch nodes, makes the difference.
+extracted capacitance on NB and NN, 2.094 fF, 1.786 fF and 0.707 fF
+between them, at tt_0p30V_25C, run with ``python3 tools/nb_second_sim.py``
+on the values of the run above) gave -82.4 mV against the bench's
+-80.06 mV, a ratio of 1.029 inside the test's 0.8 to 1.25.
 
 5 Boost capacitor
 =================
@@ -314,8 +357,10 @@ y = 3.39 um over it, and the cell ends 1.80 um plus the NWell overhang
 right of the island.
 
 The figures of the layout are listed in the table below. They come from
-``make cells`` and ``signoff run signoff/saptl.toml`` at commit
-"sap_bsa_x1 laid out from its floorplan".
+``make cells`` and ``signoff run signoff/saptl.toml --only
+drc,lvs,pex,abutment,lef,original`` at commit "dly_se_x1: detector
+pull-down at L = 0.25 um, so EN follows the setup differential at all
+four corners".
 
 .. list-table::
    :header-rows: 1
@@ -324,17 +369,23 @@ The figures of the layout are listed in the table below. They come from
    * - Figure
      - Value
    * - Width
-     - 23.04 um (48 sites), of which the rows take 33 sites
+     - 24.48 um (51 sites), of which the rows take 37 sites
    * - Area
-     - 87.09 um^2
+     - 92.53 um^2
    * - Routing
-     - 13 nets, 30 Metal2 shapes, 15 Via1 cuts, optimal, 21.8 s
+     - 13 nets, 30 Metal2 shapes, 15 Via1 cuts, optimal, 23.1 s
    * - Pins
-     - Metal1; 3 of the 6 signal pins hang on tabs off their trunks
+     - Metal1
    * - Drawn checks
      - drc, lvs, pex, abutment, lef and original pass
    * - Wiring capacitance (extracted)
-     - A 2.35 fF, B 2.32 fF, NB 2.66 fF, NN 2.43 fF
+     - A 2.46 fF, B 2.26 fF, NB 2.80 fF, NN 2.49 fF
+
+The input pair is 0.6 um wide beside 0.15 um latch NMOS, and the node
+between each pair device and its latch NMOS has no contact. At such a
+width step apsis keeps Act.c (0.23 um of Activ beyond the wider gate)
+before the Activ narrows, and Gat.d from the narrower gate, so the two
+gates stand 0.30 um apart.
 
 Magic's extraction leaves the island's NWell junction out; the benches
 add it on NN (section 5), and signoff/pending lists the omission.
