@@ -30,16 +30,21 @@ NOMINAL   = 12     # run without offset: GO-to-setup time taken as this many EN-
 STANDBY   = {"a": 0, "b": 0, "ci": 0}
 # Simulator settings by supply: (threshold, options, steps per GO-to-setup
 # time). Below threshold every current is under the default abstol of
-# 1e-12 A, so the step control never reacts and Newton has to cross whole
-# edges in one step. The kit's PSP model has no voltage limiting, a
-# diverging iterate ends in NaN, and ngspice retries from that iterate, so
-# the run at ss_0p27V_m40C stopped with "time step too small". The tighter
-# settings halved the error against a reference run with a still smaller
-# step at both 0.3 V corners, but they do not cure the stop: with the step
-# cut by 4.2 or 6 instead of 4 the same deck stopped again. At the 1.2 V
-# corners they changed no figure by more than 1% and took about three times
-# as long.
-SETTINGS  = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 trtol=1", 80),
+# 1e-12 A and every node charge under the default chgtol of 1e-14 C, so
+# neither the Newton test nor the truncation-error control reacts. With
+# chgtol at its default the run at ss_0p27V_m40C stopped at a GO edge
+# (time step too small at the output of the kit's and2 for G0) with the
+# detector of dly_se_x1 at L = 0.5 um and in the se_early copy. In the
+# se_early copy it stopped with trapezoidal or second-order Gear
+# integration, reltol 1e-3, abstol 1e-12 or 1e-14, vntol 1e-7 or 1e-9,
+# gmin 1e-15 and 100 Newton iterations a step alike. With chgtol at
+# 1e-16 C, below the charge of 1 fF at 0.27 V, both decks and the cell's
+# own completed; 1e-20 C made the run at tt_0p30V_25C about twice as
+# long. Gear, abstol and trtol
+# halved the error against a reference run with a still smaller step at
+# both 0.3 V corners; at the 1.2 V corners they changed no figure by more
+# than 1% and took about three times as long, so they apply below 0.6 V.
+SETTINGS  = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 trtol=1 chgtol=1e-16", 80),
              (math.inf, ".option reltol=1e-4", 20)]
 
 

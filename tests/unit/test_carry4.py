@@ -221,6 +221,8 @@ class Inputs(unittest.TestCase):
     def test_settings_by_supply(self):
         self.assertIn("abstol=1e-15", carry4.settings(0.3)[0])
         self.assertIn("abstol=1e-15", carry4.settings(0.5999)[0])
+        self.assertIn("chgtol=1e-16", carry4.settings(0.3)[0])
+        self.assertNotIn("chgtol", carry4.settings(1.2)[0])
         self.assertNotIn("abstol", carry4.settings(0.6)[0])
         self.assertNotIn("abstol", carry4.settings(1.2)[0])
         self.assertEqual(carry4.Timing(8.0, 1.0, 0.3).step, 8.0 / 80)
