@@ -100,7 +100,7 @@ boxide34  oxide34  0 v = max(v(oxide33), abs(v(done_high)))
 boxide35  oxide35  0 v = max(v(oxide34), abs(v(done_high)-v(xhigh.nb)))
 
 * ---- run and figures -------------------------------------------------------
-* The step scale follows VDD alone, so at tt, 0.3 V one step is a thousand
+* The step scale follows VDD alone, so at tt, 0.3 V one step is about a thousand
 * times the latch's EN-to-DONE time and the NB dip after EN fell between
 * time points (nb_min -26 mV against -71 mV with finer points). The pulse
 * train sets a time point every step/20000 for step/50 after EN.

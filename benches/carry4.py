@@ -40,10 +40,10 @@ STANDBY   = {"a": 0, "b": 0, "ci": 0}
 # gmin 1e-15 and 100 Newton iterations a step alike. With chgtol at
 # 1e-16 C, below the charge of 1 fF at 0.27 V, both decks and the cell's
 # own completed; 1e-20 C made the run at tt_0p30V_25C about twice as
-# long. Gear, abstol and trtol
-# halved the error against a reference run with a still smaller step at
-# both 0.3 V corners; at the 1.2 V corners they changed no figure by more
-# than 1% and took about three times as long, so they apply below 0.6 V.
+# long. Gear, abstol and trtol halved the error against a reference run
+# with a still smaller step at both 0.3 V corners; at the 1.2 V corners
+# they changed no figure by more than 1% and took about three times as
+# long, so they apply below 0.6 V.
 SETTINGS  = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 trtol=1 chgtol=1e-16", 80),
              (math.inf, ".option reltol=1e-4", 20)]
 

@@ -95,8 +95,11 @@ The placement of every cell is bounded by a z3 resource count of 60 million,
 never by time, so a cell is placed the same way on every run. A placement
 that the router refuses gives way to the next, with 10 million more for
 each stage of that search. The four central cells were placed together on
-one core with ``taskset -c 0 build/cmake/apsis place`` on 2026-12-20 at the
-same commit. The results are listed in the table below.
+one core with ``taskset -c 5 build/cmake/apsis place`` on 2026-12-20 at
+commit "Datasheets of dly_se_x1 and sap_bsa_x1, carry4 and review table
+from the run with the wide input pair and the 0.25 um detector; carry4
+rows and se_early off the pending list", while a CI run held cores 0 and
+1. The results are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -113,32 +116,32 @@ same commit. The results are listed in the table below.
      - 4
      - 1
      - 1
-     - 0.03 s
+     - 0.04 s
      - 8,617
      - proven
    * - dly_se_x1
-     - 14
+     - 13
      - 3
      - 26
-     - 15.4 s
-     - 38,227,169
+     - 11.4 s
+     - 43,164,645
      - proven
    * - sap_ptn4
      - 29
      - 7
      - 107
-     - 27.1 s
+     - 17.3 s
      - 60,000,051
      - width proven at its bound, density and span best found
    * - sap_bsa_x1
-     - 26
-     - 5
-     - 74
-     - 30.3 s
-     - 60,002,111
+     - 30
+     - 6
+     - 77
+     - 16.1 s
+     - 60,002,104
      - width proven at its bound, density and span best found
 
-The four took 72.9 s together, and sap_ptn4 alone 27.1 s, against the
+The four took 45.0 s together, and sap_ptn4 alone 17.3 s, against the
 60 s that the placement of sap_ptn4 may take. The capacitor of sap_bsa_x1
 is not in its rows, because it sits in its own NWell island. The solver's
 placement of sap_bsa_x1 does not route, and ``make cells`` lays the cell

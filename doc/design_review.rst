@@ -53,10 +53,10 @@ The findings of the first review are listed in the table below.
      - EN is GO and (far end arrived), through a non-inverting detector.
      - Bench rows carry4_se_margin_low and carry4_se_margin_high of the
        carry4 bench (benches/carry4.py), met at all four corners: EN
-       follows the setup differential by 66.5%, 69.5%, 118.7% and 58.3%
-       of D_driver + D_PTN (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup differential at all four corners"). Fault se_early, with which
-       carry4_function fails at tt_0p30V_25C (5 errors of 42) in a copy
-       of that commit (doc/carry4.rst, section 6).
+       follows the setup differential by 66.5%, 69.5%, 117.5% and 58.7%
+       of D_driver + D_PTN (``signoff sim signoff/saptl.toml bsa carry4`` at commit "carry4 bench: chgtol 1e-16 C below 0.6 V, where the default left the truncation-error control idle and the ss_0p27V_m40C run stopped at a GO edge in the se_early copy"). Fault se_early, with which
+       carry4_function fails at tt_0p30V_25C and ss_0p27V_m40C in copies
+       (doc/carry4.rst, section 6).
    * - R2
      - A plain-inverter detector (55 to 60% trip) fired 2.7 to 164 times
        later than the 10% differential, never within 5 ms at
@@ -131,11 +131,12 @@ The findings of the first review are listed in the table below.
        variable.
      - carry4 bench with its time step from the measured GO-to-setup time
        at each corner, and the kit's ripple carry beside it (doc/carry4.rst):
-       carry4 takes 6.62 us from GO to DONE at tt_0p30V_25C against 0.71 us
-       for the ripple carry, and 7.23 ms at ss_0p27V_m40C against 0.34 ms
-       (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1:
-       detector pull-down at L = 0.25 um, so EN follows the setup
-       differential at all four corners", and ripple4 in the run of
+       carry4 takes 6.82 us from GO to DONE at tt_0p30V_25C against 0.71 us
+       for the ripple carry, and 7.24 ms at ss_0p27V_m40C against 0.34 ms
+       (``signoff sim signoff/saptl.toml bsa carry4`` at commit "carry4
+       bench: chgtol 1e-16 C below 0.6 V, where the default left the
+       truncation-error control idle and the ss_0p27V_m40C run stopped at
+       a GO edge in the se_early copy", and ripple4 in the run of
        doc/carry4.rst, section 4).
    * - R9
      - The poly_spacing patch in a copy. sap_ptn4 has no uncontacted node,
@@ -304,7 +305,7 @@ findings are listed in the table below.
        input offset applied: with latch NMOS at L = 0.25 um and the
        0.6/1.0 um input pair the winning output and DONE end within 2% of
        the rail at every corner, at the setup differential of 12% of VDD
-       at 0.3 V and 18% at 1.2 V (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup differential at all four corners"). The smallest passing
+       at 0.3 V and 18% at 1.2 V (``signoff sim signoff/saptl.toml bsa carry4`` at commit "carry4 bench: chgtol 1e-16 C below 0.6 V, where the default left the truncation-error control idle and the ss_0p27V_m40C run stopped at a GO edge in the se_early copy"). The smallest passing
        differentials are 11% (ss_0p27V_m40C) and 17% (tt_1p20V_25C)
        (datasheet of sap_bsa_x1). carry4_function passes at all four
        corners in the same run.
@@ -380,8 +381,8 @@ corners. Its findings are listed in the table below.
        bench's EN-to-DONE time, and DONE not risen by the window's end
        counted as an error (sections 5 and 6.2).
      - carry4 bench (benches/carry4.py): windows of 8.65 ns, 14.4 ns,
-       11.1 us and 15.6 ms at the four corners, with every vector right
-       (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup differential at all four corners"). Unit case: DONE after the window's end is an error.
+       11.4 us and 15.6 ms at the four corners, with every vector right
+       (``signoff sim signoff/saptl.toml bsa carry4`` at commit "carry4 bench: chgtol 1e-16 C below 0.6 V, where the default left the truncation-error control idle and the ss_0p27V_m40C run stopped at a GO edge in the se_early copy"). Unit case: DONE after the window's end is an error.
    * - U3
      - EN driven at ROOT time still gave the right output at every corner,
        so the se_early fault could not be caught.
@@ -393,9 +394,13 @@ corners. Its findings are listed in the table below.
        pair and sg13g2_moslv_mismatch.lib (21.36 mV for the 0.6/1.0 um
        pair, unit cases against the hand values of 85.45 and 21.36 mV,
        and against the offset that the bsa bench applies). carry4_function
-       passes at all four corners (``signoff sim signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup differential at all four corners"), and with se_early applied to a
-       copy of that commit it fails at tt_0p30V_25C with 5 errors of 42
-       (doc/carry4.rst, section 6). The CI run's faults check plants it.
+       passes at all four corners (``signoff sim signoff/saptl.toml bsa carry4``
+       at commit "carry4 bench: chgtol 1e-16 C below 0.6 V, where the
+       default left the truncation-error control idle and the
+       ss_0p27V_m40C run stopped at a GO edge in the se_early copy"), and
+       with se_early applied to copies it fails at tt_0p30V_25C and
+       ss_0p27V_m40C (doc/carry4.rst, section 6). The CI run's faults
+       check plants it.
 
 6 Mutation study of the layout code
 ===================================

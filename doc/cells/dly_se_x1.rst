@@ -100,9 +100,7 @@ extracted cells (doc/carry4.rst), on the worst vector, which is vector 3
 12% of VDD at the 0.3 V corners and 18% at the 1.2 V corners, with the
 input offset of 21.36 mV applied against the winner
 (doc/cells/sap_bsa_x1.rst). The figures below come from ``signoff sim
-signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down
-at L = 0.25 um, so EN follows the setup differential at all four
-corners". GO to setup is the time from GO to the differential reaching
+signoff/saptl.toml bsa carry4`` at commit "carry4 bench: chgtol 1e-16 C below 0.6 V, where the default left the truncation-error control idle and the ss_0p27V_m40C run stopped at a GO edge in the se_early copy". GO to setup is the time from GO to the differential reaching
 the setup differential, and se_margin is the time from there to EN at
 VDD/2 as a share of it (figure carry4.se_margin_pct, which the bench
 measures from GO at VDD/2).
@@ -119,48 +117,49 @@ measures from GO at VDD/2).
    * - GO to setup
      - 0.814 ns
      - 1.59 ns
-     - 2.62 us
+     - 2.72 us
      - 4.45 ms
    * - GO to EN at 10% of VDD
      - 1.02 ns
      - 2.11 ns
-     - 4.50 us
-     - 5.67 ms
+     - 4.72 us
+     - 5.70 ms
    * - GO to EN at 50% of VDD
      - 1.32 ns
      - 2.68 ns
-     - 5.72 us
-     - 7.04 ms
+     - 5.92 us
+     - 7.06 ms
    * - GO to EN at 90% of VDD
      - 1.61 ns
      - 3.25 ns
-     - 6.58 us
-     - 7.85 ms
+     - 6.77 us
+     - 7.87 ms
    * - se_margin (bench)
      - 66.5%
      - 69.5%
-     - 118.7%
-     - 58.3%
+     - 117.5%
+     - 58.7%
 
 The row carry4_se_margin_low asks for at least 20% and
 carry4_se_margin_high for at most 200%, so the smallest margin on either
-side is 38 points (ss_0p27V_m40C) and 81 points (tt_0p30V_25C). EN's
+side is 39 points (ss_0p27V_m40C) and 83 points (tt_0p30V_25C). EN's
 edge is slow, 0.59 ns from 10% to 90% at tt_1p20V_25C and 2.2 ms at
 ss_0p27V_m40C, because DET falls at the rate of the ratioed detector.
 The sense amplifier starts once EN passes the trip of its NN driver, so
 at the 0.3 V corners its winning output can cross VDD/2 before EN does
 (carry4.d_bsa_ns is negative at ss_0p27V_m40C). Taken at EN's 10% point
-instead, the margin is still 25%, 33%, 72% and 27% at the four corners.
+instead, the margin is still 25%, 33%, 73% and 28% at the four corners.
 
 5 Choice of the detector
 ========================
 
 The detector's pull-down length was chosen on the extracted cells. Each
-length was run as a copy of commit "dly_se_x1: detector pull-down at
-L = 0.25 um, so EN follows the setup differential at all four corners"
-with MND1 and MND2 edited in cells/dly_se_x1/dly_se_x1.cdl, laid out by
-``make cells`` and run with ``signoff sim signoff/saptl.toml carry4``.
-The margins are listed in the table below.
+length was run as a copy of commit "dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup differential at all four corners" with MND1 and MND2 edited in
+cells/dly_se_x1/dly_se_x1.cdl, laid out by ``make cells`` and run with
+``signoff sim signoff/saptl.toml carry4``, whose bench then left chgtol at
+ngspice's default (doc/carry4.rst, section 2). The margins are listed in
+the table below; the cell's own row is that commit's run, which gave
+117.5% and 58.7% at the 0.3 V corners with the present settings.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +194,42 @@ points of the 20% of carry4_se_margin_low. 0.25 um is the only length of
 the three inside both bounds at every corner that completed. The 1.2 V
 corners do not move monotonically with the length, because each copy is
 placed and routed afresh, which changes the wiring on FAR and DET.
+
+The chain length and the far-end load were then varied with the
+detector at 0.25 um, in the same way. Both scale EN at every corner
+alike, as the table below shows. Taking the margin as a factor on the
+GO-to-setup time (1.2 to 3.0 between the two rows), the cell's chain and
+load leave the largest distance to the nearer bound at the worst corner:
+a factor of 1.32 above the lower bound at ss_0p27V_m40C, against 1.17
+with four devices and 1.20 (to the upper bound, at tt_0p30V_25C) with the
+doubled load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Chain, MNL (um)
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+     - tt_0p30V_25C
+     - ss_0p27V_m40C
+   * - four devices, 0.50/0.50
+     - 45.9%
+     - 45.5%
+     - 85.8%
+     - 40.4%
+   * - five devices, 0.50/0.50 (this cell)
+     - 66.5%
+     - 69.5%
+     - 118.7%
+     - 58.3%
+   * - five devices, 1.00/0.50
+     - 103.9%
+     - 100.3%
+     - 149.7%
+     - 78.3%
+
+carry4.errors was 0 at every corner that completed in all five runs.
 
 Before these runs the same lengths were compared on the schematic of
 dly_se_x1 with the other three cells extracted, which pointed to the

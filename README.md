@@ -63,23 +63,31 @@ it; the routed carry4 block will show whether every pin stays reachable.
 
 ## 3 Status
 
-The cells with layouts are sap_drv_x1 (4 sites), sap_ptn4 (29 sites, its
-width bound), dly_se_x1 (13 sites) and sap_bsa_x1 (51 sites), as `make cells`
-printed them in the CI run that doc/budget.rst names. sap_drv_x1 and
-dly_se_x1 are placed with a proven optimum. sap_ptn4 is placed at its width
-bound with the fewest diffusion breaks (3), and its density of 7 is the best
-found, not proven. sap_bsa_x1 is laid out from its floorplan with the roomy
-pitch, because no placement in the compact pitch routed. Its benches
-(benches/bsa.sp and the bsa_ff command, benches/bsa_ff.py) run on its
-extracted netlist in the check, and its datasheet is
-doc/cells/sap_bsa_x1.rst. The datasheet of dly_se_x1, doc/cells/dly_se_x1.rst,
-gives how its detector was chosen. Placement is bounded by a z3
+The cells with layouts are listed in the table below, as `make cells`
+printed them in the CI run that doc/budget.rst names. The row height is
+3.78 um.
+
+| cell | sites | width | area | datasheet |
+|---|---|---|---|---|
+| sap_drv_x1 | 4 | 1.92 um | 7.26 um^2 | not written yet |
+| sap_ptn4 | 29 (its width bound) | 13.92 um | 52.62 um^2 | not written yet |
+| dly_se_x1 | 13 (its width bound) | 6.24 um | 23.59 um^2 | doc/cells/dly_se_x1.rst |
+| sap_bsa_x1 | 51 | 24.48 um | 92.53 um^2 | doc/cells/sap_bsa_x1.rst |
+
+sap_drv_x1 and dly_se_x1 are placed with a proven optimum. sap_ptn4 is
+placed at its width bound with the fewest diffusion breaks (3), and its
+density of 7 is the best found, not proven. sap_bsa_x1 is laid out from its
+floorplan with the roomy pitch, because no placement in the compact pitch
+routed. Its benches (benches/bsa.sp and the bsa_ff command,
+benches/bsa_ff.py) run on its extracted netlist in the check. The datasheet
+of dly_se_x1 gives how its detector was chosen. Placement is bounded by a z3
 resource count, never by time, so a cell gets the same placement on every
 run. The times are in doc/budget.rst. The carry4 bench (benches/carry4.py)
 runs the four cells as the block on their extracted netlists, with the
 kit's operand gates and a 3-sigma input offset on the sense amplifier, and
 the kit's ripple carry beside it (bench ripple4); its three rows pass at
-all four corners, and doc/carry4.rst gives its figures. Characterisation and the routed carry4 block are not built yet.
+all four corners, and doc/carry4.rst gives its figures. Characterisation
+and the routed carry4 block are not built yet.
 Every open item is listed in signoff/pending.
 
 A PMOS whose body is not VDD, such as the boost capacitor of sap_bsa_x1, is
