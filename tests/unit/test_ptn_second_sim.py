@@ -330,6 +330,18 @@ class Simulation(unittest.TestCase):
                 self.assertEqual(second_sim.main(self.options(run, Path(folder) / "out")), 1)
             self.assertIn("waveforms give", errors.getvalue())
 
+    def test_missing_or_garbled_setup_differential_fails(self):
+        for line in ("", "setup_pct = 25%\n", "setup_pct = 125\n"):
+            with tempfile.TemporaryDirectory() as folder:
+                run = Path(folder) / "run"
+                run.mkdir()
+                bench_folder(run)
+                log = run / "command.log"
+                log.write_text(log.read_text().replace("setup_pct = 25\n", line))
+                with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()) as errors:
+                    self.assertEqual(second_sim.main(self.options(run, Path(folder) / "out")), 1, line)
+                self.assertIn("setup", errors.getvalue())
+
     def test_ngspice_error_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(Failed):
