@@ -27,6 +27,7 @@ RAIL      = 0.10   # an output within this share of VDD of its rail
 OFFSET_TOLERANCE = 0.05e-3
 WINDOWS   = 3      # evaluation window in GO-to-setup times, plus EN to DONE
 NOMINAL   = 12     # run without offset: GO-to-setup time taken as this many EN-to-DONE times
+PARTS     = 2      # ngspice processes that share each run's vectors, run at once
 STANDBY   = {"a": 0, "b": 0, "ci": 0}
 # Simulator settings by supply: (threshold, options, steps per GO-to-setup
 # time). Below threshold every current is under the default abstol of
@@ -369,16 +370,27 @@ def same_offset(text, offset):
 
 
 # ---- runs ----------------------------------------------------------------------
-def ngspice(folder, name, deck):
+def start_ngspice(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise Failed(f"ngspice exited with {done.returncode}; see {folder}/{name}.log")
-    for line in (done.stdout + done.stderr).splitlines():
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, text=True)
+
+
+def finish_ngspice(folder, name, process):
+    """The log of a started run; an exit code or error line fails."""
+    code = process.wait()
+    text = (folder / f"{name}.log").read_text()
+    if code != 0:
+        raise Failed(f"ngspice exited with {code}; see {folder}/{name}.log")
+    for line in text.splitlines():
         if re.match(r"(?i)\s*error\b", line) or "failed" in line.lower():
             raise Failed(f"ngspice: {line.strip()} (see {folder}/{name}.log)")
-    return done.stdout
+    return text
+
+
+def ngspice(folder, name, deck):
+    return finish_ngspice(folder, name, start_ngspice(folder, name, deck))
 
 
 def bsa_run(folder, header, netlist):
@@ -391,21 +403,54 @@ def en_to_done(text):
     return printed(text, "en_done_ns") * 1e-9
 
 
+def part_of(index, count):
+    """The part of a run of count vectors that holds vector index, and the
+    vector's index within that part."""
+    size = math.ceil(count / PARTS)
+    return index // size, index % size
+
+
+def part_name(name, part):
+    """Files NAME.* hold a run's first part, NAME_1.* its second."""
+    return name if part == 0 else f"{name}_{part}"
+
+
 def run_vectors(folder, name, header, netlist, vector_list, timing, vdd, offset, setup):
-    """Waveforms of the run and the standby leakage at its operating point.
-    A run that stops still fails, with what its vectors showed before."""
-    deck = carry4_deck(header, netlist, vector_list, timing, vdd, offset, f"{name}.txt")
-    (folder / f"{name}.txt").unlink(missing_ok=True)
-    try:
-        text = ngspice(folder, name, deck)
-    except Failed as error:
-        raise Failed(f"{error}; {stopped_report(folder / f'{name}.txt', vector_list, timing, vdd, setup)}") from None
-    return read_waves((folder / f"{name}.txt").read_text()), standby_leak(text)
+    """Waveforms of each part of the run, and the standby leakage at the
+    operating point of the first. Every part starts from standby and each
+    vector has a full precharge, so the parts run at once, one thread each.
+    A part that stops fails the run, with what its vectors showed before."""
+    size = math.ceil(len(vector_list) / PARTS)
+    started = []
+    for part, low in enumerate(range(0, len(vector_list), size)):
+        stem, chunk = part_name(name, part), vector_list[low:low + size]
+        (folder / f"{stem}.txt").unlink(missing_ok=True)
+        deck = carry4_deck(header, netlist, chunk, timing, vdd, offset, f"{stem}.txt")
+        started.append((stem, low, chunk, start_ngspice(folder, stem, deck)))
+    logs, failures = [], []
+    for stem, low, chunk, process in started:
+        try:
+            logs.append(finish_ngspice(folder, stem, process))
+        except Failed as error:
+            failures.append(f"{error}; {stopped_report(folder / f'{stem}.txt', chunk, timing, vdd, setup, low)}")
+    if failures:
+        raise Failed("; ".join(failures))
+    return [read_waves((folder / f"{stem}.txt").read_text()) for stem, _, _, _ in started], standby_leak(logs[0])
 
 
-def stopped_report(path, vector_list, timing, vdd, setup):
+def measure_run(waves, vector_list, timing, vdd, setup):
+    """measure() of every vector of a run, in its own part."""
+    found = []
+    for index, vector in enumerate(vector_list):
+        part, local = part_of(index, len(vector_list))
+        found.append(measure(waves[part], vector, timing.start(local), timing.go_at(local), timing.end(local),
+                             vdd, setup))
+    return found
+
+
+def stopped_report(path, vector_list, timing, vdd, setup, first=0):
     """The worst of the vectors that ran to the end of their window before
-    a run stopped, as text."""
+    a run stopped, as text; first is the number of the part's first vector."""
     try:
         waves = read_waves(path.read_text())
     except (Failed, OSError):
@@ -419,7 +464,7 @@ def stopped_report(path, vector_list, timing, vdd, setup):
     chosen = worst(measured)
     vector = vector_list[chosen]
     text = f"it stopped at {last:.4g} s, after {len(finished)} of {len(vector_list)} vectors; the worst of them is " \
-           f"vector {chosen} ({vector['name']})"
+           f"vector {first + chosen} ({vector['name']})"
     if measured[chosen]["setup"] is None:
         return text + f", whose differential peaked at {peak(waves, vector, timing, chosen) * 1e3:.4g} mV, short " \
                       f"of the setup differential of {setup * vdd * 1e3:.4g} mV"
@@ -444,18 +489,17 @@ def carry4(folder, header, netlist, vdd):
     every = vectors()
     first = Timing(NOMINAL * en_done, en_done, vdd)
     waves, leak = run_vectors(folder, "nominal", header, netlist, every, first, vdd, None, setup)
-    nominal = [measure(waves, vector, first.start(index), first.go_at(index), first.end(index), vdd, setup)
-               for index, vector in enumerate(every)]
+    nominal = measure_run(waves, every, first, vdd, setup)
     chosen = worst(nominal)
     if nominal[chosen]["setup"] is None:
+        part, local = part_of(chosen, len(every))
         raise Failed(f"vector {chosen} ({every[chosen]['name']}): the differential peaked at "
-                     f"{peak(waves, every[chosen], first, chosen) * 1e3:.4g} mV, short of the setup differential of "
-                     f"{setup * vdd * 1e3:.4g} mV, within {first.window:.4g} s")
+                     f"{peak(waves[part], every[chosen], first, local) * 1e3:.4g} mV, short of the setup "
+                     f"differential of {setup * vdd * 1e3:.4g} mV, within {first.window:.4g} s")
     reach = nominal[chosen]["setup"] - nominal[chosen]["go"]
     timing = Timing(reach, en_done, vdd)
     waves, _ = run_vectors(folder, "offset", header, netlist, every, timing, vdd, offset, setup)
-    with_offset = [measure(waves, vector, timing.start(index), timing.go_at(index), timing.end(index), vdd, setup)
-                   for index, vector in enumerate(every)]
+    with_offset = measure_run(waves, every, timing, vdd, setup)
     errors = sum(1 for found in with_offset if found["faults"])
     parts = terms(nominal[chosen])
 

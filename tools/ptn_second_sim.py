@@ -23,7 +23,7 @@ PROBES      = ("root", "pre", "en", "s", "sb", "y", "yb", "done")
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from nb_second_sim import Failed, header_vdd, number, printed_value, run_ngspice  # noqa: E402
-from carry4 import crossing, read_waves  # noqa: E402
+from carry4 import crossing, part_name, part_of, read_waves, vectors  # noqa: E402
 from carry4 import value_at as interpolated  # noqa: E402
 
 
@@ -285,12 +285,14 @@ def second_simulation(run, out, schematics, extracted, bsa_deck):
         raise Failed(f"setup differential {setup} is no share of VDD")
     cells, table = lumped_cells(schematics, extracted, folder)
 
-    bench = read_waves((run / "nominal.txt").read_text())
+    part, local = part_of(vector["index"], len(vectors()))
+    stem = part_name("nominal", part)
+    bench = read_waves((run / f"{stem}.txt").read_text())
     for name in ("go", "root", "pre", "en", "s", "sb"):
         if name not in bench:
-            raise Failed(f"the bench's nominal.txt has no v({name})")
-    rises, falls = go_edges((run / "nominal.sp").read_text(), vdd)
-    begin, end, go = bench_window(bench, rises, falls, vector["index"], vdd)
+            raise Failed(f"the bench's {stem}.txt has no v({name})")
+    rises, falls = go_edges((run / f"{stem}.sp").read_text(), vdd)
+    begin, end, go = bench_window(bench, rises, falls, local, vdd)
     carry = carry_out(vector)
     replay = d_ptn(bench, carry, go, end, vdd, setup)
     # The bench's own waveforms, measured here, must give its printed value

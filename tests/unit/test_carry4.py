@@ -257,6 +257,36 @@ class BsaFigures(unittest.TestCase):
         carry4.same_offset(f"offset_mv = {carry4.number(stated[0]) * 1e3}\n", computed)
 
 
+class Parts(unittest.TestCase):
+    def test_both_sides_of_the_split(self):
+        count = len(carry4.vectors())
+        self.assertEqual(carry4.part_of(0, count), (0, 0))
+        self.assertEqual(carry4.part_of(20, count), (0, 20))
+        self.assertEqual(carry4.part_of(21, count), (1, 0))
+        self.assertEqual(carry4.part_of(41, count), (1, 20))
+        self.assertEqual([carry4.part_name("nominal", part) for part in (0, 1)], ["nominal", "nominal_1"])
+
+    def test_each_vector_is_measured_in_its_own_part(self):
+        timing = carry4.Timing(1.0, 1.0, 1.2)
+        vector_list = [{"name": "first", "carry": 1}, {"name": "second", "carry": 0}]
+        end = timing.end(0)
+
+        def waves(winner):
+            rows = {"time": [], **{name: [] for name in ("go", "pre", "root", "s", "sb", "en", "y", "yb", "done")}}
+            for k in range(101):
+                t = end * k / 100
+                on = 0.3 if t > timing.go_at(0) else 0.0
+                for name, value in (("time", t), ("go", on), ("pre", 0), ("root", on), ("en", on), ("done", on),
+                                    ("s", on if winner == "y" else 0), ("sb", on if winner == "yb" else 0),
+                                    ("y", on if winner == "y" else 0), ("yb", on if winner == "yb" else 0)):
+                    rows[name].append(value)
+            return rows
+        found = carry4.measure_run([waves("y"), waves("yb")], vector_list, timing, 0.3, 0.25)
+        self.assertEqual([item["faults"] for item in found], [[], []])
+        found = carry4.measure_run([waves("yb"), waves("y")], vector_list, timing, 0.3, 0.25)
+        self.assertTrue(all(item["faults"] for item in found))
+
+
 class Stopped(unittest.TestCase):
     def test_report_of_a_run_that_stopped(self):
         import tempfile
