@@ -13,12 +13,16 @@ CI must end within 60 minutes on a machine with 2 cores, with the whole
 library built: ten cells, four configurations and four routed blocks. The
 shares are those of section 8 of "Apsis architecture". The measured column
 comes from ``taskset -c 0,1 bash .ci/run`` on a fresh clone of main with an
-empty HOME and CI=true, run on 2026-12-20 at commit "carry4 bench: tighter
-simulator settings below threshold, and a stopped run reports its worst
-finished vector", with all four central cells laid out and the carry4
-bench at four corners. It took 2016 s. The apt step did not run because
-every package was already installed. Step times are listed in the table
-below.
+empty HOME and CI=true, run on 2026-12-21 at commit "carry4 bench: each
+run's 42 vectors in two ngspice processes at once, since the faults check
+runs the bench one corner at a time", with all four central cells laid
+out and the carry4 bench at four corners. It took 3444 s (57 min 24 s)
+and exited 0 with SIGNOFF OPEN. For its first 20
+minutes the other six cores of the machine ran signoff simulations of the
+same bench, which slowed the unit tests from 133 s in the run before
+(below) to 162 s. The apt
+step did not run because every package was already installed. Step times
+are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -30,18 +34,16 @@ below.
      - What the measured run covered
    * - install (apt, PyPI z3-solver) and build of apsis
      - 5 min
-     - 54 s
-     - make deps 9 s, make apsis 45 s; no apt install
+     - 66 s
+     - make deps 9 s, make apsis 57 s; no apt install
    * - unit tests, enumeration, test-case layouts and their drawn checks
      - 3 min
-     - 223 s
-     - make unit 112 s (among them the track-model cases of sap_ptn4 and
-       sap_bsa_x1, and the ctest cases of the carry4 bench and its two
-       comparison tools), make enum 2 s, make routes 109 s (34 cases laid
+     - 312 s
+     - make unit 162 s, make enum 1 s, make routes 149 s (34 cases laid
        out, 33 checked, the table compared with the committed one)
    * - layout of the ten cells
      - 2 min
-     - 109 s
+     - 158 s
      - make cells: sap_drv_x1, sap_ptn4, dly_se_x1 and sap_bsa_x1
    * - characterisation, ten cells at four corners
      - 13 min
@@ -54,13 +56,13 @@ below.
    * - ``signoff run`` of saptl, with its four faults and the carry4 bench
        at four corners, and the second calculations
      - 14 min
-     - 1631 s
-     - signoff 1610 s, with the logic check 476 s, the spec check 544 s
-       (the bsa benches and the carry4 bench at four corners) and the
-       faults 1064 s (poly_spacing, gp_swap and se_early planted, each
-       building apsis and the cells in its copy, se_early running the
-       carry4 bench at four corners again; min_arc not built); make
-       second-sim 13 s; make carry4-compare 8 s
+     - 2908 s
+     - signoff 2865 s, with the logic check 1136 s, the spec check 1251 s
+       (the bsa benches, the carry4 bench and ripple4 at four corners) and
+       the faults 1612 s (gp_swap, se_early and poly_spacing planted and
+       caught, each building apsis and the cells in its copy, se_early
+       running the carry4 bench at four corners again; min_arc not built);
+       make second-sim 31 s; make carry4-compare 12 s
    * - ``signoff run`` of sum, delay and hdr
      - 8 min
      - not built
@@ -71,22 +73,25 @@ below.
      -
    * - total
      - 54 min
-     - 2016 s
+     - 3444 s
      - whole .ci/run
 
-The tests step is over its share of 3 minutes, and so is the signoff step
-over its 14 minutes. signoff/pending lists both (apsis:ci_budget_tests and
-apsis:ci_budget_signoff). In that run the carry4 bench took 477 s for
-its four corners on the 2 cores (175 s at tt_1p20V_25C, 185 s at
-ss_1p08V_125C, 302 s at tt_0p30V_25C and 186 s at ss_0p27V_m40C, each on
-one core), against the 3 minutes a run that section 8 plans. The se_early
-fault took 877 s, 179 s to build the cells in its copy and 698 s to run
-the carry4 bench there at four corners. The run at ss_0p27V_m40C stops early (doc/carry4.rst), so a run
-that completes there will take longer. The earlier run at commit "Datasheet, review
-table and README: sap_bsa_x1 laid out and measured on its extracted
-netlist", before the carry4 bench, took 699 s.
-Every step that is not built yet keeps its share, and signoff/pending
-lists it (apsis:ci_budget_all).
+The whole run ends within 60 minutes, with 2 min 36 s to spare. The tests step is over its share of 3 minutes, and the signoff
+step over its 14 minutes. signoff/pending lists both
+(apsis:ci_budget_tests and apsis:ci_budget_signoff). The carry4 bench
+costs about 800 s of one core at each 0.3 V corner and about 240 s at
+each 1.2 V corner (``signoff sim`` runs of section 4 of doc/carry4.rst),
+and signoff runs it twice: in the spec check, two corners at a time, and
+in the se_early fault, one corner at a time, where its two ngspice
+processes share the two cores. Before the two processes the run at
+commit "carry4 and dly_se_x1 figures from the run with chgtol 1e-16 C;
+se_early caught at both 0.3 V corners in copies; carry4 bench time-out 30
+minutes" had reached 57 minutes with the se_early fault still at
+tt_0p30V_25C, when it was killed. The earlier run at commit "carry4 bench:
+tighter simulator settings below threshold, and a stopped run reports
+its worst finished vector" took 2016 s, with the run at ss_0p27V_m40C
+stopping early. Every step that is not built yet keeps its share, and
+signoff/pending lists it (apsis:ci_budget_all).
 
 2 Placement
 ===========
@@ -154,7 +159,7 @@ solving. Every case in tests/cases places with a proven optimum in under
 
 Routing is bounded by a z3 resource count of 400 million for the
 feasibility check and again for the optimisation. In the CI run above,
-``make cells`` routed sap_drv_x1 in 0.6 s, dly_se_x1 in 0.9 s, sap_ptn4
-in 43.8 s (55.8 million resources) and sap_bsa_x1 in 19.7 s (17.7 million
-resources, its pins on the trunk and on stubs refused first, then three
-of its pins on tabs), each to a proven optimum.
+``make cells`` routed sap_drv_x1 in 0.67 s, dly_se_x1 in 1.71 s, sap_ptn4
+in 63.0 s (55.8 million resources) and sap_bsa_x1 in 33.8 s (24.0 million
+resources, its pins on the trunk and on stubs refused first), each to a
+proven optimum, on cores that other runs shared for the first 20 minutes.

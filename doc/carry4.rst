@@ -90,7 +90,11 @@ reaches the setup differential latest after GO, its edge times and the
 standby leakage. The second run applies the input offset against the
 expected result in every vector, in a window of three times the worst
 vector's GO-to-setup time plus the bsa bench's EN-to-DONE time at that
-corner, and counts the errors. The largest time step of both runs is a
+corner, and counts the errors. Each run is split into two ngspice
+processes that run at once, one for vectors 0 to 20 and one for 21 to 41
+(files NAME and NAME_1 in the run folder). Each starts from standby and
+every vector has its own precharge, so a vector's figures do not depend
+on the process that holds it. The largest time step of both runs is a
 twentieth of the GO-to-setup time that sizes their window at the 1.2 V
 corners, and an eightieth at the 0.3 V corners. Below threshold every
 current lies under ngspice's default abstol of 1 pA and every node charge
@@ -407,15 +411,18 @@ which fail.
 
 The se_early fault (tests/faults/se_fires_early.patch) takes the replica
 chain out of dly_se_x1, so EN rises one detector delay after GO. It was
-applied to copies of the project, built with ``make cells`` and run with
-``signoff sim signoff/saptl.toml carry4``. With the bench of commit
-"dly_se_x1: detector pull-down at L = 0.25 um, so EN follows the setup
-differential at all four corners" it gave 5 errors of 42 at
-tt_0p30V_25C, so carry4_function fails, and se_margin fell to -67% and
--71% at the 1.2 V corners and -71% at tt_0p30V_25C. At the 1.2 V corners every vector was still right,
-because the differential grows faster than the latch regenerates there.
-At ss_0p27V_m40C that bench stopped in ngspice, and the present bench
-(chgtol 1e-16 C, section 2) gave 20 errors of 42 and se_margin -85.9%.
+applied to a copy of the project, built with ``make cells`` and run with
+``signoff sim signoff/saptl.toml carry4`` with the bench of commit
+"carry4 bench: each run's 42 vectors in two ngspice processes at once,
+since the faults check runs the bench one corner at a time". It gave 5
+errors of 42 at tt_0p30V_25C and 20 at ss_0p27V_m40C, so carry4_function
+fails at both 0.3 V corners, and se_margin fell to -71.4% and -85.9%
+there. With the bench of commit "dly_se_x1: detector pull-down at
+L = 0.25 um, so EN follows the setup differential at all four corners"
+the copy gave 0 errors at both 1.2 V corners, where se_margin fell to
+-67% and -71%: every vector was still right there, because the
+differential grows faster than the latch regenerates. That bench stopped
+in ngspice at ss_0p27V_m40C (section 2).
 
 The items below stand in signoff/pending.
 
