@@ -300,11 +300,10 @@ sg13g2_o21ai_1 alternately, on the same operand gates, CI driver and C4
 load as carry4. Its delay is taken from CI to C4 with every position
 propagating, on both edges, and its standby leakage in the same state and
 with the same method as carry4. Its figures come from ``signoff sim
-signoff/saptl.toml bsa bsa_ff carry4 ripple4`` on the cells of commit
-"sap_bsa_x1: 0.6/1.0 um input pair and 0.5 um NN driver; the bsa bench
-applies the 3-sigma offset and states the setup differential by supply"
-(the ripple carry does not use the project's cells), and carry4's from
-section 3. They are listed in the table below.
+signoff/saptl.toml bsa carry4 ripple4 --out build/signoff/final`` at
+commit "carry4 bench: each run's 42 vectors in two ngspice processes at
+once, since the faults check runs the bench one corner at a time", whose
+carry4 figures equal those of section 3. They are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -316,15 +315,15 @@ section 3. They are listed in the table below.
      - tt_0p30V_25C
      - ss_0p27V_m40C
    * - ripple CI to C4, rising
-     - 0.280 ns
-     - 0.444 ns
-     - 708 ns
+     - 0.279 ns
+     - 0.442 ns
+     - 705 ns
      - 336 us
    * - ripple CI to C4, falling
-     - 0.259 ns
-     - 0.428 ns
-     - 491 ns
-     - 242 us
+     - 0.257 ns
+     - 0.431 ns
+     - 488 ns
+     - 240 us
    * - carry4 GO to DONE, worst vector
      - 2.19 ns
      - 4.39 ns
