@@ -14,15 +14,19 @@ KLAYOUT_PY   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 APT_PACKAGES := cmake g++ make catch2 libtomlplusplus-dev nlohmann-json3-dev python3-venv rsync patch
 
-# Cells that apsis lays out so far; the rest stand in signoff/pending.
+# Cells that apsis lays out and characterises so far; the rest stand in
+# signoff/pending.
 LAYOUT_CELLS := sap_drv_x1 sap_ptn4 dly_se_x1 sap_bsa_x1
+CHAR_CELLS   := sap_drv_x1 dly_se_x1
 CASES        := $(wildcard tests/cases/*.cdl)
 PDK_ROOT     ?= /opt/pdk
+export PDK_ROOT
 KIT_LEF      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-.PHONY: all deps apsis cells extract signoff check unit enum routes accept pending second-sim carry4-compare doc test-minmax clean
+.PHONY: all deps apsis cells extract lib signoff check unit enum routes accept accept-views pending second-sim \
+        carry4-compare char-hand doc test-minmax clean
 
-all: deps apsis cells signoff
+all: deps apsis cells extract lib signoff
 
 # ---- set-up -----------------------------------------------------------------
 deps: $(VENV)/.z3-$(Z3_VERSION)
@@ -47,20 +51,33 @@ apsis: $(VENV)/.z3-$(Z3_VERSION)
 	  rm -rf $(CMAKE_DIR); fi
 	z3_root=$$($(VENV)/bin/python -c 'import os, z3; print(os.path.dirname(z3.__file__))'); \
 	cmake -S . -B $(CMAKE_DIR) -DZ3_ROOT=$$z3_root >/dev/null
-	cmake --build $(CMAKE_DIR) -j $$(nproc)
+	cmake --build $(CMAKE_DIR) -j $$(nproc) --target apsis
 
 # ---- cells ------------------------------------------------------------------
+# One apsis process a cell, at most one a core; the reports follow in order.
 cells: apsis
-	$(APSIS) cell $(foreach c,$(LAYOUT_CELLS),cells/$(c)/$(c).cdl) --out $(BUILD)
+	@mkdir -p $(BUILD)/reports
+	@printf '%s\n' $(LAYOUT_CELLS) | xargs -P $$(nproc) -I{} sh -c \
+	  '$(APSIS) cell cells/{}/{}.cdl --out $(BUILD) > $(BUILD)/reports/cell_{}.txt 2>&1' || failed=1; \
+	for c in $(LAYOUT_CELLS); do cat $(BUILD)/reports/cell_$$c.txt; done; [ -z "$${failed:-}" ]
 
-extract: cells
+# NODEPS=1 runs a step alone, as make check does after the step before it.
+extract: $(if $(NODEPS),,cells)
 	signoff extract signoff/saptl.toml $(LAYOUT_CELLS)
 
-signoff: cells
+# Liberty of every corner of the lock and the Verilog models, from the
+# netlists that signoff extract wrote
+lib: $(if $(NODEPS),,extract)
+	$(APSIS) char $(foreach c,$(CHAR_CELLS),cells/$(c)/$(c).char) --corners signoff/saptl.limits.toml --out $(BUILD)
+
+signoff: lib
 	signoff run signoff/saptl.toml
 
 # ---- tests ------------------------------------------------------------------
+# The test program is built here only, so the copies that the faults check
+# makes build the layout program alone.
 unit: apsis
+	cmake --build $(CMAKE_DIR) -j $$(nproc) --target apsis_tests
 	cd $(CMAKE_DIR) && KLAYOUT_PY=$(KLAYOUT_PY) ctest --output-on-failure -j $$(nproc)
 
 # The rebuilt list of placement mismatches and case table must equal the
@@ -97,17 +114,25 @@ accept:
 	cp $(BUILD)/reports/placement_mismatch.txt doc/placement_mismatch.txt
 	cp $(BUILD)/reports/layout_cases.rst doc/layout_cases.rst
 
+# The rebuilt LEF, Liberty and Verilog models into the committed views,
+# which signoff's rebuilt check compares
+accept-views:
+	cp $(BUILD)/lef/*.lef lef/
+	for corner in $$(ls $(BUILD)/lib); do mkdir -p lib/$$corner; cp $(BUILD)/lib/$$corner/*.lib lib/$$corner/; done
+	cp $(foreach c,$(CHAR_CELLS),$(BUILD)/verilog/$(c).v) verilog/
+
 pending:
 	@echo "==== signoff/pending ===="; cat signoff/pending
 
 # Each step prints its time, which doc/budget.rst records.
 check: deps
-	@for target in unit enum routes cells pending; do \
-	  start=$$SECONDS; $(MAKE) --no-print-directory $$target; echo "==== make $$target took $$((SECONDS - start)) s"; \
+	@for target in unit test-minmax enum routes cells extract lib pending; do \
+	  start=$$SECONDS; $(MAKE) --no-print-directory NODEPS=1 $$target; echo "==== make $$target took $$((SECONDS - start)) s"; \
 	done
 	@start=$$SECONDS; signoff run signoff/saptl.toml; echo "==== signoff run saptl took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory second-sim; echo "==== make second-sim took $$((SECONDS - start)) s"
 	@start=$$SECONDS; $(MAKE) --no-print-directory carry4-compare; echo "==== make carry4-compare took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory char-hand; echo "==== make char-hand took $$((SECONDS - start)) s"
 
 # bsa.nb_min_mv of the signoff run against the schematic with the extracted
 # capacitance on NB and NN, at tt_0p30V_25C; a ratio outside 0.8 to 1.25
@@ -138,8 +163,19 @@ doc:
 	  else echo "make doc: no plot at $$corner"; missed=$$((missed + 1)); fi; \
 	done; [ $$missed -eq 0 ]
 
+# The characteriser's choice of the slowest side state, built on its own so
+# that a copy of the project needs no z3
 test-minmax:
-	@echo "the minimum and maximum test comes with the characteriser, which is not built yet"; exit 1
+	@mkdir -p $(BUILD)/minmax
+	g++ -std=c++17 -O1 -Isrc src/char/score.cpp tests/unit/test_minmax.cpp -lCatch2Main -lCatch2 -o $(BUILD)/minmax/test_minmax
+	$(BUILD)/minmax/test_minmax --rng-seed 1
+
+# Liberty figures against hand calculations: sap_drv_x1 leakage against its
+# devices' off currents, GO to ROOT against C V / I, the kit inverter's
+# leakage from our deck against the kit's Liberty, and area against width
+# times 3.78 um
+char-hand:
+	$(KLAYOUT_PY) tools/char_hand.py --lib $(BUILD)/lib --extracted $(BUILD)/extracted --gds $(BUILD)/gds --out $(BUILD)/char_hand
 
 clean:
 	rm -rf $(BUILD)

@@ -464,3 +464,45 @@ mutation named in the last column applied, and failed there.
 
 Later work that changes the architecture is reviewed in the same way,
 and its findings are added to this document.
+
+The characterisation of sap_drv_x1 and dly_se_x1 (doc/char.rst) raised
+the findings in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - dly_se_x1 at ss_0p27V_m40C with ngspice's KLU solver: three grid
+       points stopped at the falling ramp with "timestep too small" on the
+       detector node.
+     - serious
+     - The characteriser's decks use ngspice's default sparse solver, with
+       Gear integration, reltol 1e-4, abstol 1e-15 A and chgtol 1e-16 C.
+     - ``make lib``: every grid point of both cells runs at all four
+       corners
+   * - C2
+     - dly_se_x1 in the evaluate state at 1.2 V: FAR stops near 0.90 V, one
+       threshold below VDD, so MPD1 conducts against the detector's
+       pull-down. The state leaks 12.2 nW at tt_1p20V_25C against 82.7 pW
+       in standby, and after EN rises the current decays over
+       microseconds, so the energy of EN rising grows with the window.
+     - moderate
+     - Not mended in the cell. The energy is integrated over the window
+       that signoff's arcs check uses (four times delay and slews after the
+       ramp), and the Liberty states the evaluate-state leakage.
+     - signoff's arcs check (leakage and energy of dly_se_x1 within 1.35 of
+       its own runs); doc/char.rst, section 7
+   * - C3
+     - sap_drv_x1 switches PRE and ROOT on one GO edge. signoff's energy
+       comparison takes the whole supply energy of the edge for each
+       output pin.
+     - minor
+     - Each pin carries the edge's whole energy, and doc/char.rst states
+       that a power analysis adding both counts it twice.
+     - signoff's arcs check (energy of PRE and ROOT)

@@ -7,6 +7,7 @@
 #include <iostream>
 #include <sstream>
 
+#include "char/char.h"
 #include "draw/draw.h"
 
 namespace fs = std::filesystem;
@@ -175,15 +176,38 @@ int command_enum(const Options& options) {
   return 0;
 }
 
+CharOptions parse_char(int argc, char** argv, int first) {
+  CharOptions options;
+  for (int i = first; i < argc; ++i) {
+    std::string arg = argv[i];
+    auto value = [&]() {
+      if (i + 1 >= argc) throw Error("missing value after " + arg);
+      return std::string(argv[++i]);
+    };
+    if (arg == "--corners") options.corners = value();
+    else if (arg == "--netlists") options.netlists = value();
+    else if (arg == "--lef") options.lef = value();
+    else if (arg == "--out") options.out = value();
+    else if (arg == "--typical") options.typical = value();
+    else if (arg == "--leakage-only") options.leakage_only = true;
+    else if (arg.rfind("--", 0) == 0) throw Error("unknown option " + arg);
+    else options.setups.push_back(arg);
+  }
+  return options;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: apsis cell|place|enum CDL... [--rules FILE] [--out DIR]\n");
+    std::fprintf(stderr,
+                 "usage: apsis cell|place|enum CDL... [--rules FILE] [--out DIR]\n"
+                 "       apsis char CHAR... --corners TOML [--netlists DIR] [--lef DIR] [--out DIR] [--leakage-only]\n");
     return 2;
   }
   std::string command = argv[1];
   try {
+    if (command == "char") return characterise(parse_char(argc, argv, 2));
     Options options = parse(argc, argv, 2);
     if (command == "cell") return command_cell(options);
     if (command == "place") return command_place(options);

@@ -38,7 +38,12 @@ steps of one build are listed below.
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt; `make enum` fails unless it equals doc/placement_mismatch.txt |
 | test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, build/reports/layout_cases.rst; fails unless that equals doc/layout_cases.rst, or where a check could not run or no case has a layout |
 | accept a changed table | `make accept` | copies both rebuilt tables into doc/, to be committed with the reason for the change |
+| extract | `make extract` | build/extracted/NAME.spice, from `signoff extract` |
+| characterise | `make lib` (`apsis char cells/NAME/NAME.char... --corners signoff/saptl.limits.toml`) | build/lib/CORNER/apsis_CORNER.lib for the four corners of the lock, build/verilog/NAME.v with specify delays from tt_1p20V_25C; run folders build/char/CORNER/NAME/ARC; doc/char.rst gives the method |
+| accept changed views | `make accept-views` | copies the rebuilt LEF, Liberty and Verilog models into lef/, lib/ and verilog/, which signoff's rebuilt check compares |
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
+| slowest side state | `make test-minmax` | unit cases of the characteriser's choice of the slowest side state; prints "picked the least arc delay" where the least one was chosen |
+| hand comparisons | `make char-hand` (after `make lib`) | fails unless sap_drv_x1 leakage, its GO to ROOT delay, sg13g2_inv_1 leakage from our deck and each cell's area agree with hand calculations (doc/char.rst, section 6) |
 | boost capacitor | `python3 tools/cap_bn.py` | prints C_BN of sap_bsa_x1 at gate-to-well biases of -0.3, -1.2 and +1.2 V |
 | second simulation of nb_min | `make second-sim` (after the check) | fails unless bsa.nb_min_mv at tt_0p30V_25C is within 0.8 to 1.25 times the schematic with the extracted capacitances on NB and NN |
 | carry4 comparisons | `make carry4-compare` (after the check) | fails unless carry4.d_ptn_ns at tt_0p30V_25C is within 0.7 to 1.4 times a second simulation of the stack's schematic with the extracted capacitors (tools/ptn_second_sim.py), and carry4.leak_standby_nw within a factor of 1.5 of the sum of the off and input gate currents at the standby operating point (tools/leak_hand.py) |
@@ -86,8 +91,9 @@ run. The times are in doc/budget.rst. The carry4 bench (benches/carry4.py)
 runs the four cells as the block on their extracted netlists, with the
 kit's operand gates and a 3-sigma input offset on the sense amplifier, and
 the kit's ripple carry beside it (bench ripple4); its three rows pass at
-all four corners, and doc/carry4.rst gives its figures. Characterisation
-and the routed carry4 block are not built yet.
+all four corners, and doc/carry4.rst gives its figures. sap_drv_x1 and
+dly_se_x1 are characterised at the four corners (lib/, doc/char.rst);
+sap_ptn4, sap_bsa_x1 and the routed carry4 block are not yet.
 Every open item is listed in signoff/pending.
 
 A PMOS whose body is not VDD, such as the boost capacitor of sap_bsa_x1, is
