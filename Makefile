@@ -45,13 +45,23 @@ $(VENV)/.z3-$(Z3_VERSION):
 
 # ---- apsis ------------------------------------------------------------------
 # A build tree configured for another source folder (a copy of the project)
-# is thrown away, so a copy never rebuilds into the original tree.
+# is thrown away, so a copy never rebuilds into the original tree. Where the
+# copy's sources hash to those that built the binary, the binary is kept and
+# only the foreign CMake files go.
+CONFIGURE   = cmake -S . -B $(CMAKE_DIR) -DZ3_ROOT=$$($(VENV)/bin/python -c 'import os, z3; print(os.path.dirname(z3.__file__))') >/dev/null
+SOURCE_HASH = cat CMakeLists.txt $$(find src -type f | LC_ALL=C sort) | sha256sum | cut -c1-32
+
 apsis: $(VENV)/.z3-$(Z3_VERSION)
-	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
-	  rm -rf $(CMAKE_DIR); fi
-	z3_root=$$($(VENV)/bin/python -c 'import os, z3; print(os.path.dirname(z3.__file__))'); \
-	cmake -S . -B $(CMAKE_DIR) -DZ3_ROOT=$$z3_root >/dev/null
-	cmake --build $(CMAKE_DIR) -j $$(nproc) --target apsis
+	@same=no; [ -x $(APSIS) ] && [ "$$(cat $(CMAKE_DIR)/sources.sha 2>/dev/null)" = "$$($(SOURCE_HASH))" ] && same=yes; \
+	if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)" $(CMAKE_DIR)/CMakeCache.txt; then \
+	  if [ $$same = yes ]; then find $(CMAKE_DIR) -mindepth 1 -maxdepth 1 ! -name apsis ! -name sources.sha -exec rm -rf {} +; \
+	  else rm -rf $(CMAKE_DIR); fi; fi; \
+	if [ ! -f $(CMAKE_DIR)/CMakeCache.txt ] && [ $$same = yes ]; then \
+	  echo "apsis: $(APSIS) was built from these sources"; exit 0; fi; \
+	[ -f $(CMAKE_DIR)/CMakeCache.txt ] || rm -rf $(CMAKE_DIR); \
+	$(CONFIGURE); \
+	cmake --build $(CMAKE_DIR) -j $$(nproc) --target apsis; \
+	$(SOURCE_HASH) > $(CMAKE_DIR)/sources.sha
 
 # ---- cells ------------------------------------------------------------------
 # One apsis process a cell, at most one a core; the reports follow in order.
@@ -77,6 +87,7 @@ signoff: lib
 # The test program is built here only, so the copies that the faults check
 # makes build the layout program alone.
 unit: apsis
+	[ -f $(CMAKE_DIR)/CMakeCache.txt ] || $(CONFIGURE)
 	cmake --build $(CMAKE_DIR) -j $$(nproc) --target apsis_tests
 	cd $(CMAKE_DIR) && KLAYOUT_PY=$(KLAYOUT_PY) ctest --output-on-failure -j $$(nproc)
 
@@ -138,7 +149,6 @@ check: deps
 # capacitance on NB and NN, at tt_0p30V_25C; a ratio outside 0.8 to 1.25
 # fails.
 second-sim:
-	signoff extract signoff/saptl.toml sap_bsa_x1
 	python3 tools/nb_second_sim.py --values $(BUILD)/signoff/saptl/spec/values.csv
 
 # The carry4 bench's d_ptn_ns and leak_standby_nw at tt_0p30V_25C against a
@@ -149,7 +159,6 @@ second-sim:
 CARRY4_RUN := $(BUILD)/signoff/saptl/spec/carry4/tt_0p30V_25C
 
 carry4-compare:
-	signoff extract signoff/saptl.toml $(LAYOUT_CELLS)
 	python3 tools/ptn_second_sim.py --run $(CARRY4_RUN)
 	python3 tools/leak_hand.py --run $(CARRY4_RUN)
 
