@@ -41,11 +41,15 @@ STANDBY   = {"a": 0, "b": 0, "ci": 0}
 # gmin 1e-15 and 100 Newton iterations a step alike. With chgtol at
 # 1e-16 C, below the charge of 1 fF at 0.27 V, both decks and the cell's
 # own completed; 1e-20 C made the run at tt_0p30V_25C about twice as
-# long. Gear, abstol and trtol halved the error against a reference run
-# with a still smaller step at both 0.3 V corners; at the 1.2 V corners
-# they changed no figure by more than 1% and took about three times as
-# long, so they apply below 0.6 V.
-SETTINGS  = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 trtol=1 chgtol=1e-16", 80),
+# long. Gear and abstol halved the error against a reference run with a
+# still smaller step at both 0.3 V corners; at the 1.2 V corners they
+# changed no figure by more than 1% and took about three times as long, so
+# they apply below 0.6 V. trtol stays at its default of 7: trtol 1 cost
+# 38% more time at tt_0p30V_25C and 56% more at ss_0p27V_m40C, and moved
+# d_carry_ns by at most 1.1% and se_margin_pct by at most 0.6%; the
+# largest change was 5.6% in d_bsa_ns at ss_0p27V_m40C, a term that is
+# negative there because EN's slow edge crosses half VDD late.
+SETTINGS  = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16", 80),
              (math.inf, ".option reltol=1e-4", 20)]
 
 

@@ -99,11 +99,20 @@ twentieth of the GO-to-setup time that sizes their window at the 1.2 V
 corners, and an eightieth at the 0.3 V corners. Below threshold every
 current lies under ngspice's default abstol of 1 pA and every node charge
 under its default chgtol of 10 fC, so the 0.3 V corners also run with
-Gear integration, reltol 1e-4, abstol 1e-15 A, trtol 1 and chgtol
-1e-16 C. Without the chgtol setting the run at ss_0p27V_m40C stopped at
-a GO edge (time step too small) with the detector of dly_se_x1 at
-L = 0.5 um and in the se_early copy, whatever the integration method or
-the other tolerances.
+Gear integration, reltol 1e-4, abstol 1e-15 A and chgtol 1e-16 C.
+Without the chgtol setting the run at ss_0p27V_m40C stopped at a GO edge
+(time step too small) with the detector of dly_se_x1 at L = 0.5 um and in
+the se_early copy, whatever the integration method or the other
+tolerances. Until the characteriser was added these corners also ran with
+trtol 1, and the figures of sections 3 to 6 come from those runs. trtol 1
+took 38% more time at tt_0p30V_25C and 56% more at ss_0p27V_m40C than
+ngspice's default of 7 (``signoff sim signoff/saptl.toml carry4`` with
+each setting at commit "apsis char: Liberty of sap_drv_x1 and dly_se_x1 at
+the four corners, Verilog specify delays, the min_arc fault and hand
+comparisons"), which the CI budget could no longer carry. With the default
+the errors stayed at 0, D_carry moved by at most 1.1% and se_margin by at
+most 0.6%. The largest change was 5.6% in d_bsa at ss_0p27V_m40C, a term
+that is negative there because EN's slow edge crosses half VDD late.
 
 The input offset is three standard deviations of the input pair's
 threshold difference, placed in series with the expected winner's input

@@ -41,9 +41,7 @@ void write_text(const std::string& path, const std::string& text) {
 }
 
 std::string with_unit(double value, double unit, const char* name) {
-  char buffer[48];
-  std::snprintf(buffer, sizeof buffer, "%.6g %s", value / unit, name);
-  return buffer;
+  return number_text(value / unit, "%.6g") + " " + name;
 }
 
 struct Planned {

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <sstream>
 
+#include "char/measure.h"
 #include "netlist/cdl.h"
 
 namespace apsis {
@@ -15,11 +16,7 @@ namespace {
 // Liberty units: ns, pF, pJ and pW
 constexpr double kTime = 1e-9, kCap = 1e-12, kEnergy = 1e-12, kPower = 1e-12;
 
-std::string figure(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.6g", value);
-  return buffer;
-}
+std::string figure(double value) { return number_text(value, "%.6g"); }
 
 std::string list(const std::vector<double>& values, double unit) {
   std::string out;

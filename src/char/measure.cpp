@@ -13,13 +13,21 @@ namespace apsis {
 
 namespace {
 
-std::string seconds(double t) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.4g s", t);
+std::string seconds(double t) { return number_text(t, "%.4g") + " s"; }
+
+}  // namespace
+
+std::string number_text(double value, const char* format) {
+  char buffer[48];
+  std::snprintf(buffer, sizeof buffer, format, value);
   return buffer;
 }
 
-}  // namespace
+bool parse_number(const std::string& field, double& value) {
+  char* end = nullptr;
+  value = std::strtod(field.c_str(), &end);
+  return end != field.c_str() && *end == '\0' && std::isfinite(value);
+}
 
 const std::vector<double>& Waveform::column(const std::string& name) const {
   for (std::size_t i = 0; i < names.size(); ++i)
@@ -46,11 +54,9 @@ Waveform parse_wrdata(const std::string& text, const std::string& where) {
     std::istringstream fields(line);
     std::vector<double> values;
     std::string field;
+    double value;
     while (fields >> field) {
-      char* end = nullptr;
-      double value = std::strtod(field.c_str(), &end);
-      if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
-        throw Error(where + ": row " + std::to_string(row) + " holds '" + field + "'");
+      if (!parse_number(field, value)) throw Error(where + ": row " + std::to_string(row) + " holds '" + field + "'");
       values.push_back(value);
     }
     if (values.size() != wave.names.size() + 1)
@@ -166,11 +172,9 @@ std::map<int, std::vector<double>> read_leakage_log(const std::string& text, int
     if (!(fields >> index)) throw Error(where + ": garbled line '" + line + "'");
     std::vector<double> values;
     std::string field;
+    double value;
     while (fields >> field) {
-      char* end = nullptr;
-      double value = std::strtod(field.c_str(), &end);
-      if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
-        throw Error(where + ": garbled line '" + line + "'");
+      if (!parse_number(field, value)) throw Error(where + ": garbled line '" + line + "'");
       values.push_back(value);
     }
     if (static_cast<int>(values.size()) != currents)

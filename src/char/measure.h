@@ -9,6 +9,12 @@
 
 namespace apsis {
 
+// A number printed with a printf format (%.9g)
+std::string number_text(double value, const char* format);
+
+// One field of ngspice's output as a finite number; false if it is none
+bool parse_number(const std::string& field, double& value);
+
 // A wrdata file written with wr_singlescale and wr_vecnames
 struct Waveform {
   std::vector<std::string> names;
