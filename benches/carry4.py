@@ -11,24 +11,24 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT      = Path(__file__).resolve().parents[1]
+ROOT             = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 from nb_second_sim import Failed, number  # noqa: E402
 from nb_second_sim import printed_value as printed  # noqa: E402
 
-BSA_CDL   = ROOT / "cells/sap_bsa_x1/sap_bsa_x1.cdl"
-BSA_DECK  = ROOT / "benches/bsa.sp"
-MISMATCH  = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
-SEED      = 20261220
-RANDOM    = 32
-BITS      = 4
-SIGMAS    = 3
-RAIL      = 0.10   # an output within this share of VDD of its rail
+BSA_CDL          = ROOT / "cells/sap_bsa_x1/sap_bsa_x1.cdl"
+BSA_DECK         = ROOT / "benches/bsa.sp"
+MISMATCH         = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+SEED             = 20261220
+RANDOM           = 32
+BITS             = 4
+SIGMAS           = 3
+RAIL             = 0.10   # an output within this share of VDD of its rail
 OFFSET_TOLERANCE = 0.05e-3
-WINDOWS   = 3      # evaluation window in GO-to-setup times, plus EN to DONE
-NOMINAL   = 12     # run without offset: GO-to-setup time taken as this many EN-to-DONE times
-PARTS     = 2      # ngspice processes that share each run's vectors, run at once
-STANDBY   = {"a": 0, "b": 0, "ci": 0}
+WINDOWS          = 3      # evaluation window in GO-to-setup times, plus EN to DONE
+NOMINAL          = 12     # run without offset: GO-to-setup time taken as this many EN-to-DONE times
+PARTS            = 2      # ngspice processes that share each run's vectors, run at once
+STANDBY          = {"a": 0, "b": 0, "ci": 0}
 # Simulator settings by supply: (threshold, options, steps per GO-to-setup
 # time). Below threshold every current is under the default abstol of
 # 1e-12 A and every node charge under the default chgtol of 1e-14 C, so
@@ -49,8 +49,8 @@ STANDBY   = {"a": 0, "b": 0, "ci": 0}
 # d_carry_ns by at most 1.1% and se_margin_pct by at most 0.6%; the
 # largest change was 5.6% in d_bsa_ns at ss_0p27V_m40C, a term that is
 # negative there because EN's slow edge crosses half VDD late.
-SETTINGS  = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16", 80),
-             (math.inf, ".option reltol=1e-4", 20)]
+SETTINGS         = [(0.6, ".option method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16", 80),
+                    (math.inf, ".option reltol=1e-4", 20)]
 
 
 # ---- vectors -----------------------------------------------------------------
@@ -407,10 +407,15 @@ def en_to_done(text):
     return printed(text, "en_done_ns") * 1e-9
 
 
+def part_size(count):
+    """Vectors in each part of a run of count vectors; the last may hold fewer."""
+    return math.ceil(count / PARTS)
+
+
 def part_of(index, count):
     """The part of a run of count vectors that holds vector index, and the
     vector's index within that part."""
-    size = math.ceil(count / PARTS)
+    size = part_size(count)
     return index // size, index % size
 
 
@@ -424,7 +429,7 @@ def run_vectors(folder, name, header, netlist, vector_list, timing, vdd, offset,
     operating point of the first. Every part starts from standby and each
     vector has a full precharge, so the parts run at once, one thread each.
     A part that stops fails the run, with what its vectors showed before."""
-    size = math.ceil(len(vector_list) / PARTS)
+    size = part_size(len(vector_list))
     started = []
     for part, low in enumerate(range(0, len(vector_list), size)):
         stem, chunk = part_name(name, part), vector_list[low:low + size]

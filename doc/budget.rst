@@ -13,16 +13,15 @@ CI must end within 60 minutes on a machine with 2 cores, with the whole
 library built: ten cells, four configurations and four routed blocks. The
 shares are those of section 8 of "Apsis architecture". The measured column
 comes from ``taskset -c 0,1 bash .ci/run`` on a fresh clone of main with an
-empty HOME and CI=true, run on 2026-12-21 at commit "carry4 bench: each
-run's 42 vectors in two ngspice processes at once, since the faults check
-runs the bench one corner at a time", with all four central cells laid
-out and the carry4 bench at four corners. It took 3444 s (57 min 24 s)
-and exited 0 with SIGNOFF OPEN. For its first 20
-minutes the other six cores of the machine ran signoff simulations of the
-same bench, which slowed the unit tests from 133 s in the run before
-(below) to 162 s. The apt
-step did not run because every package was already installed. Step times
-are listed in the table below.
+empty HOME and CI=true, run on 2026-12-21 at commit "carry4 bench: trtol
+at its default below 0.6 V, which saves a third of the 0.3 V runs;
+characteriser number formatting in one place", with all four central
+cells laid out, sap_drv_x1 and dly_se_x1 characterised at four corners
+and the carry4 bench at four corners. It took 3010 s (50 min 10 s) and
+exited 0 with SIGNOFF OPEN. For its first 13 minutes cores 4 to 7 of the
+machine ran two copies of the carry4 bench, which slowed the unit tests
+from about 160 s to 191 s. The apt step did not run because every package
+was already installed. Step times are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -34,21 +33,25 @@ are listed in the table below.
      - What the measured run covered
    * - install (apt, PyPI z3-solver) and build of apsis
      - 5 min
-     - 66 s
-     - make deps 9 s, make apsis 57 s; no apt install
+     - 60 s
+     - make deps 9 s, make apsis 51 s; no apt install
    * - unit tests, enumeration, test-case layouts and their drawn checks
      - 3 min
-     - 312 s
-     - make unit 162 s, make enum 1 s, make routes 149 s (34 cases laid
-       out, 33 checked, the table compared with the committed one)
+     - 317 s
+     - make unit 191 s, make test-minmax 3 s, make enum 1 s, make routes
+       122 s (34 cases laid out, 33 checked, the table compared with the
+       committed one)
    * - layout of the ten cells
      - 2 min
-     - 158 s
-     - make cells: sap_drv_x1, sap_ptn4, dly_se_x1 and sap_bsa_x1
+     - 86 s
+     - make cells: sap_drv_x1, sap_ptn4, dly_se_x1 and sap_bsa_x1, one
+       process a cell
    * - characterisation, ten cells at four corners
      - 13 min
-     - not built
-     -
+     - 118 s
+     - make extract 3 s; make lib 109 s (sap_drv_x1 and dly_se_x1, 24
+       ngspice runs of 400 transient points, two at a time); make
+       char-hand 6 s
    * - four blocks through the OpenROAD flow
      - 6 min
      - not built
@@ -56,13 +59,14 @@ are listed in the table below.
    * - ``signoff run`` of saptl, with its four faults and the carry4 bench
        at four corners, and the second calculations
      - 14 min
-     - 2908 s
-     - signoff 2865 s, with the logic check 1136 s, the spec check 1251 s
-       (the bsa benches, the carry4 bench and ripple4 at four corners) and
-       the faults 1612 s (gp_swap, se_early and poly_spacing planted and
-       caught, each building apsis and the cells in its copy, se_early
-       running the carry4 bench at four corners again; min_arc not built);
-       make second-sim 31 s; make carry4-compare 12 s
+     - 2429 s
+     - signoff 2388 s, with the logic check 1011 s, the arcs check 1084 s
+       and the spec check 1166 s side by side (the bsa benches, the carry4
+       bench and ripple4 at four corners), then the faults 1219 s
+       (gp_swap, poly_spacing, se_early and min_arc planted and caught;
+       poly_spacing builds apsis in its copy, the others keep the binary,
+       and se_early runs the carry4 bench at four corners again); make
+       second-sim 33 s; make carry4-compare 8 s
    * - ``signoff run`` of sum, delay and hdr
      - 8 min
      - not built
@@ -73,25 +77,29 @@ are listed in the table below.
      -
    * - total
      - 54 min
-     - 3444 s
+     - 3010 s
      - whole .ci/run
 
-The whole run ends within 60 minutes, with 2 min 36 s to spare. The tests step is over its share of 3 minutes, and the signoff
-step over its 14 minutes. signoff/pending lists both
-(apsis:ci_budget_tests and apsis:ci_budget_signoff). The carry4 bench
-costs about 800 s of one core at each 0.3 V corner and about 240 s at
-each 1.2 V corner (``signoff sim`` runs of section 4 of doc/carry4.rst),
-and signoff runs it twice: in the spec check, two corners at a time, and
-in the se_early fault, one corner at a time, where its two ngspice
-processes share the two cores. Before the two processes the run at
-commit "carry4 and dly_se_x1 figures from the run with chgtol 1e-16 C;
-se_early caught at both 0.3 V corners in copies; carry4 bench time-out 30
-minutes" had reached 57 minutes with the se_early fault still at
-tt_0p30V_25C, when it was killed. The earlier run at commit "carry4 bench:
-tighter simulator settings below threshold, and a stopped run reports
-its worst finished vector" took 2016 s, with the run at ss_0p27V_m40C
-stopping early. Every step that is not built yet keeps its share, and
-signoff/pending lists it (apsis:ci_budget_all).
+The whole run ends within 60 minutes, with 9 min 50 s to spare. The tests
+step is over its share of 3 minutes, and the signoff step over its 14
+minutes. signoff/pending lists both (apsis:ci_budget_tests and
+apsis:ci_budget_signoff). The run before it, at commit "apsis char: Liberty
+of sap_drv_x1 and dly_se_x1 at the four corners, Verilog specify delays,
+the min_arc fault and hand comparisons", took 3831 s (63 min 51 s) with
+the signoff step at 3180 s, and other simulations shared the machine for
+about its first half hour. Three changes brought the run back under 60
+minutes. The carry4 bench runs below 0.6 V with trtol at ngspice's
+default: a ``signoff sim`` run of the bench took 616 s of processor time
+at tt_0p30V_25C and 539 s at ss_0p27V_m40C, against 850 s and 839 s with
+trtol 1, both at the commit of that run (doc/carry4.rst, section 2). A copy of the project that the faults check makes keeps the
+apsis binary where its sources hash to those that built it, so only
+poly_spacing, which patches the placer, builds apsis again. make cells
+runs one apsis process a cell. The signoff run's figures are otherwise as
+before: the carry4 bench is still the largest cost, once in the spec
+check, two corners at a time, and once in the se_early fault, one corner
+at a time, where its two ngspice processes share the two cores. Every
+step that is not built yet keeps its share, and signoff/pending lists it
+(apsis:ci_budget_all).
 
 2 Placement
 ===========
@@ -159,7 +167,7 @@ solving. Every case in tests/cases places with a proven optimum in under
 
 Routing is bounded by a z3 resource count of 400 million for the
 feasibility check and again for the optimisation. In the CI run above,
-``make cells`` routed sap_drv_x1 in 0.67 s, dly_se_x1 in 1.71 s, sap_ptn4
-in 63.0 s (55.8 million resources) and sap_bsa_x1 in 33.8 s (24.0 million
+``make cells`` routed sap_drv_x1 in 0.69 s, dly_se_x1 in 1.29 s, sap_ptn4
+in 60.4 s (55.8 million resources) and sap_bsa_x1 in 29.0 s (24.0 million
 resources, its pins on the trunk and on stubs refused first), each to a
-proven optimum, on cores that other runs shared for the first 20 minutes.
+proven optimum, with the four cells on the two cores at once.

@@ -115,9 +115,11 @@ tt_1p20V_25C Liberty at the middle grid point.
 4 Results
 =========
 
-The figures below come from ``make lib`` on the cells of the commit that
-introduced the characteriser, whose Liberty is committed in lib/; CI
-rebuilds them and signoff's rebuilt check holds them to 1%. Delays are at
+The figures below come from ``make lib`` on the cells of commit "apsis
+char: Liberty of sap_drv_x1 and dly_se_x1 at the four corners, Verilog
+specify delays, the min_arc fault and hand comparisons", whose Liberty is
+committed in lib/. The CI run of doc/budget.rst rebuilt them, and
+signoff's rebuilt check found them equal. Delays are at
 the middle grid point (third slew, 5 fF), rising and falling output.
 
 .. list-table::
@@ -189,14 +191,15 @@ Standby is GO=0 PRE=1 and evaluate GO=1 PRE=0.
 ========
 
 signoff's liberty and arcs checks pass for both cells at all four corners
-(``signoff run signoff/saptl.toml``): OpenSTA and Yosys read the files,
+(``signoff run signoff/saptl.toml`` in the CI run of doc/budget.rst): OpenSTA and Yosys read the files,
 pins, area, senses and arcs agree with the other views, and one grid point
 of each table, the table's sharp bends, the capacitances, the leakage
 states and each pin's energy agree with signoff's own simulations. The
 logic check passes for both cells with the steps that the Liberty gives.
 ``make test-minmax`` runs the unit cases of the choice of the slowest side
-state, and ``make char-hand`` compares four kinds of figure with hand
-calculations (section 6).
+state, and the faults check plants the min_arc fault (the least arc delay
+scored), which that test catches. ``make char-hand`` compares four kinds
+of figure with hand calculations (section 6).
 
 6 Hand comparisons
 ==================
@@ -204,12 +207,66 @@ calculations (section 6).
 ``make char-hand`` (tools/char_hand.py) compares the Liberty with hand
 calculations and prints each pair: the leakage of sap_drv_x1 in each state
 against the sum of its devices' off currents at the operating point,
-within a factor of 1.5; the change of GO to ROOT delay between the two
+within a factor of 1.25; the change of GO to ROOT delay between the two
 largest loads against the load change times VDD/2 over the driving
 device's average current, 0.7 to 1.4 for each edge; the leakage of
 sg13g2_inv_1 from the leakage deck on the kit's netlist against the kit's
 Liberty, 0.8 to 1.25; and each cell's area against its prBoundary width
-times 3.78 um, within 0.1%.
+times 3.78 um, within 0.1%. The results of the CI run of doc/budget.rst
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Comparison
+     - Hand
+     - Characterised
+     - Ratio
+   * - sap_drv_x1 leakage, GO=0, tt_1p20V_25C
+     - 47.99 pW
+     - 47.99 pW
+     - 1.000
+   * - sap_drv_x1 leakage, GO=1, tt_1p20V_25C
+     - 32.33 pW
+     - 32.33 pW
+     - 1.000
+   * - sap_drv_x1 leakage, GO=0, tt_0p30V_25C
+     - 4.802 pW
+     - 4.803 pW
+     - 1.000
+   * - sap_drv_x1 leakage, GO=1, tt_0p30V_25C
+     - 2.373 pW
+     - 2.373 pW
+     - 1.000
+   * - GO to ROOT rising, 12 to 30 fF
+     - 74.5 ps
+     - 73.7 ps
+     - 1.010
+   * - GO to ROOT falling, 12 to 30 fF
+     - 140 ps
+     - 139 ps
+     - 1.004
+   * - sg13g2_inv_1 leakage, A=0 (kit, our deck)
+     - 43.54 pW
+     - 40.66 pW
+     - 0.934
+   * - sg13g2_inv_1 leakage, A=1 (kit, our deck)
+     - 82.47 pW
+     - 79.53 pW
+     - 0.964
+   * - Area, sap_drv_x1 and dly_se_x1
+     - 7.2576, 23.5872 um^2
+     - 7.2576, 23.5872 um^2
+     - 1.000
+
+For the inverter the ratio is ours over the kit's. The leakage sum uses
+the same models and netlist as the characteriser, and it counts a gate
+current from the device's source (a PMOS that is on draws its gate
+current from VDD), so it agrees to 0.03%. It checks how the supply and
+input powers are added. Its window of 1.25 catches a factor of 2 and the
+two states swapped between their ``when`` groups (ratios of 1.48 and
+0.67), but not the input-source term left out (3.5% at GO=1, 1.2 V).
 
 7 Limits
 ========

@@ -25,7 +25,7 @@ MNF FAR PRE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * The pull-down length sets how the trip moves between the corners, because
 * the reverse short-channel effect makes a long NMOS strong below threshold.
 * At 0.5 um EN came relatively early at the 0.3 V corners, at 0.18 um late;
-* at 0.25 um EN follows the setup differential by 58% to 119% of
+* at 0.25 um EN follows the setup differential by 58% to 118% of
 * D_driver + D_PTN at all four corners (doc/cells/dly_se_x1.rst).
 MPD1 DET FAR VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 MPD2 DET GO VDD VDD sg13_lv_pmos w=0.15u l=0.13u

@@ -159,7 +159,10 @@ cells/dly_se_x1/dly_se_x1.cdl, laid out by ``make cells`` and run with
 ``signoff sim signoff/saptl.toml carry4``, whose bench then left chgtol at
 ngspice's default (doc/carry4.rst, section 2). The margins are listed in
 the table below; the cell's own row is that commit's run, which gave
-117.5% and 58.7% at the 0.3 V corners with the present settings.
+117.5% and 58.7% at the 0.3 V corners with the bench's settings of
+section 4 (trtol 1). With trtol at its default, as the bench runs since
+the characteriser was added, they are 117.5% and 58.4% (doc/carry4.rst,
+section 2).
 
 .. list-table::
    :header-rows: 1

@@ -149,8 +149,9 @@ class Liberty(unittest.TestCase):
                     char_hand.read_liberty(path)
 
     def test_missing_file_is_named(self):
-        with self.assertRaisesRegex(Failed, "nowhere/tt_1p20V_25C/apsis_tt_1p20V_25C.lib"):
-            char_hand.read_liberty(char_hand.corner_lib("/tmp/nowhere", "tt_1p20V_25C"))
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(Failed, "nowhere/tt_1p20V_25C/apsis_tt_1p20V_25C.lib"):
+                char_hand.read_liberty(char_hand.corner_lib(Path(folder) / "nowhere", "tt_1p20V_25C"))
 
     def test_kit_fixture_with_a_multi_line_string(self):
         library = parsed(KIT)
@@ -175,7 +176,7 @@ class Windows(unittest.TestCase):
                "area": (1 - char_hand.AREA_TOLERANCE, 1 + char_hand.AREA_TOLERANCE)}
 
     def test_limits(self):
-        self.assertEqual(self.windows["leakage"], (1 / 1.5, 1.5))
+        self.assertEqual(self.windows["leakage"], (1 / 1.25, 1.25))
         self.assertEqual(self.windows["delay"], (0.7, 1.4))
         self.assertEqual(self.windows["kit"], (0.8, 1.25))
         self.assertEqual(self.windows["area"], (0.999, 1.001))
@@ -193,6 +194,12 @@ class Windows(unittest.TestCase):
             for name, (low, high) in self.windows.items():
                 with self.assertRaises(Failed, msg=(name, hand)):
                     char_hand.compare(hand, characterised, low, high)
+
+    def test_leakage_states_swapped_fail(self):
+        # sap_drv_x1 at tt_1p20V_25C: 47.99 pW with GO low, 32.33 pW with GO high
+        for hand, characterised in ((47.99, 32.33), (32.33, 47.99)):
+            with self.assertRaises(Failed, msg=(hand, characterised)):
+                char_hand.compare(hand, characterised, 1 / char_hand.LEAK_RATIO, char_hand.LEAK_RATIO)
 
     def test_no_value_fails(self):
         for hand, characterised in ((0.0, 1.0), (1.0, 0.0), (-1.0, -1.0), (float("nan"), 1.0), (1.0, float("inf"))):
@@ -388,8 +395,9 @@ class KitStates(unittest.TestCase):
                 path.write_text(garbled)
                 with self.assertRaises(Failed, msg=name):
                     char_hand.deck_leakage(path)
-        with self.assertRaisesRegex(Failed, "nowhere/leakage.txt"):
-            char_hand.deck_leakage("/tmp/nowhere/leakage.txt")
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(Failed, "nowhere/leakage.txt"):
+                char_hand.deck_leakage(Path(folder) / "nowhere/leakage.txt")
 
     def test_states_in_both_orders(self):
         expected = {("A", "A&!Y", 82.469), ("!A", "!A&Y", 43.5374)}
