@@ -292,10 +292,8 @@ findings are listed in the table below.
        cores), other shares re-cut to 54 minutes, admission runs of the
        loop budgeted (sections 4.5 and 8).
      - doc/budget.rst: make lib characterised sap_drv_x1 and dly_se_x1 at
-       four corners (24 ngspice runs, 400 transient points) in 109 s on 2
-       cores in the CI run at commit "carry4 bench: trtol at its default
-       below 0.6 V, which saves a third of the 0.3 V runs; characteriser
-       number formatting in one place"; the other cells' share is still
+       four corners (24 ngspice runs, 400 transient points) in 107 s on 2
+       cores in the CI run named there; the other cells' share is still
        open (apsis:ci_budget_all)
    * - T2
      - sap_bsa_x1 at the translated paper sizing, ss_0p27V_m40C, 30 or
