@@ -26,7 +26,9 @@ SIGMAS           = 3
 RAIL             = 0.10   # an output within this share of VDD of its rail
 OFFSET_TOLERANCE = 0.05e-3
 WINDOWS          = 3      # evaluation window in GO-to-setup times, plus EN to DONE
-NOMINAL          = 12     # run without offset: GO-to-setup time taken as this many EN-to-DONE times
+PATH_SET         = 2 + 2 * BITS
+LONG             = 12     # path-set slot: GO-to-setup time taken as this many EN-to-DONE times
+SLOT_TOLERANCE   = 1e-9   # share of the window by which it may pass a slot's end (rounding)
 PARTS            = 2      # ngspice processes that share each run's vectors, run at once
 STANDBY          = {"a": 0, "b": 0, "ci": 0}
 # Simulator settings by supply: (threshold, options, steps per GO-to-setup
@@ -73,6 +75,9 @@ def vectors():
         a, b, ci = draw.getrandbits(BITS), draw.getrandbits(BITS), draw.getrandbits(1)
         found.append((f"random {index}", a, b, ci))
     return [{"name": name, "a": a, "b": b, "ci": ci, "carry": carry_out(a, b, ci)} for name, a, b, ci in found]
+
+
+RUNS = [("path", 0, PATH_SET), ("random", PATH_SET, PATH_SET + RANDOM)]
 
 
 # ---- input offset --------------------------------------------------------------
@@ -424,7 +429,7 @@ def part_name(name, part):
     return name if part == 0 else f"{name}_{part}"
 
 
-def run_vectors(folder, name, header, netlist, vector_list, timing, vdd, offset, setup):
+def run_vectors(folder, name, header, netlist, vector_list, timing, vdd, offset, setup, first=0):
     """Waveforms of each part of the run, and the standby leakage at the
     operating point of the first. Every part starts from standby and each
     vector has a full precharge, so the parts run at once, one thread each.
@@ -441,20 +446,55 @@ def run_vectors(folder, name, header, netlist, vector_list, timing, vdd, offset,
         try:
             logs.append(finish_ngspice(folder, stem, process))
         except Failed as error:
-            failures.append(f"{error}; {stopped_report(folder / f'{stem}.txt', chunk, timing, vdd, setup, low)}")
+            failures.append(f"{error}; {stopped_report(folder / f'{stem}.txt', chunk, timing, vdd, setup, first + low)}")
     if failures:
         raise Failed("; ".join(failures))
     return [read_waves((folder / f"{stem}.txt").read_text()) for stem, _, _, _ in started], standby_leak(logs[0])
 
 
-def measure_run(waves, vector_list, timing, vdd, setup):
-    """measure() of every vector of a run, in its own part."""
+def measure_run(waves, vector_list, timing, vdd, setup, window=None, first=0):
+    """measure() of every vector of a run, in its own part, judged at the end
+    of window after its GO edge (default: the run's own window). A window
+    that ends past a vector's slot fails, naming the vector and both times."""
+    window = timing.window if window is None else window
     found = []
     for index, vector in enumerate(vector_list):
         part, local = part_of(index, len(vector_list))
-        found.append(measure(waves[part], vector, timing.start(local), timing.go_at(local), timing.end(local),
-                             vdd, setup))
+        go_at, slot_end = timing.go_at(local), timing.end(local)
+        if go_at + window > slot_end + SLOT_TOLERANCE * window:
+            raise Failed(f"vector {first + index} ({vector['name']}): the window ends {window:.6g} s after GO, "
+                         f"past its simulated slot, which ends {slot_end - go_at:.6g} s after GO")
+        found.append(measure(waves[part], vector, timing.start(local), go_at, go_at + window, vdd, setup))
     return found
+
+
+def reach(found):
+    """GO to the setup differential of one measured vector, inf where it was
+    not reached."""
+    if found["go"] is None:
+        raise Failed("GO did not rise in its window")
+    return math.inf if found["setup"] is None else found["setup"] - found["go"]
+
+
+def window_setter(path_found, other_found):
+    """Index, over the path set followed by the other vectors, of the vector
+    whose differential reached the setup differential latest. A vector of the
+    others sets it only where it is strictly later than the path set's worst."""
+    chosen = worst(path_found)
+    latest = reach(path_found[chosen])
+    for index, found in enumerate(other_found):
+        if reach(found) > latest:
+            chosen, latest = len(path_found) + index, reach(found)
+    return chosen
+
+
+def vector_file(index):
+    """Waveform file stem that holds vector index, and its place there."""
+    for name, low, high in RUNS:
+        if low <= index < high:
+            part, local = part_of(index - low, high - low)
+            return part_name(name, part), local
+    raise Failed(f"vector {index} is in no run of the bench")
 
 
 def stopped_report(path, vector_list, timing, vdd, setup, first=0):
@@ -493,50 +533,60 @@ def carry4(folder, header, netlist, vdd):
     same_offset(bsa, offset)
     setup, en_done = setup_share(bsa), en_to_done(bsa)
 
-    # The run without offset, in a long window, finds the worst vector and
-    # its GO-to-setup time, which sizes the window of the run with offset.
+    # The path set runs first in a long slot; its worst GO-to-setup time
+    # sizes the window and the slots of the other vectors.
     every = vectors()
-    first = Timing(NOMINAL * en_done, en_done, vdd)
-    waves, leak = run_vectors(folder, "nominal", header, netlist, every, first, vdd, None, setup)
-    nominal = measure_run(waves, every, first, vdd, setup)
-    chosen = worst(nominal)
-    if nominal[chosen]["setup"] is None:
-        part, local = part_of(chosen, len(every))
+    path, others = every[:PATH_SET], every[PATH_SET:]
+    long = Timing(LONG * en_done, en_done, vdd)
+    path_waves, leak = run_vectors(folder, "path", header, netlist, path, long, vdd, offset, setup)
+    path_found = measure_run(path_waves, path, long, vdd, setup)
+    chosen = worst(path_found)
+    if path_found[chosen]["setup"] is None:
+        part, local = part_of(chosen, len(path))
         raise Failed(f"vector {chosen} ({every[chosen]['name']}): the differential peaked at "
-                     f"{peak(waves[part], every[chosen], first, local) * 1e3:.4g} mV, short of the setup "
-                     f"differential of {setup * vdd * 1e3:.4g} mV, within {first.window:.4g} s")
-    reach = nominal[chosen]["setup"] - nominal[chosen]["go"]
-    timing = Timing(reach, en_done, vdd)
-    waves, _ = run_vectors(folder, "offset", header, netlist, every, timing, vdd, offset, setup)
-    with_offset = measure_run(waves, every, timing, vdd, setup)
-    errors = sum(1 for found in with_offset if found["faults"])
-    parts = terms(nominal[chosen])
+                     f"{peak(path_waves[part], every[chosen], long, local) * 1e3:.4g} mV, short of the setup "
+                     f"differential of {setup * vdd * 1e3:.4g} mV, within {long.window:.4g} s")
+    timing = Timing(reach(path_found[chosen]), en_done, vdd)
+    other_waves, _ = run_vectors(folder, "random", header, netlist, others, timing, vdd, offset, setup, PATH_SET)
+    other_found = measure_run(other_waves, others, timing, vdd, setup, first=PATH_SET)
+
+    # A later vector among the others widens the window past their slots,
+    # which measure_run refuses with the vector and both times.
+    chosen = window_setter(path_found, other_found)
+    measured = path_found + other_found
+    if math.isinf(reach(measured[chosen])):
+        raise Failed(f"vector {chosen} ({every[chosen]['name']}): the differential did not reach the setup "
+                     f"differential of {setup * vdd * 1e3:.4g} mV in its slot, which ends {timing.window:.6g} s "
+                     f"after GO, so no window holds it")
+    window = Timing(reach(measured[chosen]), en_done, vdd).window
+    judged = measure_run(path_waves, path, long, vdd, setup, window) \
+        + measure_run(other_waves, others, timing, vdd, setup, window, PATH_SET)
+    errors = sum(1 for found in judged if found["faults"])
+    parts = terms(judged[chosen])
 
     with open(folder / "carry4_vectors.txt", "w") as table:
-        table.write(f"# offset {offset * 1e3:.2f} mV, setup {setup:.2f} of VDD, window {timing.window:.6g} s "
-                    f"with the offset and {first.window:.6g} s without, "
-                    f"GO to setup {reach:.6g} s, EN to DONE {en_done:.6g} s\n")
-        table.write("# vector a b ci carry go_to_setup_s go_to_en_s go_to_done_s nominal with_offset\n")
+        table.write(f"# offset {offset * 1e3:.2f} mV, setup {setup:.2f} of VDD, window {window:.6g} s, "
+                    f"path-set slot {long.window:.6g} s, GO to setup {reach(measured[chosen]):.6g} s, "
+                    f"EN to DONE {en_done:.6g} s\n")
+        table.write("# vector a b ci carry go_to_setup_s go_to_en_s go_to_done_s verdict\n")
         for index, vector in enumerate(every):
-            found = nominal[index]
+            found = judged[index]
 
             def since(edge):
                 return "-" if found[edge] is None or found["go"] is None else f"{found[edge] - found['go']:.6g}"
             table.write(f"{index} '{vector['name']}' {vector['a']:04b} {vector['b']:04b} {vector['ci']} "
                         f"{vector['carry']} {since('setup')} {since('en')} {since('done')} "
-                        f"'{'; '.join(found['faults']) or 'right'}' "
-                        f"'{'; '.join(with_offset[index]['faults']) or 'right'}'\n")
+                        f"'{'; '.join(found['faults']) or 'right'}'\n")
 
     vector = every[chosen]
     print(f"worst vector {chosen}: {vector['name']}, operands {vector['a']:04b} and {vector['b']:04b}, "
           f"carry in {vector['ci']}")
-    print(f"input offset {offset * 1e3:.2f} mV, window {timing.window:.6g} s with the offset and "
-          f"{first.window:.6g} s without")
+    print(f"input offset {offset * 1e3:.2f} mV, window {window:.6g} s, path-set slot {long.window:.6g} s")
     print(f"setup_pct = {setup * 100:.6g}")
     print(f"errors = {errors}")
     print(f"leak_standby_nw = {leak * 1e9:.6g}")
     if parts is None:
-        missing = [edge for edge in ("go", "root", "setup", "en", "out", "done") if nominal[chosen][edge] is None]
+        missing = [edge for edge in ("go", "root", "setup", "en", "out", "done") if judged[chosen][edge] is None]
         raise Failed(f"worst vector {chosen} ({vector['name']}): no {', '.join(missing)} edge in its window")
     for name in ("d_driver", "d_ptn", "d_wait", "d_bsa", "d_nor", "d_carry"):
         print(f"{name}_ns = {parts[name] * 1e9:.6g}")
@@ -546,7 +596,7 @@ def carry4(folder, header, netlist, vdd):
 def ripple(folder, header, netlist, vdd):
     """CI to C4 of a ripple carry of kit gates, all-propagate, both edges."""
     en_done = en_to_done(bsa_run(folder, header, netlist))
-    timing = Timing(NOMINAL * en_done, en_done, vdd)
+    timing = Timing(LONG * en_done, en_done, vdd)
     every = vectors()
     tests = [dict(every[1]), dict(every[0]), dict(every[1])]
     inputs = [f"{kind}{bit}" for kind in ("g", "gb", "p", "pb") for bit in range(BITS)] + ["ci"]

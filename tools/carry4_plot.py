@@ -15,7 +15,7 @@ TOP    = 40
 
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-from carry4 import Failed, part_name, part_of, vectors  # noqa: E402
+from carry4 import Failed, vector_file  # noqa: E402
 from nb_second_sim import header_vdd  # noqa: E402
 from carry4 import read_waves as read_columns  # noqa: E402
 
@@ -78,8 +78,8 @@ def main(argv):
         run = Path(args.run)
         vdd = header_vdd((run / "header.spice").read_text())
         index, name = worst_index((run / "command.log").read_text())
-        part, local = part_of(index, len(vectors()))
-        waves = read_waves((run / f"{part_name('nominal', part)}.txt").read_text())
+        stem, local = vector_file(index)
+        waves = read_waves((run / f"{stem}.txt").read_text())
         start, end = window(waves, local, vdd)
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(svg(waves, start, end, vdd, f"carry4 {run.name}, worst vector {index}: {name}"))

@@ -23,7 +23,7 @@ PROBES      = ("root", "pre", "en", "s", "sb", "y", "yb", "done")
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from nb_second_sim import Failed, header_vdd, number, printed_value, run_ngspice  # noqa: E402
-from carry4 import crossing, part_name, part_of, read_waves, vectors  # noqa: E402
+from carry4 import MISMATCH, crossing, offset_v, read_waves, vector_file  # noqa: E402
 from carry4 import value_at as interpolated  # noqa: E402
 
 
@@ -195,7 +195,7 @@ def carry_out(vector):
     return (vector["a"] + vector["b"] + vector["ci"]) >> BITS
 
 
-def second_deck(header, cells, vector, waves, begin, end, vdd, island):
+def second_deck(header, cells, vector, waves, begin, end, vdd, island, offset):
     order = [f"{kind}{bit}" for kind in ("g", "gb", "p", "pb") for bit in range(BITS)] + ["ci", "cib"]
     levels = operand_levels(vector, vdd)
     t = waves["time"]
@@ -209,8 +209,10 @@ def second_deck(header, cells, vector, waves, begin, end, vdd, island):
              f"vpre pre 0 {pwl_copy(t, waves['pre'], begin, end)}",
              f"ven en 0 {pwl_copy(t, waves['en'], begin, end)}"]
     lines += [f"v{net} {net} 0 {levels[net]:.6g}" for net in order]
+    winner = "s" if carry_out(vector) else "sb"
+    lines += [f"voff_{side} {side}_in {side} {-offset if side == winner else 0.0:.6g}" for side in ("s", "sb")]
     lines += [f"xptn root pre {' '.join(order)} s sb vdd 0 {STACK}",
-              f"xbsa s sb en y yb done vdd 0 {AMPLIFIER}",
+              f"xbsa s_in sb_in en y yb done vdd 0 {AMPLIFIER}",
               f"cisland xbsa.nn 0 {island:.6g}",
               "xly ly y vdd 0 sg13g2_inv_1", "xlyb lyb yb vdd 0 sg13g2_inv_1", "xldone ldone done vdd 0 sg13g2_inv_1",
               "", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -272,7 +274,7 @@ def lumped_cells(schematics, extracted, folder):
     return path, table
 
 
-def second_simulation(run, out, schematics, extracted, bsa_deck):
+def second_simulation(run, out, schematics, extracted, bsa_deck, mismatch=MISMATCH):
     run, folder = Path(run), Path(out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = (run / "command.log").read_text()
@@ -284,9 +286,9 @@ def second_simulation(run, out, schematics, extracted, bsa_deck):
     if not 0 < setup < 1:
         raise Failed(f"setup differential {setup} is no share of VDD")
     cells, table = lumped_cells(schematics, extracted, folder)
+    offset = offset_v(Path(schematics[AMPLIFIER]).read_text(), Path(mismatch).read_text())
 
-    part, local = part_of(vector["index"], len(vectors()))
-    stem = part_name("nominal", part)
+    stem, local = vector_file(vector["index"])
     bench = read_waves((run / f"{stem}.txt").read_text())
     for name in ("go", "root", "pre", "en", "s", "sb"):
         if name not in bench:
@@ -301,7 +303,7 @@ def second_simulation(run, out, schematics, extracted, bsa_deck):
         raise Failed(f"the bench's waveforms give d_ptn {replay * 1e9:.6g} ns here, "
                      f"not the printed {vector['d_ptn'] * 1e9:.6g} ns")
 
-    waves = simulate(folder, second_deck(header, cells, vector, bench, begin, end, vdd, island))
+    waves = simulate(folder, second_deck(header, cells, vector, bench, begin, end, vdd, island, offset))
     second = d_ptn(waves, carry, go - begin, end - begin, vdd, setup)
     return {"vector": vector, "table": table, "replay": replay, "second": second, "vdd": vdd, "setup": setup}
 

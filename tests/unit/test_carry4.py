@@ -259,32 +259,117 @@ class BsaFigures(unittest.TestCase):
 
 class Parts(unittest.TestCase):
     def test_both_sides_of_the_split(self):
-        count = len(carry4.vectors())
+        count = carry4.RANDOM
         self.assertEqual(carry4.part_of(0, count), (0, 0))
-        self.assertEqual(carry4.part_of(20, count), (0, 20))
-        self.assertEqual(carry4.part_of(21, count), (1, 0))
-        self.assertEqual(carry4.part_of(41, count), (1, 20))
-        self.assertEqual([carry4.part_name("nominal", part) for part in (0, 1)], ["nominal", "nominal_1"])
+        self.assertEqual(carry4.part_of(15, count), (0, 15))
+        self.assertEqual(carry4.part_of(16, count), (1, 0))
+        self.assertEqual(carry4.part_of(31, count), (1, 15))
+        self.assertEqual([carry4.part_name("path", part) for part in (0, 1)], ["path", "path_1"])
+
+    def test_vector_files_on_both_sides_of_each_boundary(self):
+        self.assertEqual(carry4.PATH_SET, 10)
+        self.assertEqual(carry4.vector_file(0), ("path", 0))
+        self.assertEqual(carry4.vector_file(4), ("path", 4))
+        self.assertEqual(carry4.vector_file(5), ("path_1", 0))
+        self.assertEqual(carry4.vector_file(9), ("path_1", 4))
+        self.assertEqual(carry4.vector_file(10), ("random", 0))
+        self.assertEqual(carry4.vector_file(25), ("random", 15))
+        self.assertEqual(carry4.vector_file(26), ("random_1", 0))
+        self.assertEqual(carry4.vector_file(41), ("random_1", 15))
+        for index in (-1, 42):
+            with self.assertRaises(Failed, msg=index):
+                carry4.vector_file(index)
+
+    def test_path_set_is_the_structured_vectors(self):
+        names = [vector["name"] for vector in carry4.vectors()[:carry4.PATH_SET]]
+        self.assertTrue(all(not name.startswith("random") for name in names))
+        self.assertTrue(carry4.vectors()[carry4.PATH_SET]["name"].startswith("random"))
 
     def test_each_vector_is_measured_in_its_own_part(self):
         timing = carry4.Timing(1.0, 1.0, 1.2)
         vector_list = [{"name": "first", "carry": 1}, {"name": "second", "carry": 0}]
-        end = timing.end(0)
-
-        def waves(winner):
-            rows = {"time": [], **{name: [] for name in ("go", "pre", "root", "s", "sb", "en", "y", "yb", "done")}}
-            for k in range(101):
-                t = end * k / 100
-                on = 0.3 if t > timing.go_at(0) else 0.0
-                for name, value in (("time", t), ("go", on), ("pre", 0), ("root", on), ("en", on), ("done", on),
-                                    ("s", on if winner == "y" else 0), ("sb", on if winner == "yb" else 0),
-                                    ("y", on if winner == "y" else 0), ("yb", on if winner == "yb" else 0)):
-                    rows[name].append(value)
-            return rows
-        found = carry4.measure_run([waves("y"), waves("yb")], vector_list, timing, 0.3, 0.25)
+        found = carry4.measure_run([slot_waves(timing, "y"), slot_waves(timing, "yb")], vector_list, timing, 0.3, 0.25)
         self.assertEqual([item["faults"] for item in found], [[], []])
-        found = carry4.measure_run([waves("yb"), waves("y")], vector_list, timing, 0.3, 0.25)
+        found = carry4.measure_run([slot_waves(timing, "yb"), slot_waves(timing, "y")], vector_list, timing, 0.3, 0.25)
         self.assertTrue(all(item["faults"] for item in found))
+
+
+def slot_waves(timing, winner, done_at=None):
+    """Waveforms of one slot in which every signal steps up with GO, or DONE
+    at done_at after GO where given, run a little past the slot's end as the
+    bench runs past its last slot."""
+    end = timing.end(0)
+    rows = {"time": [], **{name: [] for name in ("go", "pre", "root", "s", "sb", "en", "y", "yb", "done")}}
+    for k in range(405):
+        t = end * k / 400
+        on = 0.3 if t > timing.go_at(0) else 0.0
+        done = on if done_at is None else (0.3 if t > timing.go_at(0) + done_at else 0.0)
+        for name, value in (("time", t), ("go", on), ("pre", 0), ("root", on), ("en", on), ("done", done),
+                            ("s", on if winner == "y" else 0), ("sb", on if winner == "yb" else 0),
+                            ("y", on if winner == "y" else 0), ("yb", on if winner == "yb" else 0)):
+            rows[name].append(value)
+    return rows
+
+
+class Window(unittest.TestCase):
+    """The path set's worst GO-to-setup time sizes the window; a slower
+    vector of the others widens it past their slots."""
+
+    def found(self, setup):
+        return {"go": 1.0, "setup": None if setup is None else 1.0 + setup}
+
+    def test_path_set_sets_the_window_in_both_orders(self):
+        path = [self.found(2.0), self.found(3.0)]
+        self.assertEqual(carry4.window_setter(path, [self.found(1.0), self.found(2.5)]), 1)
+        self.assertEqual(carry4.window_setter(path[::-1], [self.found(2.5), self.found(1.0)]), 0)
+
+    def test_slower_random_vector_sets_the_window_in_both_orders(self):
+        path = [self.found(2.0), self.found(3.0)]
+        self.assertEqual(carry4.window_setter(path, [self.found(1.0), self.found(3.5)]), 3)
+        self.assertEqual(carry4.window_setter(path, [self.found(3.5), self.found(1.0)]), 2)
+        self.assertEqual(carry4.window_setter(path, [self.found(3.0001), self.found(1.0)]), 2)
+
+    def test_tie_stays_with_the_path_set(self):
+        self.assertEqual(carry4.window_setter([self.found(3.0)], [self.found(3.0)]), 0)
+
+    def test_random_vector_that_never_reached_it_sets_it(self):
+        self.assertEqual(carry4.window_setter([self.found(3.0)], [self.found(1.0), self.found(None)]), 2)
+
+    def test_missing_go_or_empty_path_set_fails(self):
+        with self.assertRaises(Failed):
+            carry4.window_setter([self.found(3.0)], [{"go": None, "setup": 2.0}])
+        with self.assertRaises(Failed):
+            carry4.window_setter([], [self.found(3.0)])
+
+    def test_window_just_inside_and_just_past_the_slot(self):
+        timing = carry4.Timing(1.0, 1.0, 0.3)
+        vector_list = [{"name": "random 0", "carry": 1}]
+        waves = [slot_waves(timing, "y")]
+        inside = timing.window * (1 + 0.5 * carry4.SLOT_TOLERANCE)
+        self.assertEqual(carry4.measure_run(waves, vector_list, timing, 0.3, 0.25, inside)[0]["faults"], [])
+        self.assertEqual(carry4.measure_run(waves, vector_list, timing, 0.3, 0.25, timing.window * 0.999)[0]["faults"],
+                         [])
+        past = timing.window * (1 + 2 * carry4.SLOT_TOLERANCE)
+        with self.assertRaisesRegex(Failed, r"vector 12 \(random 0\): the window ends 4 s after GO, past its simulated "
+                                            r"slot, which ends 4 s after GO"):
+            carry4.measure_run(waves, vector_list, timing, 0.3, 0.25, past, first=12)
+
+    def test_a_slower_random_vector_is_an_error_naming_it(self):
+        # The path set's worst reached setup 1 s after GO, so the random run's
+        # slot holds a window of 3 * 1 + 1 s; a random vector at 1.5 s widens it.
+        slot = carry4.Timing(1.0, 1.0, 0.3)
+        window = carry4.Timing(1.5, 1.0, 0.3).window
+        with self.assertRaisesRegex(Failed, r"vector 10 \(random 0\): the window ends 5.5 s after GO, past its "
+                                            r"simulated slot, which ends 4 s after GO"):
+            carry4.measure_run([slot_waves(slot, "y")], [{"name": "random 0", "carry": 1}], slot, 0.3, 0.25, window,
+                               first=10)
+
+    def test_judged_at_the_end_of_the_window_not_the_slot(self):
+        # DONE rises 3 s after GO: inside a slot of 4 s, after a window of 2.5 s
+        timing = carry4.Timing(1.0, 1.0, 0.3)
+        waves = [slot_waves(timing, "y", done_at=3.0)]
+        self.assertEqual(carry4.measure_run(waves, [{"name": "x", "carry": 1}], timing, 0.3, 0.25)[0]["faults"], [])
+        self.assertTrue(carry4.measure_run(waves, [{"name": "x", "carry": 1}], timing, 0.3, 0.25, 2.5)[0]["faults"])
 
 
 class Stopped(unittest.TestCase):

@@ -54,10 +54,10 @@ def bench_folder(folder, tau=TAU, printed=None):
             + ramp(t, rises[1] + 3e-6, STEP, 0, VDD)
         sb = VDD * (1 - math.exp(-(t - root_at) / tau)) if t > root_at else 0.0
         lines.append(" ".join(f"{value:.10e}" for value in (t, go, pre, root, 0.0, sb, en, 0.0, VDD, VDD)))
-    (folder / "nominal.txt").write_text("\n".join(lines) + "\n")
+    (folder / "path.txt").write_text("\n".join(lines) + "\n")
     go_points = [(0, 0), (rises[0], 0), (rises[0] + STEP, VDD), (fall, VDD), (fall + STEP, 0),
                  (rises[1], 0), (rises[1] + STEP, VDD)]
-    (folder / "nominal.sp").write_text("* carry4 on the extracted cells\nvgo go_in 0 pwl("
+    (folder / "path.sp").write_text("* carry4 on the extracted cells\nvgo go_in 0 pwl("
                                        + " ".join(f"{t:.9g} {v:.6g}" for t, v in go_points) + ")\n.end\n")
     models = second_sim.KIT / "libs.tech/ngspice/models"
     (folder / "header.spice").write_text(f"* tt_0p30V_25C\n.lib {models}/cornerMOSlv.lib mos_tt\n"
@@ -307,7 +307,12 @@ class Simulation(unittest.TestCase):
             self.assertAlmostEqual(found["table"]["sap_ptn4"]["S"], 1.75e-15, delta=1e-21)
             self.assertAlmostEqual(found["table"]["sap_bsa_x1"]["NB"], 0.5e-15, delta=1e-21)
             self.assertTrue(0 < found["second"] < 50e-6, found["second"])
-            self.assertIn("cisland xbsa.nn 0 5.97e-15", (Path(folder) / "out/second.sp").read_text())
+            deck = (Path(folder) / "out/second.sp").read_text()
+            self.assertIn("cisland xbsa.nn 0 5.97e-15", deck)
+            # vector 1 has carry out 0, so SB wins and its input carries the offset
+            offset = second_sim.offset_v(AMPLIFIER_CDL.read_text(), second_sim.MISMATCH.read_text())
+            self.assertIn(f"voff_sb sb_in sb {-offset:.6g}", deck)
+            self.assertIn("voff_s s_in s 0", deck)
 
             # A bench value 1.35 times shorter passes, one 0.6 times shorter fails.
             second = found["second"]
