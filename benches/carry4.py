@@ -242,13 +242,19 @@ def settings(vdd):
     raise Failed(f"no simulator settings for VDD = {vdd} V")
 
 
+def window_of(go_to_setup, en_to_done):
+    """Evaluation window after GO, in s; infinite where the setup
+    differential was never reached."""
+    return WINDOWS * go_to_setup + en_to_done
+
+
 class Timing:
     """Standby, precharge and window lengths of one corner, in s."""
 
     def __init__(self, go_to_setup, en_to_done, vdd):
         if not (go_to_setup > 0 and en_to_done > 0):
             raise Failed(f"GO to setup {go_to_setup} s and EN to DONE {en_to_done} s must be positive")
-        self.window = WINDOWS * go_to_setup + en_to_done
+        self.window = window_of(go_to_setup, en_to_done)
         self.precharge = self.window / 4
         self.standby = self.precharge / 4
         self.edge = go_to_setup / 200
@@ -452,19 +458,26 @@ def run_vectors(folder, name, header, netlist, vector_list, timing, vdd, offset,
     return [read_waves((folder / f"{stem}.txt").read_text()) for stem, _, _, _ in started], standby_leak(logs[0])
 
 
-def measure_run(waves, vector_list, timing, vdd, setup, window=None, first=0):
+def measure_run(waves, vector_list, timing, vdd, setup, window=None):
     """measure() of every vector of a run, in its own part, judged at the end
-    of window after its GO edge (default: the run's own window). A window
-    that ends past a vector's slot fails, naming the vector and both times."""
+    of window after its GO edge (default: the run's own window). A vector
+    whose window ends past its simulated slot is judged at the slot's end and
+    counts as wrong, with both times."""
     window = timing.window if window is None else window
     found = []
     for index, vector in enumerate(vector_list):
         part, local = part_of(index, len(vector_list))
         go_at, slot_end = timing.go_at(local), timing.end(local)
-        if go_at + window > slot_end + SLOT_TOLERANCE * window:
-            raise Failed(f"vector {first + index} ({vector['name']}): the window ends {window:.6g} s after GO, "
-                         f"past its simulated slot, which ends {slot_end - go_at:.6g} s after GO")
-        found.append(measure(waves[part], vector, timing.start(local), go_at, go_at + window, vdd, setup))
+        past = go_at + window > slot_end + SLOT_TOLERANCE * timing.window
+        item = measure(waves[part], vector, timing.start(local), go_at, slot_end if past else go_at + window, vdd,
+                       setup)
+        if past and math.isinf(window):
+            item["faults"].append("the window has no end, because a vector did not reach the setup differential in "
+                                  "its simulated slot")
+        elif past:
+            item["faults"].append(f"the window ends {window:.6g} s after GO, past its simulated slot, which ends "
+                                  f"{slot_end - go_at:.6g} s after GO")
+        found.append(item)
     return found
 
 
@@ -548,19 +561,19 @@ def carry4(folder, header, netlist, vdd):
                      f"differential of {setup * vdd * 1e3:.4g} mV, within {long.window:.4g} s")
     timing = Timing(reach(path_found[chosen]), en_done, vdd)
     other_waves, _ = run_vectors(folder, "random", header, netlist, others, timing, vdd, offset, setup, PATH_SET)
-    other_found = measure_run(other_waves, others, timing, vdd, setup, first=PATH_SET)
+    other_found = measure_run(other_waves, others, timing, vdd, setup)
 
     # A later vector among the others widens the window past their slots,
-    # which measure_run refuses with the vector and both times.
+    # so each of them counts as wrong with both times.
     chosen = window_setter(path_found, other_found)
     measured = path_found + other_found
-    if math.isinf(reach(measured[chosen])):
-        raise Failed(f"vector {chosen} ({every[chosen]['name']}): the differential did not reach the setup "
-                     f"differential of {setup * vdd * 1e3:.4g} mV in its slot, which ends {timing.window:.6g} s "
-                     f"after GO, so no window holds it")
-    window = Timing(reach(measured[chosen]), en_done, vdd).window
+    latest = reach(measured[chosen])
+    window = window_of(latest, en_done)
+    if chosen >= PATH_SET:
+        print(f"vector {chosen} ({every[chosen]['name']}) reached the setup differential {latest:.6g} s after GO, "
+              f"later than the path set's worst at {reach(path_found[worst(path_found)]):.6g} s, and sets the window")
     judged = measure_run(path_waves, path, long, vdd, setup, window) \
-        + measure_run(other_waves, others, timing, vdd, setup, window, PATH_SET)
+        + measure_run(other_waves, others, timing, vdd, setup, window)
     errors = sum(1 for found in judged if found["faults"])
     parts = terms(judged[chosen])
 
@@ -585,9 +598,19 @@ def carry4(folder, header, netlist, vdd):
     print(f"setup_pct = {setup * 100:.6g}")
     print(f"errors = {errors}")
     print(f"leak_standby_nw = {leak * 1e9:.6g}")
+    for index, found in enumerate(judged):
+        if found["faults"]:
+            print(f"vector {index} ({every[index]['name']}) is wrong: {'; '.join(found['faults'])}")
+
+    # A worst vector that resolved wrong has no timing figures, and its
+    # error already fails the function rows.
     if parts is None:
         missing = [edge for edge in ("go", "root", "setup", "en", "out", "done") if judged[chosen][edge] is None]
-        raise Failed(f"worst vector {chosen} ({vector['name']}): no {', '.join(missing)} edge in its window")
+        text = f"worst vector {chosen} ({vector['name']}): no {', '.join(missing)} edge in its window"
+        if not judged[chosen]["faults"]:
+            raise Failed(text)
+        print(f"no timing figures: {text}")
+        return
     for name in ("d_driver", "d_ptn", "d_wait", "d_bsa", "d_nor", "d_carry"):
         print(f"{name}_ns = {parts[name] * 1e9:.6g}")
     print(f"se_margin_pct = {parts['se_margin_pct']:.6g}")

@@ -83,19 +83,31 @@ drawn with Python's generator from the seed 20261220.
      - random A, B and CI
      - any
 
-The bench runs the set twice at each corner. The first run has no input
-offset and a long evaluation window (the bsa bench's EN-to-DONE time
-times 37). It gives the worst vector, which is the one whose differential
-reaches the setup differential latest after GO, its edge times and the
-standby leakage. The second run applies the input offset against the
-expected result in every vector, in a window of three times the worst
-vector's GO-to-setup time plus the bsa bench's EN-to-DONE time at that
-corner, and counts the errors. Each run is split into two ngspice
-processes that run at once, one for vectors 0 to 20 and one for 21 to 41
-(files NAME and NAME_1 in the run folder). Each starts from standby and
-every vector has its own precharge, so a vector's figures do not depend
-on the process that holds it. The largest time step of both runs is a
-twentieth of the GO-to-setup time that sizes their window at the 1.2 V
+Every vector is simulated once at each corner, with the input offset
+placed against the expected result. The ten vectors of the path set
+(vectors 0 to 9) run first, in slots of 37 times the bsa bench's
+EN-to-DONE time at that corner, which is longer than any evaluation
+window can be. Their latest GO-to-setup time gives the evaluation window,
+three times that time plus the EN-to-DONE time, and the 32 random vectors
+then run in slots sized from that window. Every vector is judged at the
+end of the window after its GO edge. A random vector that reaches the
+setup differential later than the path set's worst sets the window for
+all. Every vector whose window then ends past its simulated slot is
+judged at the slot's end and counts as an error, and the bench prints
+it with the window and the end of its slot. A bench that stopped instead
+would leave the function rows without a value, which the faults check
+does not count as a catch. The worst vector is the one that reaches the
+setup differential latest after GO, and its edge times give the timing
+figures. Where that vector resolved wrong, the bench prints the errors
+and no timing figures. The standby leakage is taken at the operating
+point of the path-set run.
+
+Each run is split into two ngspice processes that run at once (vectors 0
+to 4 and 5 to 9 in files path and path_1, vectors 10 to 25 and 26 to 41
+in files random and random_1 of the run folder). Each process starts from
+standby and every vector has its own precharge, so a vector's figures do
+not depend on the process that holds it. The largest time step is a
+twentieth of the GO-to-setup time that sizes a run's slot at the 1.2 V
 corners, and an eightieth at the 0.3 V corners. Below threshold every
 current lies under ngspice's default abstol of 1 pA and every node charge
 under its default chgtol of 10 fC, so the 0.3 V corners also run with
@@ -103,16 +115,53 @@ Gear integration, reltol 1e-4, abstol 1e-15 A and chgtol 1e-16 C.
 Without the chgtol setting the run at ss_0p27V_m40C stopped at a GO edge
 (time step too small) with the detector of dly_se_x1 at L = 0.5 um and in
 the se_early copy, whatever the integration method or the other
-tolerances. Until the characteriser was added these corners also ran with
-trtol 1, and the figures of sections 3 to 6 come from those runs. trtol 1
-took 38% more time at tt_0p30V_25C and 56% more at ss_0p27V_m40C than
-ngspice's default of 7 (``signoff sim signoff/saptl.toml carry4`` with
-each setting at commit "apsis char: Liberty of sap_drv_x1 and dly_se_x1 at
-the four corners, Verilog specify delays, the min_arc fault and hand
-comparisons"), which the CI budget could no longer carry. With the default
-the errors stayed at 0, D_carry moved by at most 1.1% and se_margin by at
-most 0.6%. The largest change was 5.6% in d_bsa at ss_0p27V_m40C, a term
-that is negative there because EN's slow edge crosses half VDD late.
+tolerances. trtol stays at ngspice's default of 7. trtol 1 took 38% more
+time at tt_0p30V_25C and 56% more at ss_0p27V_m40C, and changed no error
+count, D_carry by at most 1.1% and se_margin by at most 0.6% (``signoff
+sim signoff/saptl.toml carry4`` with each setting at commit "apsis char:
+Liberty of sap_drv_x1 and dly_se_x1 at the four corners, Verilog specify
+delays, the min_arc fault and hand comparisons").
+
+Until commit "carry4 bench: every vector simulated once a corner with the
+offset, the path set first in a long slot and the other 32 in slots sized
+from its worst GO-to-setup time; a window past a slot is an error naming
+the vector and both times", the bench ran the whole set twice at each
+corner, once without offset in the long slots to find the worst vector
+and its timing figures, and once with the offset to count the errors.
+The processor time of ``signoff sim signoff/saptl.toml carry4 --corner
+CORNER`` (user and system time of the command and its processes), run at
+commit "Budget, pending and review table from the two-core CI run of the
+final code" with each vector twice and at the commit above with each
+vector once, is listed in the table below. Other simulations shared the machine during both sets of runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Processor time
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+     - tt_0p30V_25C
+     - ss_0p27V_m40C
+   * - each vector twice
+     - 318 s
+     - 296 s
+     - 697 s
+     - 610 s
+   * - each vector once
+     - 198 s
+     - 186 s
+     - 362 s
+     - 331 s
+   * - ratio
+     - 0.62
+     - 0.63
+     - 0.52
+     - 0.54
+
+About 40 s of each run is the bsa bench, which the carry4 bench runs
+first at every corner for the setup differential and the EN-to-DONE
+time.
 
 The input offset is three standard deviations of the input pair's
 threshold difference, placed in series with the expected winner's input
@@ -157,17 +206,22 @@ bench reads from the bsa bench's run at that corner.
        the operating point with GO low, A = B = 0000 and CI low
 
 The bench stops with an error when a figure of the worst vector has no
-edge in its window.
+edge in its window while that vector counts as right.
 
 3 Results
 =========
 
 The figures of the worst vector at each corner are listed in the table
-below. They come from ``signoff sim signoff/saptl.toml bsa carry4`` at
-commit "carry4 bench: chgtol 1e-16 C below 0.6 V, where the default left the truncation-error control idle and the ss_0p27V_m40C run stopped at a GO edge in the se_early copy". The worst vector was vector 3
-(kill at bit 0, A = 1110, B = 0000, CI high) at every corner, and every
-vector of both runs was right. ``make doc`` draws the worst vector's
-waveforms at each corner into build/doc/carry4_CORNER.svg.
+below. They come from ``signoff sim signoff/saptl.toml carry4 --corner
+CORNER`` at commit "carry4 bench: every vector simulated once a corner
+with the offset, the path set first in a long slot and the other 32 in
+slots sized from its worst GO-to-setup time; a window past a slot is an
+error naming the vector and both times", so every timing figure is taken
+with the input offset. The worst vector was vector 3 (kill at bit 0,
+A = 1110, B = 0000, CI high) at every corner, no random vector reached
+the setup differential later than it, and every vector was right.
+``make doc`` draws the worst vector's waveforms at each corner into
+build/doc/carry4_CORNER.svg.
 
 .. list-table::
    :header-rows: 1
@@ -184,64 +238,130 @@ waveforms at each corner into build/doc/carry4_CORNER.svg.
      - 0
      - 0
    * - se_margin_pct
-     - 66.5
-     - 69.5
-     - 117.5
-     - 58.7
+     - 67.3
+     - 68.0
+     - 116.0
+     - 54.5
    * - d_driver_ns
      - 0.115
      - 0.194
      - 312
-     - 356,400
+     - 352,700
    * - d_ptn_ns
-     - 0.699
-     - 1.40
-     - 2,412
-     - 4,094,000
+     - 0.695
+     - 1.38
+     - 2,382
+     - 4,195,000
    * - d_wait_ns
-     - 0.541
-     - 1.11
-     - 3,199
-     - 2,613,000
+     - 0.545
+     - 1.07
+     - 3,125
+     - 2,479,000
    * - d_bsa_ns
-     - 0.663
-     - 1.35
-     - 469
-     - -531,300
+     - 0.758
+     - 1.50
+     - 805
+     - 435,100
    * - d_nor_ns
-     - 0.173
-     - 0.340
-     - 427
-     - 711,300
+     - 0.177
+     - 0.335
+     - 476
+     - 635,900
    * - d_carry_ns
-     - 2.19
-     - 4.39
-     - 6,818
-     - 7,244,000
+     - 2.29
+     - 4.48
+     - 7,099
+     - 8,098,000
    * - leak_standby_nw
      - 0.632
      - 4.99
      - 0.0655
      - 0.0000895
-   * - evaluation window with offset
-     - 8.65 ns
-     - 14.4 ns
-     - 11.4 us
-     - 15.6 ms
+   * - evaluation window
+     - 8.64 ns
+     - 14.3 ns
+     - 11.3 us
+     - 15.9 ms
 
-EN follows the setup differential by 59% to 117% of D_driver + D_PTN,
+EN follows the setup differential by 55% to 116% of D_driver + D_PTN,
 inside the 20% to 200% of carry4_se_margin_low and carry4_se_margin_high
-at every corner. d_bsa_ns is negative at ss_0p27V_m40C because EN's edge
-takes 2.2 ms from 10% to 90% of VDD there, and the amplifier starts
-once EN passes the trip of its NN driver, before EN reaches VDD/2
-(doc/cells/dly_se_x1.rst gives the margin at EN's 10% point). The run at
-ss_0p27V_m40C completed with the simulator settings of section 2.
+at every corner. The run at ss_0p27V_m40C completed with the simulator
+settings of section 2.
+
+Before that commit the timing figures came from the run without offset.
+The figures that changed are listed in the table below, old beside new,
+the old ones from the same command at commit "Budget, pending and review
+table from the two-core CI run of the final code". The errors and the
+standby leakage did not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+     - tt_0p30V_25C
+     - ss_0p27V_m40C
+   * - GO to setup, without offset
+     - 0.814 ns
+     - 1.59 ns
+     - 2,689 ns
+     - 4,447 us
+   * - GO to setup, with offset
+     - 0.810 ns
+     - 1.58 ns
+     - 2,694 ns
+     - 4,548 us
+   * - se_margin_pct, without offset
+     - 66.5
+     - 69.5
+     - 117.5
+     - 58.4
+   * - se_margin_pct, with offset
+     - 67.3
+     - 68.0
+     - 116.0
+     - 54.5
+   * - d_bsa_ns, without offset
+     - 0.663
+     - 1.35
+     - 464
+     - -561,200
+   * - d_bsa_ns, with offset
+     - 0.758
+     - 1.50
+     - 805
+     - 435,100
+   * - d_carry_ns, without offset
+     - 2.19
+     - 4.39
+     - 6,743
+     - 7,219,000
+   * - d_carry_ns, with offset
+     - 2.29
+     - 4.48
+     - 7,099
+     - 8,098,000
+
+The offset against the winner slows the latch, so d_bsa grows by 11% to
+73% at three corners and D_carry by 2% to 12% at all four. At
+ss_0p27V_m40C d_bsa was negative without offset, because EN's edge takes 2.2 ms from 10% to 90% of VDD there and
+the amplifier started once EN passed the trip of its NN driver, before EN
+reached VDD/2 (doc/cells/dly_se_x1.rst gives the margin at EN's 10%
+point). With the offset the winning output crosses VDD/2 after EN does.
+The offset source sits between the stack and the amplifier, yet the
+worst vector's GO-to-setup time moved by -0.8% to +2.3%, largest at
+ss_0p27V_m40C. The only change in the stack's surroundings is that the
+winning input device's gate sits 21.36 mV below S. The window follows
+the run with the offset.
 
 The figures of the paper sizing are those of the same bench at commit
 "carry4 bench: tighter simulator settings below threshold, and a stopped
 run reports its worst finished vector" (0.15/0.25 um input pair, 85.45 mV
-offset, detector pull-down at L = 0.5 um, setup differential 25% of VDD).
-They are listed in the table below beside the figures above.
+offset, detector pull-down at L = 0.5 um, setup differential 25% of VDD),
+whose timing figures were taken without offset. They are listed in the
+table below beside the figures above.
 
 .. list-table::
    :header-rows: 1
@@ -268,20 +388,20 @@ They are listed in the table below beside the figures above.
      - -91.6
      - no value
    * - se_margin_pct, this sizing
-     - 66.5
-     - 69.5
-     - 117.5
-     - 58.7
+     - 67.3
+     - 68.0
+     - 116.0
+     - 54.5
    * - d_carry, paper sizing
      - 2.45 ns
      - 5.29 ns
      - 7.53 us
      - no value
    * - d_carry, this sizing
-     - 2.19 ns
-     - 4.39 ns
-     - 6.82 us
-     - 7.24 ms
+     - 2.29 ns
+     - 4.48 ns
+     - 7.10 us
+     - 8.10 ms
    * - standby leakage, paper sizing
      - 0.364 nW
      - 1.87 nW
@@ -311,8 +431,9 @@ propagating, on both edges, and its standby leakage in the same state and
 with the same method as carry4. Its figures come from ``signoff sim
 signoff/saptl.toml bsa carry4 ripple4 --out build/signoff/final`` at
 commit "carry4 bench: each run's 42 vectors in two ngspice processes at
-once, since the faults check runs the bench one corner at a time", whose
-carry4 figures equal those of section 3. They are listed in the table below.
+once, since the faults check runs the bench one corner at a time"; the
+ripple bench has not changed since. The carry4 figures beside them are
+those of section 3. They are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -334,10 +455,10 @@ carry4 figures equal those of section 3. They are listed in the table below.
      - 488 ns
      - 240 us
    * - carry4 GO to DONE, worst vector
-     - 2.19 ns
-     - 4.39 ns
-     - 6.82 us
-     - 7.24 ms
+     - 2.29 ns
+     - 4.48 ns
+     - 7.10 us
+     - 8.10 ms
    * - ripple standby leakage
      - 0.467 nW
      - 1.75 nW
@@ -350,7 +471,7 @@ carry4 figures equal those of section 3. They are listed in the table below.
      - 0.0000895 nW
 
 At this sizing carry4 is 8 to 10 times slower than the ripple carry of
-kit gates at the 1.2 V corners and at tt_0p30V_25C, and 22 times slower
+kit gates at the 1.2 V corners and at tt_0p30V_25C, and 24 times slower
 at ss_0p27V_m40C, and it leaks 3.5 times as much at tt_0p30V_25C. Section
 2.3 of "Apsis architecture" expects this of the minimum-length stack:
 the minimum SG13G2 NMOS has a threshold near 0.54 V, and five such

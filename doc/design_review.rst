@@ -18,8 +18,9 @@ drawn and nothing was extracted for the review. Every finding was checked
 against the plan, and the plan was changed as its fix says.
 
 A second review of the plan raised four further cases, a review of
-their fixes raised five more, and a review of the next stage three more.
-Each was checked against the plan and held.
+their fixes raised five more, a review of the next stage three more, and
+a review of the loop stage five more. Each was checked against the plan
+and held.
 
 Section numbers in the tables refer to "Apsis architecture". The paper is
 "A Subthreshold Bootstrapped SAPTL-Based Adder Design", and rule names are
@@ -53,10 +54,15 @@ The findings of the first review are listed in the table below.
      - EN is GO and (far end arrived), through a non-inverting detector.
      - Bench rows carry4_se_margin_low and carry4_se_margin_high of the
        carry4 bench (benches/carry4.py), met at all four corners: EN
-       follows the setup differential by 66.5%, 69.5%, 117.5% and 58.7%
-       of D_driver + D_PTN (``signoff sim signoff/saptl.toml bsa carry4`` at commit "carry4 bench: chgtol 1e-16 C below 0.6 V, where the default left the truncation-error control idle and the ss_0p27V_m40C run stopped at a GO edge in the se_early copy"). Fault se_early, with which
-       carry4_function fails at tt_0p30V_25C and ss_0p27V_m40C in copies
-       (doc/carry4.rst, section 6).
+       follows the setup differential by 67.3%, 68.0%, 116.0% and 54.5%
+       of D_driver + D_PTN with the input offset (``signoff sim
+       signoff/saptl.toml carry4 --corner CORNER`` at commit "carry4
+       bench: every vector simulated once a corner with the offset, the
+       path set first in a long slot and the other 32 in slots sized from
+       its worst GO-to-setup time; a window past a slot is an error naming
+       the vector and both times"). Fault se_early, with which
+       carry4_function_slow fails at ss_0p27V_m40C (doc/carry4.rst,
+       section 6).
    * - R2
      - A plain-inverter detector (55 to 60% trip) fired 2.7 to 164 times
        later than the 10% differential, never within 5 ms at
@@ -131,13 +137,10 @@ The findings of the first review are listed in the table below.
        variable.
      - carry4 bench with its time step from the measured GO-to-setup time
        at each corner, and the kit's ripple carry beside it (doc/carry4.rst):
-       carry4 takes 6.82 us from GO to DONE at tt_0p30V_25C against 0.71 us
-       for the ripple carry, and 7.24 ms at ss_0p27V_m40C against 0.34 ms
-       (``signoff sim signoff/saptl.toml bsa carry4`` at commit "carry4
-       bench: chgtol 1e-16 C below 0.6 V, where the default left the
-       truncation-error control idle and the ss_0p27V_m40C run stopped at
-       a GO edge in the se_early copy", and ripple4 in the run of
-       doc/carry4.rst, section 4).
+       carry4 takes 7.10 us from GO to DONE at tt_0p30V_25C against 0.71 us
+       for the ripple carry, and 8.10 ms at ss_0p27V_m40C against 0.34 ms
+       (carry4 in the run of doc/carry4.rst, section 3, with the input
+       offset, and ripple4 in the run of doc/carry4.rst, section 4).
    * - R9
      - The poly_spacing patch in a copy. sap_ptn4 has no uncontacted node,
        and two gates merged into one shape, so LVS failed instead of DRC.
@@ -509,3 +512,72 @@ the findings in the table below.
      - Each pin carries the edge's whole energy, and doc/char.rst states
        that a power analysis adding both counts it twice.
      - signoff's arcs check (energy of PRE and ROOT)
+
+8 Review of the loop stage
+==========================
+
+Before the sizing loop was built, the plan's sections on the loop, the
+carry4 bench run once a corner, the faults and the budgets were reviewed
+against the locked limits and the project at commit "Budget, pending and
+review table from the two-core CI run of the final code". The review ran
+the carry4 bench's offset code on other input pairs, the se_early patch on
+a long-L schematic, and the path set on schematics with the stack and
+replica at 0.15/0.5 um. Its findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Any loop candidate whose input pair is not 0.6/1.0 um. benches/bsa.sp
+       fixes the offset (21.36 mV), the setup share and the island
+       capacitance, and the carry4 bench fails where the schematic's
+       offset differs (0.15/0.13 um gives 118.49 mV).
+     - serious
+     - In every candidate the bsa bench takes the offset from the
+       candidate's schematic, finds its own setup share in 1% steps and
+       takes the island capacitance from the drawn capacitor.
+     - Not built yet: the loop's unit test of a rewritten pair and the
+       record of candidate 0.
+   * - V2
+     - An input pair or NOR NMOS wider than 0.75 um, or an output PMOS
+       wider than 1.12 um, in sap_bsa_x1. The folder makes a second
+       finger, which the floorplan does not name.
+     - serious
+     - Ranges in a floorplanned cell end at the single-finger width, and
+       the loop sizes W and L only.
+     - Not built yet: the loop refuses a range past the fold width before
+       any candidate runs.
+   * - V3
+     - The paper-sizing yardstick (7.53 us, 29.2 pW) belonged to the first
+       hand sizing, not to the translation of the paper's Table 1.
+     - serious
+     - The translation is committed as loop/paper.toml and scored by the
+       loop as candidate 0, with the rule stated for a paper sizing that
+       has no delay at a 0.3 V corner.
+     - Not built yet: the first row of the loop report.
+   * - V4
+     - A chosen stack at 0.15/0.5 um. The se_early patch quotes the old
+       sizes and no longer applies, and applied by hand it left EN 84 to
+       104 us after the setup differential.
+     - serious
+     - Fault patches touch no resized line, the replica keeps at least two
+       series devices, and a finalist is written back only after the
+       faults check passes on it.
+     - Not built yet: the faults check on the chosen sizing in CI.
+   * - V5
+     - CI on two cores. With the bench once a corner the saptl share still
+       missed its budget: the bench, se_early and the other faults came to
+       about 930 s against a share of 840 s.
+     - serious
+     - The carry4 bench runs the ten path-set vectors first in a long slot
+       and the other 32 once in slots sized from the path set's worst
+       GO-to-setup time, se_early is judged by carry4_function_slow at
+       ss_0p27V_m40C alone, and the shares are re-cut from the processor
+       time of each check, bench and corner.
+     - RUN_V5

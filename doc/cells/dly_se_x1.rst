@@ -139,15 +139,27 @@ measures from GO at VDD/2).
      - 69.5%
      - 117.5%
      - 58.7%
+   * - se_margin (bench, every vector once with the offset)
+     - 67.3%
+     - 68.0%
+     - 116.0%
+     - 54.5%
 
-The row carry4_se_margin_low asks for at least 20% and
-carry4_se_margin_high for at most 200%, so the smallest margin on either
-side is 39 points (ss_0p27V_m40C) and 83 points (tt_0p30V_25C). EN's
+The last row comes from ``signoff sim signoff/saptl.toml carry4 --corner
+CORNER`` at commit "carry4 bench: every vector simulated once a corner
+with the offset, the path set first in a long slot and the other 32 in
+slots sized from its worst GO-to-setup time; a window past a slot is an
+error naming the vector and both times", which takes every timing figure
+from the run with the input offset (doc/carry4.rst, section 3). The row
+carry4_se_margin_low asks for at least 20% and carry4_se_margin_high for
+at most 200%, so in that run the smallest margin on either side is 35
+points (ss_0p27V_m40C) and 84 points (tt_0p30V_25C). EN's
 edge is slow, 0.59 ns from 10% to 90% at tt_1p20V_25C and 2.2 ms at
 ss_0p27V_m40C, because DET falls at the rate of the ratioed detector.
 The sense amplifier starts once EN passes the trip of its NN driver, so
 at the 0.3 V corners its winning output can cross VDD/2 before EN does
-(carry4.d_bsa_ns is negative at ss_0p27V_m40C). Taken at EN's 10% point
+(carry4.d_bsa_ns was negative at ss_0p27V_m40C in the run without
+offset). Taken at EN's 10% point
 instead, the margin is still 25%, 33%, 73% and 28% at the four corners.
 
 5 Choice of the detector

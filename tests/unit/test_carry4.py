@@ -2,7 +2,10 @@
 # ----------------------------------------------------------------------------
 # test_carry4.py: carry4 bench vectors, offset and measurements
 # ----------------------------------------------------------------------------
+import contextlib
 import importlib.util
+import io
+import tempfile
 import math
 import unittest
 from pathlib import Path
@@ -350,19 +353,24 @@ class Window(unittest.TestCase):
         self.assertEqual(carry4.measure_run(waves, vector_list, timing, 0.3, 0.25, timing.window * 0.999)[0]["faults"],
                          [])
         past = timing.window * (1 + 2 * carry4.SLOT_TOLERANCE)
-        with self.assertRaisesRegex(Failed, r"vector 12 \(random 0\): the window ends 4 s after GO, past its simulated "
-                                            r"slot, which ends 4 s after GO"):
-            carry4.measure_run(waves, vector_list, timing, 0.3, 0.25, past, first=12)
+        self.assertEqual(carry4.measure_run(waves, vector_list, timing, 0.3, 0.25, past)[0]["faults"],
+                         ["the window ends 4 s after GO, past its simulated slot, which ends 4 s after GO"])
 
-    def test_a_slower_random_vector_is_an_error_naming_it(self):
+    def test_a_slower_random_vector_counts_as_wrong_with_both_times(self):
         # The path set's worst reached setup 1 s after GO, so the random run's
         # slot holds a window of 3 * 1 + 1 s; a random vector at 1.5 s widens it.
         slot = carry4.Timing(1.0, 1.0, 0.3)
-        window = carry4.Timing(1.5, 1.0, 0.3).window
-        with self.assertRaisesRegex(Failed, r"vector 10 \(random 0\): the window ends 5.5 s after GO, past its "
-                                            r"simulated slot, which ends 4 s after GO"):
-            carry4.measure_run([slot_waves(slot, "y")], [{"name": "random 0", "carry": 1}], slot, 0.3, 0.25, window,
-                               first=10)
+        window = carry4.window_of(1.5, 1.0)
+        found = carry4.measure_run([slot_waves(slot, "y")], [{"name": "random 0", "carry": 1}], slot, 0.3, 0.25, window)
+        self.assertEqual(found[0]["faults"], ["the window ends 5.5 s after GO, past its simulated slot, which ends 4 s "
+                                              "after GO"])
+
+    def test_window_without_end_counts_as_wrong(self):
+        slot = carry4.Timing(1.0, 1.0, 0.3)
+        window = carry4.window_of(math.inf, 1.0)
+        found = carry4.measure_run([slot_waves(slot, "y")], [{"name": "random 0", "carry": 1}], slot, 0.3, 0.25, window)
+        self.assertEqual(len(found[0]["faults"]), 1)
+        self.assertIn("no end", found[0]["faults"][0])
 
     def test_judged_at_the_end_of_the_window_not_the_slot(self):
         # DONE rises 3 s after GO: inside a slot of 4 s, after a window of 2.5 s
@@ -370,6 +378,94 @@ class Window(unittest.TestCase):
         waves = [slot_waves(timing, "y", done_at=3.0)]
         self.assertEqual(carry4.measure_run(waves, [{"name": "x", "carry": 1}], timing, 0.3, 0.25)[0]["faults"], [])
         self.assertTrue(carry4.measure_run(waves, [{"name": "x", "carry": 1}], timing, 0.3, 0.25, 2.5)[0]["faults"])
+
+
+def run_waves(vector_list, timing, reaches, wrong=(), vdd=0.3):
+    """Waveforms of a run whose vector k reaches the setup differential
+    reaches[k] after GO, raises EN at 1.5 and its output and DONE at 1.6 and
+    1.7 times that, and holds them to the end of its slot; the vectors in
+    wrong raise the losing output."""
+    rows = {name: [] for name in ("time", "go", "pre", "root", "s", "sb", "en", "y", "yb", "done")}
+    tiny = 1e-9
+    for k, vector in enumerate(vector_list):
+        go, reach, end = timing.go_at(k), reaches[k], timing.end(k)
+        edges = {"go": go, "root": go + 0.01 * reach, "en": go + 1.5 * reach, "out": go + 1.6 * reach,
+                 "done": go + 1.7 * reach, "setup": go + reach}
+        winner, side = ("y", "s") if vector["carry"] else ("yb", "sb")
+        if k in wrong:
+            winner = "yb" if winner == "y" else "y"
+        times = {timing.start(k) + tiny, end}
+        times |= {at for at in edges.values() if at < end} | {at - tiny for at in edges.values() if at < end}
+        for t in sorted(times):
+            on = {name: vdd if t >= at else 0.0 for name, at in edges.items()}
+            rows["time"].append(t)
+            for name in ("go", "root", "en", "done"):
+                rows[name].append(on[name])
+            rows["pre"].append(vdd - on["go"])
+            for name in ("s", "sb"):
+                rows[name].append(on["setup"] if name == side else 0.0)
+            for name in ("y", "yb"):
+                rows[name].append(on["out"] if name == winner else 0.0)
+    return rows
+
+
+class Flow(unittest.TestCase):
+    """The whole bench with its simulations replaced by hand-made runs:
+    EN to DONE is 1 s, so the path set's slot holds a window of 37 s."""
+
+    def run_bench(self, path_reaches, random_reaches, wrong=()):
+        offset = carry4.offset_v(carry4.BSA_CDL.read_text(), carry4.MISMATCH.read_text())
+        saved = carry4.bsa_run, carry4.run_vectors
+
+        def fake_run(folder, name, header, netlist, vector_list, timing, vdd, offset, setup, first=0):
+            reaches = path_reaches if name == "path" else random_reaches
+            size = carry4.part_size(len(vector_list))
+            waves = []
+            for low in range(0, len(vector_list), size):
+                chunk = vector_list[low:low + size]
+                waves.append(run_waves(chunk, timing, reaches[low:low + size],
+                                       {k - low - first for k in wrong if 0 <= k - low - first < len(chunk)}))
+            return waves, 1e-12
+        carry4.bsa_run = lambda folder, header, netlist: f"setup_pct = 25\noffset_mv = {offset * 1e3}\nen_done_ns = 1e9\n"
+        carry4.run_vectors = fake_run
+        try:
+            with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()) as printed:
+                carry4.carry4(Path(folder), "", "", 0.3)
+                table = (Path(folder) / "carry4_vectors.txt").read_text()
+        finally:
+            carry4.bsa_run, carry4.run_vectors = saved
+        return printed.getvalue(), table
+
+    def test_path_set_worst_sets_the_window(self):
+        printed, table = self.run_bench([1.0 + 0.1 * k for k in range(10)], [1.0] * 32)
+        self.assertIn("worst vector 9:", printed)
+        self.assertIn("errors = 0", printed)
+        self.assertIn("window 6.7 s", printed)
+        self.assertIn("se_margin_pct = ", printed)
+
+    def test_slower_random_vector_in_both_orders(self):
+        for late in (10, 41):
+            randoms = [1.0] * 32
+            randoms[late - 10] = 2.5
+            printed, table = self.run_bench([1.0 + 0.1 * k for k in range(10)], randoms)
+            self.assertIn(f"worst vector {late}:", printed)
+            self.assertIn(f"vector {late} (random {late - 10}) reached the setup differential 2.5 s after GO, later "
+                          f"than the path set's worst at 1.9 s", printed)
+            # the window of 8.5 s passes the 6.7 s slot of each random vector
+            self.assertIn("errors = 32", printed)
+            self.assertIn("the window ends 8.5 s after GO, past its simulated slot, which ends 6.7 s after GO", table)
+
+    def test_wrong_worst_vector_prints_no_timing(self):
+        printed, _ = self.run_bench([1.0 + 0.1 * k for k in range(10)], [1.0] * 32, wrong={9})
+        self.assertIn("errors = 1", printed)
+        self.assertIn("no timing figures: worst vector 9", printed)
+        self.assertNotIn("d_carry_ns", printed)
+
+    def test_wrong_vector_elsewhere_keeps_the_timing(self):
+        printed, _ = self.run_bench([1.0 + 0.1 * k for k in range(10)], [1.0] * 32, wrong={20})
+        self.assertIn("errors = 1", printed)
+        self.assertIn("vector 20 (random 10) is wrong", printed)
+        self.assertIn("d_carry_ns", printed)
 
 
 class Stopped(unittest.TestCase):

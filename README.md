@@ -48,6 +48,7 @@ steps of one build are listed below.
 | second simulation of nb_min | `make second-sim` (after the check) | fails unless bsa.nb_min_mv at tt_0p30V_25C is within 0.8 to 1.25 times the schematic with the extracted capacitances on NB and NN |
 | carry4 comparisons | `make carry4-compare` (after the check) | fails unless carry4.d_ptn_ns at tt_0p30V_25C is within 0.7 to 1.4 times a second simulation of the stack's schematic with the extracted capacitors (tools/ptn_second_sim.py), and carry4.leak_standby_nw within a factor of 1.5 of the sum of the off and input gate currents at the standby operating point (tools/leak_hand.py) |
 | carry4 waveforms | `make doc` (after the check) | build/doc/carry4_CORNER.svg, the worst vector of each corner (not committed) |
+| processor time | `python3 tools/cpu_table.py build/signoff/saptl --cores 2` (after the check) | the processor time of every check, bench and fault at each corner, from the start marker and log of each tool process, for doc/budget.rst |
 
 Every rule value that the generator uses is read from tech/sg13g2.rules, which
 names the rule of "SG13G2 Layout Rules" it comes from. The kit's drive-1
@@ -90,8 +91,10 @@ resource count, never by time, so a cell gets the same placement on every
 run. The times are in doc/budget.rst. The carry4 bench (benches/carry4.py)
 runs the four cells as the block on their extracted netlists, with the
 kit's operand gates and a 3-sigma input offset on the sense amplifier, and
-the kit's ripple carry beside it (bench ripple4); its three rows pass at
-all four corners, and doc/carry4.rst gives its figures. sap_drv_x1 and
+the kit's ripple carry beside it (bench ripple4). It simulates each vector
+once a corner, the path set first, and its four rows pass (carry4_function
+and both se_margin rows at all four corners, carry4_function_slow at
+ss_0p27V_m40C); doc/carry4.rst gives its figures. sap_drv_x1 and
 dly_se_x1 are characterised at the four corners (lib/, doc/char.rst);
 sap_ptn4, sap_bsa_x1 and the routed carry4 block are not yet.
 Every open item is listed in signoff/pending.
