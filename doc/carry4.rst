@@ -543,19 +543,54 @@ which fail.
 =======================
 
 The se_early fault (tests/faults/se_fires_early.patch) takes the replica
-chain out of dly_se_x1, so EN rises one detector delay after GO. It was
-applied to a copy of the project, built with ``make cells`` and run with
-``signoff sim signoff/saptl.toml carry4`` with the bench of commit
-"carry4 bench: each run's 42 vectors in two ngspice processes at once,
-since the faults check runs the bench one corner at a time". It gave 5
-errors of 42 at tt_0p30V_25C and 20 at ss_0p27V_m40C, so carry4_function
-fails at both 0.3 V corners, and se_margin fell to -71.4% and -85.9%
-there. With the bench of commit "dly_se_x1: detector pull-down at
-L = 0.25 um, so EN follows the setup differential at all four corners"
-the copy gave 0 errors at both 1.2 V corners, where se_margin fell to
--67% and -71%: every vector was still right there, because the
-differential grows faster than the latch regenerates. That bench stopped
-in ngspice at ss_0p27V_m40C (section 2).
+chain out of dly_se_x1, so EN rises one detector delay after GO. The
+specification judges it by carry4_function_slow, the function row at
+ss_0p27V_m40C alone, so the faults check runs the bench at that corner
+only. It was applied to a copy of commit "carry4 bench: every vector
+simulated once a corner with the offset, the path set first in a long
+slot and the other 32 in slots sized from its worst GO-to-setup time; a
+window past a slot is an error naming the vector and both times", built
+with ``make cells`` and run with ``signoff sim signoff/saptl.toml carry4
+--corner ss_0p27V_m40C,tt_0p30V_25C`` with the bench of commit "carry4
+bench: a vector whose window ends past its simulated slot counts as wrong
+with both times, and a worst vector that resolved wrong prints its errors
+without timing figures; figures with the offset in the docs". The
+results are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure, se_early copy
+     - tt_0p30V_25C
+     - ss_0p27V_m40C
+   * - errors (of 42)
+     - 5
+     - 40
+   * - path-set vectors resolved wrong
+     - 3
+     - 8
+   * - random vectors resolved wrong
+     - 2
+     - 17
+   * - random vectors past their slot
+     - 0
+     - 32
+   * - worst vector
+     - 2 (generate at bit 0), resolved wrong
+     - 11 (random 1), resolved wrong
+
+carry4_function_slow fails with 40 errors, so the fault is caught. At
+ss_0p27V_m40C the early EN also moved the stack's outputs: vector 11
+reached the setup differential 3.00 ms after GO, 0.7% later than the
+path set's worst, so it set the window and each of the 32 random vectors
+counted as wrong for a window that ends past its slot. With the bench of
+the first commit above, which stopped with an error in that case, the
+row had no value and the faults check would not have counted the catch.
+Earlier copies with the bench that ran every vector twice gave 5 errors
+of 42 at tt_0p30V_25C and 20 at ss_0p27V_m40C, and 0 at both 1.2 V
+corners, where every vector was still right because the differential
+grows faster than the latch regenerates.
 
 The items below stand in signoff/pending.
 

@@ -10,7 +10,7 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-PARENT = "command.log"   # a command bench's own log, whose ngspice runs are timed apart
+PARENTS = ("command.log", "run.log")   # a command bench's log, and a fault's run in its copy
 NO_CORNER = "-"
 
 
@@ -47,12 +47,18 @@ def processes(folder):
 
 
 def leaves(found):
-    """The processes less the command benches' own logs, which only wait for
-    the ngspice runs that are timed in the same folder."""
-    folders = defaultdict(int)
-    for log, _, _ in found:
-        folders[log.parent] += 1
-    return [item for item in found if not (item[0].name == PARENT and folders[item[0].parent] > 1)]
+    """The processes less those that only wait for others timed in their own
+    folder or below it: a command bench's own log, whose ngspice runs are
+    timed apart, and the signoff run in a fault's copy."""
+    parents = set()
+    for k, (log, start, end) in enumerate(found):
+        if log.name not in PARENTS:
+            continue
+        for other, (inner, first, last) in enumerate(found):
+            if other != k and log.parent in inner.parents and start <= first <= end:
+                parents.add(k)
+                break
+    return [item for k, item in enumerate(found) if k not in parents]
 
 
 def shares(intervals, cores):
@@ -81,8 +87,8 @@ def shares(intervals, cores):
 # ---- classification ------------------------------------------------------------
 def kind(log):
     """The tool run that a log belongs to: its name less digits and marks."""
-    stem = log.name[:-len(".log")]
-    return re.sub(r"[^a-z]+$", "", re.sub(r"[-_.]?\d.*$", "", stem.lower())) or stem
+    stem = re.sub(r"-[0-9a-f]{6,}$", "", log.name[:-len(".log")].lower())
+    return re.sub(r"[^a-z]+$", "", re.sub(r"[-_.]?\d.*$", "", stem)) or stem
 
 
 def place(log, folder, corners):

@@ -104,9 +104,23 @@ class Folder(unittest.TestCase):
         self.assertEqual(rows[("spec", "bsa_ff")], {"-": 30.0})
 
     def test_faults_by_name(self):
-        process(self.folder, "faults/se_early/spec/carry4/ss_0p27V_m40C/path.log", 0, 10, marker=".sp")
+        # The copy's signoff run waits 0 to 50 for its bench and extraction,
+        # which are counted; its build before it is counted as one process.
+        process(self.folder, "faults/se_early/build.log", 0, 30)
+        process(self.folder, "faults/se_early/run.log", 30, 80)
+        process(self.folder, "faults/se_early/run/cells/dly_se_x1/extract.log", 31, 33)
+        process(self.folder, "faults/se_early/run/spec/carry4/ss_0p27V_m40C/path.log", 40, 50, marker=".sp")
+        process(self.folder, "faults/clean-b852ead1.log", 80, 85)
+        rows, counts, _, _, _ = cpu.table(self.folder, 2, CORNERS)
+        self.assertEqual(rows[("faults", "se_early")], {"-": 32.0, "ss_0p27V_m40C": 10.0})
+        self.assertEqual(counts[("faults", "se_early")], 3)
+        self.assertEqual(rows[("faults", "clean")], {"-": 5.0})
+
+    def test_run_log_without_processes_below_counts(self):
+        process(self.folder, "faults/min_arc/run.log", 0, 6)
+        process(self.folder, "faults/gp_swap/run/drc/back.log", 1, 2)
         rows, _, _, _, _ = cpu.table(self.folder, 2, CORNERS)
-        self.assertEqual(rows[("faults", "se_early")], {"ss_0p27V_m40C": 10.0})
+        self.assertEqual(rows[("faults", "min_arc")], {"-": 6.0})
 
     def test_untimed_log_is_listed(self):
         process(self.folder, "drc/back.log", 0, 20)
@@ -142,7 +156,8 @@ class Folder(unittest.TestCase):
 
     def test_kinds(self):
         for name, expected in (("arcs1-0.log", "arcs"), ("logic.log", "logic"), ("netgen.log", "netgen"),
-                               ("path_1.log", "path"), ("leakage.log", "leakage")):
+                               ("path_1.log", "path"), ("leakage.log", "leakage"), ("clean-b852ead1.log", "clean"),
+                               ("sta.tt.log", "sta.tt")):
             self.assertEqual(cpu.kind(Path(name)), expected, name)
 
 
