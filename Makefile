@@ -116,8 +116,8 @@ routes: apsis
 	@cells=$$(cd $(BUILD)/cases/gds && ls | sed -n 's/^\(.*\)\.gds$$/"\1"/p' | paste -sd, -); \
 	printf 'include = "signoff/cases.toml"\nname    = "cases"\n\n[library]\ncells = [%s]\n' "$$cells" > $(BUILD)/cases/cases.toml
 	@signoff run $(BUILD)/cases/cases.toml --only drc,lvs,abutment,lef,original > $(BUILD)/cases/signoff.out 2>&1 || [ $$? -eq 1 ]
-	python3 tools/layout_cases.py $(BUILD)/signoff/cases/report.json tests/cases $(BUILD)/cases/lef $(KIT_LEF) \
-	  $(BUILD)/reports/route_misses.txt $(BUILD)/reports/layout_cases.rst
+	python3 tools/layout_cases.py $(BUILD)/signoff/cases/report.json tests/cases $(BUILD)/cases/lef $(BUILD)/cases/out \
+	  $(KIT_LEF) $(BUILD)/reports/route_misses.txt $(BUILD)/reports/layout_cases.rst
 	@diff -u doc/layout_cases.rst $(BUILD)/reports/layout_cases.rst || \
 	  { echo "make routes: the case table differs from doc/layout_cases.rst"; exit 1; }
 
@@ -176,7 +176,7 @@ doc:
 # that a copy of the project needs no z3
 test-minmax:
 	@mkdir -p $(BUILD)/minmax
-	g++ -std=c++17 -O1 -Isrc src/char/score.cpp tests/unit/test_minmax.cpp -lCatch2Main -lCatch2 -o $(BUILD)/minmax/test_minmax
+	g++ -std=c++17 -O1 -Wall -Wextra -Werror -Isrc src/char/score.cpp tests/unit/test_minmax.cpp -lCatch2Main -lCatch2 -o $(BUILD)/minmax/test_minmax
 	$(BUILD)/minmax/test_minmax --rng-seed 1
 
 # Liberty figures against hand calculations: sap_drv_x1 leakage against its

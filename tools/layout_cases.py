@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# layout_cases.py: widths and drawn checks of the layout test cases
+# layout_cases.py: widths, figures and checks of the layout test cases
 # ----------------------------------------------------------------------------
 import argparse
 import json
@@ -20,6 +20,12 @@ KIT = {
 }
 CHECKS = ["drc", "lvs", "lef", "original"]
 SITE_UM = 0.48
+
+# lines of apsis cell after the case name, and the figures taken from each
+FIGURES = {
+    "placement": (r"placement \d+ sites, density (\d+), span (\d+) \(", ("density", "span")),
+    "routing":   (r"routing \d+ nets, (\d+) Metal2 shapes, (\d+) Via1 cuts \(", ("metal2", "via1")),
+}
 
 
 class Garbled(Exception):
@@ -43,6 +49,24 @@ def sites(width_um):
     return int(round(count))
 
 
+def apsis_figures(case, path):
+    if not path.is_file():
+        raise Garbled(f"{case}: {path} is missing")
+    lines = path.read_text().splitlines()
+    figures = {}
+    for kind, (pattern, names) in FIGURES.items():
+        found = [line for line in lines if line.split()[:2] == [case, kind]]
+        if not found:
+            raise Garbled(f"{case}: {path} has no {kind} line")
+        if len(found) > 1:
+            raise Garbled(f"{case}: {path} has {len(found)} {kind} lines")
+        match = re.match(re.escape(case) + " +" + pattern, found[0])
+        if not match:
+            raise Garbled(f"{case}: {path}: unparsed {kind} line {found[0]!r}")
+        figures.update(zip(names, (int(value) for value in match.groups())))
+    return figures
+
+
 def cell_status(report, check, cell):
     section = report["checks"].get(check)
     if section is None or "items" not in section:
@@ -57,20 +81,22 @@ def cell_status(report, check, cell):
     return "pass"
 
 
-def build_table(report, cases, our_sizes, kit_sizes, misses):
+def build_table(report, cases, our_sizes, kit_sizes, misses, outputs):
     rows = []
     for case in cases:
         kit = KIT.get(case)
         kit_sites = sites(kit_sizes[kit]) if kit else None
         if case in our_sizes:
             ours = sites(our_sizes[case])
+            figures = apsis_figures(case, Path(outputs) / f"{case}.txt")
             states = [cell_status(report, check, case) for check in CHECKS]
         else:
             ours = None
+            figures = {}
             states = ["no layout"] * len(CHECKS)
         ratio = ours / kit_sites if ours and kit_sites else None
         rows.append({"case": case, "sites": ours, "kit": kit, "kit_sites": kit_sites, "ratio": ratio,
-                     "states": states, "miss": misses.get(case, "")})
+                     "figures": figures, "states": states, "miss": misses.get(case, "")})
     return rows
 
 
@@ -112,7 +138,10 @@ def render(rows, abutment, run):
         f"{run}.",
         "The widths are in 0.48 um sites. The kit width is the SIZE of the kit cell",
         "of the same function in the kit's LEF, and the ratio is the case's width",
-        "over it. The cases are listed in the table below.",
+        "over it. The density and span are those of the placement, and the Metal2",
+        "shapes and Via1 cuts those of the routing, as ``apsis cell`` printed them.",
+        "A change to the placer or the router that moves any of them changes this",
+        "table. The cases are listed in the table below.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -122,6 +151,10 @@ def render(rows, abutment, run):
         "     - Kit cell",
         "     - Kit sites",
         "     - Ratio",
+        "     - Density",
+        "     - Span",
+        "     - Metal2 shapes",
+        "     - Via1 cuts",
     ]
     lines += [f"     - {check}" for check in CHECKS]
     for row in rows:
@@ -132,6 +165,7 @@ def render(rows, abutment, run):
             f"     - {row['kit_sites'] if row['kit_sites'] is not None else '-'}",
             f"     - {'%.2f' % row['ratio'] if row['ratio'] is not None else '-'}",
         ]
+        lines += [f"     - {row['figures'].get(name, '-')}" for name in ("density", "span", "metal2", "via1")]
         lines += [f"     - {state}" for state in row["states"]]
     lines += ["", "2 Summary", "=========", ""]
     lines.append(f"{len(clean)} of {len(rows)} cases are clean in drc, lvs, lef and original.")
@@ -154,6 +188,7 @@ def main(argv):
     parser.add_argument("report")
     parser.add_argument("cases")
     parser.add_argument("lefs")
+    parser.add_argument("outputs")
     parser.add_argument("kit_lef")
     parser.add_argument("misses")
     parser.add_argument("out")
@@ -185,7 +220,7 @@ def main(argv):
         broken = errors(report)
         if broken:
             raise Garbled("checks that could not run: " + "; ".join(broken))
-        rows = build_table(report, cases, ours, kit_sizes, misses)
+        rows = build_table(report, cases, ours, kit_sizes, misses, args.outputs)
         if all(row["sites"] is None for row in rows):
             raise Garbled("no case has a layout")
         text = render(rows, abutment_status(report), args.run)

@@ -2,7 +2,9 @@
 # ----------------------------------------------------------------------------
 # test_layout_cases.py: cases for the layout case table
 # ----------------------------------------------------------------------------
+import contextlib
 import copy
+import io
 import json
 import sys
 import tempfile
@@ -25,7 +27,23 @@ def expect(name, condition):
         print(f"wrong: {name}")
 
 
-def run(report=None, misses=None, kit=None):
+# apsis cell output of the two cases with a layout
+NAND2 = {
+    "placement": "nand2        placement 5 sites, density 2, span 3 (optimal), width bound 4 sites, "
+                 "breaks N 0 (bound 0) P 0 (bound 0), 0.03 s, 9953 z3 resources",
+    "routing":   "nand2        routing 5 nets, 4 Metal2 shapes, 7 Via1 cuts (optimal), solved in 1.20 s, "
+                 "2000 z3 resources",
+    "width":     "nand2        width 2.40 um (5 sites), area 9.0720 um^2",
+}
+AOI31 = [
+    "aoi31        placement 6 sites, density 2, span 6 (optimal), width bound 6 sites, "
+    "breaks N 0 (bound 0) P 0 (bound 0), 0.07 s, 54313 z3 resources",
+    "aoi31        routing 9 nets, 0 Metal2 shapes, 0 Via1 cuts (best found, optimum not proven), "
+    "solved in 4.00 s, 3000 z3 resources",
+]
+
+
+def run(report=None, misses=None, kit=None, nand2=None):
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
         report_path = folder / "report.json"
@@ -35,17 +53,30 @@ def run(report=None, misses=None, kit=None):
             report_path.write_text(report)
         misses_path = folder / "misses.txt"
         misses_path.write_text((fixture / "misses.txt").read_text() if misses is None else misses)
+        outputs = folder / "out"
+        outputs.mkdir()
+        if nand2 != "missing":
+            (outputs / "nand2.txt").write_text("\n".join(nand2 if nand2 is not None else NAND2.values()) + "\n")
+        (outputs / "aoi31.txt").write_text("\n".join(AOI31) + "\n")
         out = folder / "out.rst"
-        code = layout_cases.main([str(report_path), str(fixture / "cases"), str(fixture / "lef"),
+        code = layout_cases.main([str(report_path), str(fixture / "cases"), str(fixture / "lef"), str(outputs),
                                   str(kit or fixture / "kit.lef"), str(misses_path), str(out)])
         return code, out.read_text() if out.exists() else ""
+
+
+def row(*cells):
+    return "".join(f"   * - {cell}\n" if n == 0 else f"     - {cell}\n" for n, cell in enumerate(cells))
 
 
 # table from the fixture: nand2 is 5 sites against the kit's 4 (2.40 and 1.92 um)
 code, text = run()
 expect("fixture runs", code == 0)
-expect("nand2 ratio 1.25", "   * - nand2\n     - 5\n     - sg13g2_nand2_1\n     - 4\n     - 1.25" in text)
-expect("aoi31 has no kit cell and fails drc", "   * - aoi31\n     - 6\n     - none\n     - -\n     - -\n     - fail" in text)
+expect("nand2 ratio and figures", row("nand2", 5, "sg13g2_nand2_1", 4, "1.25", 2, 3, 4, 7, "pass") in text)
+expect("aoi31 has no kit cell and fails drc", row("aoi31", 6, "none", "-", "-", 2, 6, 0, 0, "fail") in text)
+expect("xor2 has no layout and no figures", row("xor2", "-", "sg13g2_xor2_1", 9, "-", "-", "-", "-", "-", "no layout")
+       in text)
+expect("headers", row("Case", "Sites", "Kit cell", "Kit sites", "Ratio", "Density", "Span", "Metal2 shapes",
+                      "Via1 cuts", "drc") in text)
 expect("xor2 miss listed", "- xor2: apsis: xor2: routing is unsatisfiable" in text)
 expect("one clean case", "1 of 3 cases are clean" in text)
 expect("mean over cases with a kit cell", "function (1)\nis 1.25 times" in text)
@@ -70,10 +101,33 @@ for check in ("drc", "abutment"):
     broken["checks"][check]["items"][0]["text"] = "build/cases/gds/nand2.gds is not a readable layout"
     expect(f"an error item of {check} fails", run(report=json.dumps(broken))[0] != 0)
 with tempfile.TemporaryDirectory() as folder:
-    code = layout_cases.main([str(fixture / "report.json"), str(fixture / "cases"), folder,
+    code = layout_cases.main([str(fixture / "report.json"), str(fixture / "cases"), folder, folder,
                               str(fixture / "kit.lef"), str(fixture / "misses.txt"), str(Path(folder) / "out.rst")])
     expect("no case with a layout fails", code != 0)
 expect("unparsed miss line", run(misses="xor2 has no colon\n")[0] != 0)
+
+# apsis output of a case with a layout that must fail, with the case and file named
+garbled_placement = NAND2["placement"].replace("density 2", "density two")
+garbled_routing = NAND2["routing"].replace("4 Metal2 shapes", "4 Metal2 shape")
+outputs = {
+    "no output file": "missing",
+    "empty output file": [],
+    "no placement line": [NAND2["routing"], NAND2["width"]],
+    "no routing line": [NAND2["placement"], NAND2["width"]],
+    "placement line of another case": [NAND2["placement"].replace("nand2 ", "nand2b"), NAND2["routing"]],
+    "doubled placement line": [NAND2["placement"], NAND2["placement"], NAND2["routing"]],
+    "doubled routing line": [NAND2["placement"], NAND2["routing"], NAND2["routing"].replace("4 Metal2", "5 Metal2")],
+    "garbled placement line": [garbled_placement, NAND2["routing"]],
+    "garbled routing line": [NAND2["placement"], garbled_routing],
+    "placement line without span": [NAND2["placement"].replace(", span 3", ""), NAND2["routing"]],
+    "routing line indented": [NAND2["placement"], " " + NAND2["routing"]],
+}
+for name, nand2 in outputs.items():
+    message = io.StringIO()
+    with contextlib.redirect_stderr(message):
+        code, text = run(nand2=nand2)
+    expect(f"{name} fails", code != 0 and text == "")
+    expect(f"{name} names the case and file", "nand2: " in message.getvalue() and "nand2.txt" in message.getvalue())
 with tempfile.TemporaryDirectory() as folder:
     kit = Path(folder) / "kit.lef"
     kit.write_text("MACRO sg13g2_nand2_1\n  CLASS CORE ;\nEND sg13g2_nand2_1\n")
