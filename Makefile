@@ -118,7 +118,7 @@ routes: apsis
 	@signoff run $(BUILD)/cases/cases.toml --only drc,lvs,abutment,lef,original > $(BUILD)/cases/signoff.out 2>&1 || [ $$? -eq 1 ]
 	python3 tools/layout_cases.py $(BUILD)/signoff/cases/report.json tests/cases $(BUILD)/cases/lef $(BUILD)/cases/out \
 	  $(KIT_LEF) $(BUILD)/reports/route_misses.txt $(BUILD)/reports/layout_cases.rst
-	@diff -u doc/layout_cases.rst $(BUILD)/reports/layout_cases.rst || \
+	@diff -u -F '^   \* - ' doc/layout_cases.rst $(BUILD)/reports/layout_cases.rst || \
 	  { echo "make routes: the case table differs from doc/layout_cases.rst"; exit 1; }
 
 accept:

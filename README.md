@@ -36,7 +36,7 @@ steps of one build are listed below.
 | route a saved placement | `apsis cell CDL --reuse-placement` | the same, from build/NAME/placement.txt; where it does not route, build/NAME/unrouted.gds with the terminals labelled |
 | placement only | `apsis place CDL...` | build/NAME/placement.txt; prints width, density and span, the width and the breaks of each row beside their lower bounds, solve time, z3 resource count and whether the optimum is proven |
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt; `make enum` fails unless it equals doc/placement_mismatch.txt |
-| test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, build/reports/layout_cases.rst; fails unless that equals doc/layout_cases.rst, or where a check could not run or no case has a layout |
+| test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, build/reports/layout_cases.rst with each case's width, placement density and span, Metal2 shapes, Via1 cuts and check states; fails unless that equals doc/layout_cases.rst, or where a check could not run or no case has a layout |
 | accept a changed table | `make accept` | copies both rebuilt tables into doc/, to be committed with the reason for the change |
 | extract | `make extract` | build/extracted/NAME.spice, from `signoff extract` |
 | characterise | `make lib` (`apsis char cells/NAME/NAME.char... --corners signoff/saptl.limits.toml`) | build/lib/CORNER/apsis_CORNER.lib for the four corners of the lock, build/verilog/NAME.v with specify delays from tt_1p20V_25C; run folders build/char/CORNER/NAME/ARC; doc/char.rst gives the method |
