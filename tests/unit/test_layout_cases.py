@@ -138,5 +138,20 @@ try:
 except layout_cases.Garbled:
     expect("width off the site grid", True)
 
+# bsa_floorplan repeats the devices and floorplan of sap_bsa_x1
+def body(path, comment):
+    lines = []
+    for line in (root / path).read_text().splitlines():
+        if line.startswith(".SUBCKT"):
+            lines.append(line.split()[2:])
+        elif line.strip() and (not line.startswith(comment) or line.startswith("*.PININFO")):
+            lines.append(line)
+    return lines
+
+
+expect("bsa_floorplan devices", body("tests/cases/bsa_floorplan.cdl", "*") == body("cells/sap_bsa_x1/sap_bsa_x1.cdl", "*"))
+expect("bsa_floorplan floorplan", body("tests/cases/bsa_floorplan.placement", "#")
+       == body("cells/sap_bsa_x1/sap_bsa_x1.placement", "#"))
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)
