@@ -129,10 +129,14 @@ the vector and both times", the bench ran the whole set twice at each
 corner, once without offset in the long slots to find the worst vector
 and its timing figures, and once with the offset to count the errors.
 The processor time of ``signoff sim signoff/saptl.toml carry4 --corner
-CORNER`` (user and system time of the command and its processes), run at
-commit "Budget, pending and review table from the two-core CI run of the
-final code" with each vector twice and at the commit above with each
-vector once, is listed in the table below. Other simulations shared the machine during both sets of runs.
+CORNER -j 2`` (user and system time of the command and its processes) is
+listed in the table below, at commit "Budget, pending and review table
+from the two-core CI run of the final code" with each vector twice and
+at commit "cpu_table: a fault's signoff run in its copy is timed by the
+processes below it; carry4 datasheet: se_early caught by
+carry4_function_slow with the bench once a corner" with each vector
+once. The two sets ran side by side, each on two cores of its own
+(``taskset -c 0,1`` and ``taskset -c 2,3``), one corner after another.
 
 .. list-table::
    :header-rows: 1
@@ -144,20 +148,20 @@ vector once, is listed in the table below. Other simulations shared the machine 
      - tt_0p30V_25C
      - ss_0p27V_m40C
    * - each vector twice
-     - 318 s
-     - 296 s
-     - 697 s
-     - 610 s
+     - 306 s
+     - 273 s
+     - 709 s
+     - 629 s
    * - each vector once
-     - 198 s
-     - 186 s
-     - 362 s
-     - 331 s
+     - 193 s
+     - 174 s
+     - 354 s
+     - 327 s
    * - ratio
-     - 0.62
      - 0.63
+     - 0.64
+     - 0.50
      - 0.52
-     - 0.54
 
 About 40 s of each run is the bsa bench, which the carry4 bench runs
 first at every corner for the setup differential and the EN-to-DONE
