@@ -66,6 +66,9 @@ int command_cell(const Options& options) {
   for (const auto& input : options.inputs) {
     Cell cell = read_cdl(input);
     auto elements = fold(cell, tech.max_width_n(), tech.max_width_p());
+    // A routing of an earlier run must not outlive a run that fails.
+    const std::string saved_routing = options.out + "/" + cell.name + "/routing.txt";
+    fs::remove(saved_routing);
     // The router judges each placement, so a placement that cannot be
     // routed gives way to the next best.
     Skeleton sk;
@@ -114,6 +117,7 @@ int command_cell(const Options& options) {
                   refusal.c_str());
     fs::create_directories(options.out + "/" + cell.name);
     write_placement(options.out + "/" + cell.name + "/placement.txt", pl);
+    write_routing(saved_routing, sk, routing, {pl.source.empty() ? "solver" : pl.source, pl.refused});
     std::printf("%-12s routing %zu nets, %d Metal2 shapes, %d Via1 cuts (%s), solved in %.2f s, %u z3 resources\n",
                 cell.name.c_str(), routing.nets.size(), routing.metal2_shapes, routing.via_cuts,
                 routing.proven ? "optimal" : "best found, optimum not proven", routing.seconds, routing.resources);

@@ -6,6 +6,7 @@
 #include <z3++.h>
 
 #include <chrono>
+#include <fstream>
 #include <functional>
 #include <set>
 #include <sstream>
@@ -682,6 +683,190 @@ Routing route(const Cell& cell, const Tech& tech, const Skeleton& sk) {
   }
   result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   return result;
+}
+
+// ============================================================================
+// Saved routings
+// ============================================================================
+
+namespace {
+
+std::string joined(const std::vector<long>& values) {
+  if (values.empty()) return "-";
+  std::string text;
+  for (long v : values) text += (text.empty() ? "" : ",") + std::to_string(v);
+  return text;
+}
+
+bool whole(const std::string& word, long& value) {
+  std::istringstream number(word);
+  return (number >> value) && number.eof();
+}
+
+bool listed(const std::string& word, std::vector<long>& values) {
+  values.clear();
+  if (word == "-") return true;
+  std::istringstream items(word);
+  std::string item;
+  while (std::getline(items, item, ',')) {
+    long value;
+    if (!whole(item, value)) return false;
+    values.push_back(value);
+  }
+  return !values.empty() && word.back() != ',';
+}
+
+bool flag(const std::string& word, bool& value) {
+  if (word != "0" && word != "1") return false;
+  value = word == "1";
+  return true;
+}
+
+}  // namespace
+
+void write_routing(const std::string& path, const Skeleton& sk, const Routing& routing, const RoutedPlacement& placement) {
+  std::ofstream file(path);
+  if (!file) throw Error("cannot write " + path);
+  auto rect = [&](const char* kind, const Rect& r) {
+    if (r.net.empty()) throw Error(path + ": a routed shape without a net");
+    file << kind << " " << r.layer.number << " " << r.layer.datatype << " " << r.x0 << " " << r.y0 << " " << r.x1
+         << " " << r.y1 << " " << r.net << "\n";
+  };
+  file << "# routing of " << sk.cell << ", written by apsis cell\n";
+  file << "cell " << sk.cell << "\n";
+  file << "placement " << placement.refused << " " << placement.source << "\n";
+  file << "width " << sk.width << "\n";
+  for (const auto& t : sk.terminals) file << "terminal " << t.net << " " << t.x << " " << t.y << " " << t.lift << "\n";
+  for (const auto& t : routing.tracks) file << "track " << t.layer.number << " " << t.layer.datatype << " " << t.y << "\n";
+  for (const auto& n : routing.nets) {
+    std::vector<long> terminals(n.terminals.begin(), n.terminals.end());
+    file << "net " << n.net << " " << n.supply << " " << n.pin << " " << n.output << " " << n.tab << " " << n.track
+         << " " << n.pin_y << " " << n.lo << " " << n.hi << " " << joined(terminals) << " " << joined(n.crossings)
+         << "\n";
+  }
+  std::string upper;
+  for (bool u : routing.upper) upper += u ? '1' : '0';
+  file << "upper " << (upper.empty() ? "-" : upper) << "\n";
+  for (const auto& r : routing.shapes) rect("shape", r);
+  for (const auto& r : routing.pins) rect("pin", r);
+  file << "result " << routing.metal2_shapes << " " << routing.via_cuts << " " << routing.proven << " "
+       << routing.resources << "\n";
+  if (!file) throw Error("cannot write " + path);
+}
+
+Routing read_routing(const std::string& path, const Skeleton& sk, RoutedPlacement* placement) {
+  std::ifstream file(path);
+  if (!file) throw Error("cannot read " + path);
+  Routing routing;
+  RoutedPlacement from;
+  std::map<std::string, int> once;
+  std::size_t terminals = 0;
+  std::string line;
+  while (std::getline(file, line)) {
+    if (line.empty() || line[0] == '#') continue;
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;) words.push_back(word);
+    if (words.empty()) continue;
+    const std::string& kind = words.front();
+    auto garbled = [&]() { return Error(path + ": garbled line '" + line + "'"); };
+    auto fields = [&](std::size_t count) {
+      if (words.size() != count) throw garbled();
+    };
+    std::vector<long> value(words.size(), 0);
+    auto numbers = [&](std::size_t first, std::size_t last) {
+      for (std::size_t i = first; i <= last; ++i)
+        if (!whole(words[i], value[i])) throw garbled();
+    };
+    if (kind == "cell" || kind == "placement" || kind == "width" || kind == "upper" || kind == "result")
+      if (once[kind]++) throw Error(path + ": '" + kind + "' twice");
+
+    if (kind == "cell") {
+      fields(2);
+      if (words[1] != sk.cell) throw Error(path + ": a routing of " + words[1] + ", not of " + sk.cell);
+    } else if (kind == "placement") {
+      fields(3);
+      numbers(1, 1);
+      if (value[1] < 0) throw garbled();
+      from.refused = static_cast<int>(value[1]);
+      from.source = words[2];
+    } else if (kind == "width") {
+      fields(2);
+      numbers(1, 1);
+      if (value[1] != sk.width) throw Error(path + ": routed on a skeleton " + words[1] + " nm wide, not " +
+                                            std::to_string(sk.width) + " nm");
+    } else if (kind == "terminal") {
+      fields(5);
+      numbers(2, 4);
+      if (value[4] != 0 && value[4] != 1) throw garbled();
+      if (terminals >= sk.terminals.size()) throw Error(path + ": more terminals than the skeleton's " +
+                                                        std::to_string(sk.terminals.size()));
+      const Terminal& t = sk.terminals[terminals];
+      if (words[1] != t.net || value[2] != t.x || value[3] != t.y || (value[4] == 1) != t.lift)
+        throw Error(path + ": terminal " + std::to_string(terminals) + " is not the skeleton's (" + t.net + " at " +
+                    std::to_string(t.x) + " " + std::to_string(t.y) + ")");
+      ++terminals;
+    } else if (kind == "track") {
+      fields(4);
+      numbers(1, 3);
+      routing.tracks.push_back({{static_cast<int>(value[1]), static_cast<int>(value[2])}, value[3]});
+    } else if (kind == "net") {
+      fields(12);
+      NetRoute net;
+      net.net = words[1];
+      if (!flag(words[2], net.supply) || !flag(words[3], net.pin) || !flag(words[4], net.output) ||
+          !flag(words[5], net.tab))
+        throw garbled();
+      numbers(6, 9);
+      net.track = static_cast<int>(value[6]);
+      net.pin_y = value[7], net.lo = value[8], net.hi = value[9];
+      std::vector<long> members;
+      if (!listed(words[10], members) || !listed(words[11], net.crossings)) throw garbled();
+      for (long k : members) net.terminals.push_back(static_cast<int>(k));
+      routing.nets.push_back(net);
+    } else if (kind == "upper") {
+      fields(2);
+      if (words[1] != "-")
+        for (char c : words[1]) {
+          if (c != '0' && c != '1') throw garbled();
+          routing.upper.push_back(c == '1');
+        }
+    } else if (kind == "shape" || kind == "pin") {
+      fields(8);
+      numbers(1, 6);
+      Rect r{{static_cast<int>(value[1]), static_cast<int>(value[2])}, value[3], value[4], value[5], value[6], words[7]};
+      (kind == "shape" ? routing.shapes : routing.pins).push_back(r);
+    } else if (kind == "result") {
+      fields(5);
+      numbers(1, 4);
+      if (value[3] != 0 && value[3] != 1) throw garbled();
+      routing.metal2_shapes = static_cast<int>(value[1]);
+      routing.via_cuts = static_cast<int>(value[2]);
+      routing.proven = value[3] == 1;
+      routing.resources = static_cast<unsigned>(value[4]);
+    } else {
+      throw garbled();
+    }
+  }
+
+  // every record present, and every net's terminals and track known
+  for (const char* kind : {"cell", "placement", "width", "upper", "result"})
+    if (!once[kind]) throw Error(path + ": no '" + kind + "' line");
+  if (terminals != sk.terminals.size())
+    throw Error(path + ": " + std::to_string(terminals) + " terminals, the skeleton has " +
+                std::to_string(sk.terminals.size()));
+  if (routing.upper.size() != sk.terminals.size())
+    throw Error(path + ": 'upper' holds " + std::to_string(routing.upper.size()) + " terminals, not " +
+                std::to_string(sk.terminals.size()));
+  for (const auto& net : routing.nets) {
+    if (net.track < -1 || net.track >= static_cast<int>(routing.tracks.size()))
+      throw Error(path + ": net " + net.net + " on track " + std::to_string(net.track) + ", which does not exist");
+    for (int k : net.terminals)
+      if (k < 0 || k >= static_cast<int>(sk.terminals.size()) || sk.terminals[k].net != net.net)
+        throw Error(path + ": net " + net.net + " holds terminal " + std::to_string(k) + ", which is not its own");
+  }
+  if (placement) *placement = from;
+  return routing;
 }
 
 }  // namespace apsis

@@ -68,4 +68,17 @@ constexpr unsigned kRoutingResources = 400000000u;
 
 Routing route(const Cell& cell, const Tech& tech, const Skeleton& skeleton);
 
+// ---- saved routings --------------------------------------------------------
+// apsis cell saves each routing beside its placement, with the terminals of
+// the skeleton it was found on, and the reader refuses it for any other
+// skeleton. The seconds are not saved.
+struct RoutedPlacement {
+  std::string source = "solver";  // the placement's file, or the solver
+  int refused = 0;                // solver placements the router refused first
+};
+
+void write_routing(const std::string& path, const Skeleton& skeleton, const Routing& routing,
+                   const RoutedPlacement& placement);
+Routing read_routing(const std::string& path, const Skeleton& skeleton, RoutedPlacement* placement = nullptr);
+
 }  // namespace apsis

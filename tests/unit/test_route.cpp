@@ -4,6 +4,9 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <filesystem>
+#include <fstream>
+
 #include "common.h"
 #include "draw/draw.h"
 
@@ -134,4 +137,137 @@ TEST_CASE("a pin tab offers one access column for an input, two for an output", 
       REQUIRE(within_sides(tech, sk.width, tab.x0, tab.x1, tech.m1_space));
     }
   }
+}
+
+// ---- saved routings ---------------------------------------------------------
+namespace {
+
+std::string saved_file(const std::string& name, const std::string& text) {
+  auto path = std::filesystem::temp_directory_path() / ("apsis_routing_" + name + ".txt");
+  std::ofstream(path) << text;
+  return path.string();
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  REQUIRE(at != std::string::npos);
+  return text.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+TEST_CASE("a saved routing reads back whole and draws the same layout", "[route]") {
+  Built built("tests/cases/boost_island.cdl");
+  const Routing& routing = built.routing;
+  REQUIRE(routing.metal2_shapes > 0);
+  std::string path = saved_file("whole", "");
+  write_routing(path, built.skeleton, routing, {"solver", 2});
+  RoutedPlacement from;
+  Routing back = read_routing(path, built.skeleton, &from);
+  REQUIRE(from.source == "solver");
+  REQUIRE(from.refused == 2);
+
+  REQUIRE(back.tracks.size() == routing.tracks.size());
+  for (std::size_t t = 0; t < routing.tracks.size(); ++t) {
+    REQUIRE(back.tracks[t].layer == routing.tracks[t].layer);
+    REQUIRE(back.tracks[t].y == routing.tracks[t].y);
+  }
+  REQUIRE(back.nets.size() == routing.nets.size());
+  for (std::size_t n = 0; n < routing.nets.size(); ++n) {
+    const NetRoute& a = routing.nets[n];
+    const NetRoute& b = back.nets[n];
+    INFO(a.net);
+    REQUIRE(b.net == a.net);
+    REQUIRE(std::vector<bool>{b.supply, b.pin, b.output, b.tab} == std::vector<bool>{a.supply, a.pin, a.output, a.tab});
+    REQUIRE(b.terminals == a.terminals);
+    REQUIRE(b.track == a.track);
+    REQUIRE(b.crossings == a.crossings);
+    REQUIRE(std::vector<long>{b.pin_y, b.lo, b.hi} == std::vector<long>{a.pin_y, a.lo, a.hi});
+  }
+  REQUIRE(back.upper == routing.upper);
+  REQUIRE(back.metal2_shapes == routing.metal2_shapes);
+  REQUIRE(back.via_cuts == routing.via_cuts);
+  REQUIRE(back.proven == routing.proven);
+  REQUIRE(back.resources == routing.resources);
+
+  auto same = [](const std::vector<Rect>& a, const std::vector<Rect>& b) {
+    if (a.size() != b.size()) return false;
+    for (std::size_t i = 0; i < a.size(); ++i)
+      if (!(a[i].layer == b[i].layer) || a[i].x0 != b[i].x0 || a[i].y0 != b[i].y0 || a[i].x1 != b[i].x1 ||
+          a[i].y1 != b[i].y1 || a[i].net != b[i].net)
+        return false;
+    return true;
+  };
+  REQUIRE(same(back.shapes, routing.shapes));
+  REQUIRE(same(back.pins, routing.pins));
+  Drawing again = draw(built.cell, built.tech, built.skeleton, back);
+  REQUIRE(same(again.structure.rects, built.drawing.structure.rects));
+  REQUIRE(same(again.abstract.pins, built.drawing.abstract.pins));
+  REQUIRE(same(again.abstract.obstruct, built.drawing.abstract.obstruct));
+  REQUIRE(again.structure.labels.size() == built.drawing.structure.labels.size());
+  for (std::size_t i = 0; i < again.structure.labels.size(); ++i) {
+    REQUIRE(again.structure.labels[i].text == built.drawing.structure.labels[i].text);
+    REQUIRE(again.structure.labels[i].x == built.drawing.structure.labels[i].x);
+    REQUIRE(again.structure.labels[i].y == built.drawing.structure.labels[i].y);
+  }
+}
+
+TEST_CASE("a saved routing that is missing, garbled, cut short or doubled is refused", "[route]") {
+  Built built("tests/cases/nand2.cdl");
+  std::string path = saved_file("good", "");
+  write_routing(path, built.skeleton, built.routing, {"solver", 0});
+  const std::string text = read_text(path);
+  auto refused = [&](const std::string& name, const std::string& body) {
+    return read_routing(saved_file(name, body), built.skeleton);
+  };
+  REQUIRE_THROWS_WITH(read_routing(saved_file("good", "") + ".absent", built.skeleton), ContainsSubstring("cannot read"));
+  REQUIRE_NOTHROW(refused("good", text));
+
+  std::string shape = text.substr(text.find("\nshape ") + 1);
+  shape = shape.substr(0, shape.find('\n'));
+  std::string last = shape.substr(shape.rfind(' ') + 1);
+  std::string net = text.substr(text.find("\nnet ") + 1);
+  net = net.substr(0, net.find('\n'));
+  std::string cut = net.substr(0, net.rfind(' '));
+  REQUIRE_THROWS_WITH(refused("number", replaced(text, shape, replaced(shape, " " + last, "abc " + last))),
+                      ContainsSubstring("garbled line"));
+  REQUIRE_THROWS_WITH(refused("keyword", text + "via 0 0\n"), ContainsSubstring("garbled line 'via 0 0'"));
+  std::size_t first_flag = std::string("net ").size() + built.routing.nets[0].net.size() + 1;
+  std::string flag = net.substr(0, first_flag) + "2" + net.substr(first_flag + 1);
+  REQUIRE_THROWS_WITH(refused("flag", replaced(text, net, flag)), ContainsSubstring("garbled line"));
+  REQUIRE_THROWS_WITH(refused("short", replaced(text, net, cut)), ContainsSubstring("garbled line"));
+  REQUIRE_THROWS_WITH(refused("list", replaced(text, net, cut + " 1,,2")), ContainsSubstring("garbled line"));
+  std::string result = text.substr(text.find("\nresult ") + 1);
+  REQUIRE_THROWS_WITH(refused("result", replaced(text, result, "")), ContainsSubstring("no 'result' line"));
+  std::string upper = text.substr(text.find("\nupper ") + 1);
+  upper = upper.substr(0, upper.find('\n') + 1);
+  REQUIRE_THROWS_WITH(refused("twice", text + upper), ContainsSubstring("'upper' twice"));
+  REQUIRE_THROWS_WITH(refused("upper", replaced(text, upper, upper.substr(0, upper.size() - 2) + "\n")),
+                      ContainsSubstring("'upper' holds"));
+}
+
+// Every figure of the skeleton is compared exactly, so one nanometre off is
+// another skeleton.
+TEST_CASE("a saved routing is refused for another skeleton", "[route]") {
+  Built built("tests/cases/nand2.cdl");
+  std::string path = saved_file("skeleton", "");
+  write_routing(path, built.skeleton, built.routing, {"solver", 0});
+  Skeleton other = built.skeleton;
+  other.terminals[0].x += 1;
+  REQUIRE_THROWS_WITH(read_routing(path, other), ContainsSubstring("terminal 0 is not the skeleton's"));
+  other = built.skeleton;
+  other.terminals.back().y -= 1;
+  REQUIRE_THROWS_WITH(read_routing(path, other), ContainsSubstring("is not the skeleton's"));
+  other = built.skeleton;
+  other.terminals.pop_back();
+  REQUIRE_THROWS_WITH(read_routing(path, other), ContainsSubstring("more terminals than the skeleton's"));
+  other = built.skeleton;
+  other.terminals.push_back(other.terminals.back());
+  REQUIRE_THROWS_WITH(read_routing(path, other), ContainsSubstring("terminals, the skeleton has"));
+  other = built.skeleton;
+  other.width += built.tech.site;
+  REQUIRE_THROWS_WITH(read_routing(path, other), ContainsSubstring("nm wide"));
+  other = built.skeleton;
+  other.cell = "nor2";
+  REQUIRE_THROWS_WITH(read_routing(path, other), ContainsSubstring("a routing of nand2, not of nor2"));
 }
