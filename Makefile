@@ -85,8 +85,10 @@ signoff: lib
 
 # ---- tests ------------------------------------------------------------------
 # The test program is built here only, so the copies that the faults check
-# makes build the layout program alone.
-unit: apsis
+# makes build the layout program alone. The channel cases of sap_ptn4 and
+# sap_bsa_x1 read the placements and routings that make cells saved in
+# build/, so make cells runs first.
+unit: apsis $(if $(NODEPS),,cells)
 	[ -f $(CMAKE_DIR)/CMakeCache.txt ] || $(CONFIGURE)
 	cmake --build $(CMAKE_DIR) -j $$(nproc) --target apsis_tests
 	cd $(CMAKE_DIR) && KLAYOUT_PY=$(KLAYOUT_PY) ctest --output-on-failure -j $$(nproc)
@@ -102,9 +104,12 @@ enum: apsis
 
 # Every test case is laid out in full and the drawn checks run on those with
 # a layout; a case that fails is a listed miss and does not stop the build.
+# Cases with the most devices start first, so that a slow one does not run
+# alone at the end.
 routes: apsis
 	@rm -rf $(BUILD)/cases; mkdir -p $(BUILD)/reports $(BUILD)/cases/gds $(BUILD)/cases/out
-	@printf '%s\n' $(CASES) | xargs -P $$(nproc) -I{} sh -c \
+	@for f in $(CASES); do echo "$$(grep -c '^M' $$f) $$f"; done | sort -k1,1nr -k2,2 | cut -d' ' -f2 | \
+	  xargs -P $$(nproc) -I{} sh -c \
 	  'name=$$(basename {} .cdl); $(APSIS) cell {} --out $(BUILD)/cases > $(BUILD)/cases/out/$$name.txt 2>&1 || \
 	   echo "$$name: $$(grep "^apsis:" $(BUILD)/cases/out/$$name.txt)" > $(BUILD)/cases/out/$$name.miss'
 	@find $(BUILD)/cases/out -name '*.miss' -exec cat {} + | sort > $(BUILD)/reports/route_misses.txt
@@ -135,9 +140,10 @@ accept-views:
 pending:
 	@echo "==== signoff/pending ===="; cat signoff/pending
 
-# Each step prints its time, which doc/budget.rst records.
+# Each step prints its time, which doc/budget.rst records. make cells runs
+# ahead of the tests, whose channel cases take its layouts.
 check: deps
-	@for target in unit test-minmax enum routes cells extract lib pending; do \
+	@for target in cells unit test-minmax enum routes extract lib pending; do \
 	  start=$$SECONDS; $(MAKE) --no-print-directory NODEPS=1 $$target; echo "==== make $$target took $$((SECONDS - start)) s"; \
 	done
 	@start=$$SECONDS; signoff run signoff/saptl.toml; echo "==== signoff run saptl took $$((SECONDS - start)) s"
