@@ -3,12 +3,14 @@
 # test_ptn_second_sim.py: D_PTN second simulation and its comparison
 # ----------------------------------------------------------------------------
 import contextlib
+import copy
 import importlib.util
 import io
 import math
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 ROOT  = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests/cases"
@@ -65,6 +67,22 @@ def bench_folder(folder, tau=TAU, printed=None):
     log = (CASES / "ptn_command.txt").read_text()
     (folder / "command.log").write_text(log.replace("d_ptn_ns = 2876.82", f"d_ptn_ns = {printed or expected * 1e9:.6g}"))
     return expected
+
+
+@contextlib.contextmanager
+def one_run_per_deck():
+    """ngspice once for each deck and cells file; a second simulation of
+    the same pair takes the first one's waveforms."""
+    simulate, waves = second_sim.simulate, {}
+
+    def once(folder, deck):
+        key = (deck, (Path(folder) / "cells.spice").read_text())
+        if key not in waves:
+            waves[key] = simulate(folder, deck)
+        return copy.deepcopy(waves[key])
+
+    with mock.patch.object(second_sim, "simulate", once):
+        yield
 
 
 def bench_waves(differential_mv, root_mv=(0, 300, 300, 300)):
@@ -294,8 +312,10 @@ class Simulation(unittest.TestCase):
                 "--schematic", str(STACK_CDL), "--bsa-schematic", str(AMPLIFIER_CDL),
                 "--bsa-deck", str(ROOT / "benches/bsa.sp")]
 
+    # The three runs below differ in the bench's figures alone, so their
+    # second simulations are one deck, which ngspice runs once.
     def test_synthetic_bench(self):
-        with tempfile.TemporaryDirectory() as folder:
+        with tempfile.TemporaryDirectory() as folder, one_run_per_deck():
             run = Path(folder) / "run"
             run.mkdir()
             expected = bench_folder(run)
