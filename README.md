@@ -32,7 +32,7 @@ steps of one build are listed below.
 
 | step | command | writes |
 |---|---|---|
-| place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt; a floorplan cells/NAME/NAME.placement, where one exists, stands in for the solver |
+| place, route, draw | `apsis cell cells/NAME/NAME.cdl` | build/gds/NAME.gds, build/lef/NAME.lef, build/NAME/placement.txt, build/NAME/routing.txt; a floorplan cells/NAME/NAME.placement, where one exists, stands in for the solver. The unit cases of sap_ptn4 at the paper sizing and of sap_bsa_x1 read the placement and routing back, so `make unit` runs after `make cells` |
 | route a saved placement | `apsis cell CDL --reuse-placement` | the same, from build/NAME/placement.txt; where it does not route, build/NAME/unrouted.gds with the terminals labelled |
 | placement only | `apsis place CDL...` | build/NAME/placement.txt; prints width, density and span, the width and the breaks of each row beside their lower bounds, solve time, z3 resource count and whether the optimum is proven |
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt; `make enum` fails unless it equals doc/placement_mismatch.txt |
