@@ -105,8 +105,9 @@ enum: apsis
 # Every test case is laid out in full and the drawn checks run on those with
 # a layout; a case that fails is a listed miss and does not stop the build.
 # Cases with the most devices start first, so that a slow one does not run
-# alone at the end.
-routes: apsis
+# alone at the end. The table also carries the layout figures of the library
+# cells that make cells printed.
+routes: apsis $(if $(NODEPS),,cells)
 	@rm -rf $(BUILD)/cases; mkdir -p $(BUILD)/reports $(BUILD)/cases/gds $(BUILD)/cases/out
 	@for f in $(CASES); do echo "$$(grep -c '^M' $$f) $$f"; done | sort -k1,1nr -k2,2 | cut -d' ' -f2 | \
 	  xargs -P $$(nproc) -I{} sh -c \
@@ -122,7 +123,8 @@ routes: apsis
 	printf 'include = "signoff/cases.toml"\nname    = "cases"\n\n[library]\ncells = [%s]\n' "$$cells" > $(BUILD)/cases/cases.toml
 	@signoff run $(BUILD)/cases/cases.toml --only drc,lvs,abutment,lef,original > $(BUILD)/cases/signoff.out 2>&1 || [ $$? -eq 1 ]
 	python3 tools/layout_cases.py $(BUILD)/signoff/cases/report.json tests/cases $(BUILD)/cases/lef $(BUILD)/cases/out \
-	  $(KIT_LEF) $(BUILD)/reports/route_misses.txt $(BUILD)/reports/layout_cases.rst
+	  $(KIT_LEF) $(BUILD)/reports/route_misses.txt $(BUILD)/reports/layout_cases.rst \
+	  --cells $(LAYOUT_CELLS) --cell-outputs $(BUILD)/reports --cell-lefs $(BUILD)/lef
 	@diff -u -F '^   \* - ' doc/layout_cases.rst $(BUILD)/reports/layout_cases.rst || \
 	  { echo "make routes: the case table differs from doc/layout_cases.rst"; exit 1; }
 

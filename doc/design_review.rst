@@ -465,6 +465,55 @@ mutation named in the last column applied, and failed there.
      - "the VSS tap's pSD follows the template"; caught with the overhang
        dropped on the right and with the top 5 nm higher.
 
+A second study at commit "Budget, pending and review table from the
+two-core CI run of the final code" (seed 20261221) found three changes
+that every unit test, ``make routes`` and the drawn checks let through,
+and that only the rebuilt comparison of the committed LEF caught. The
+case table now carries each case's placement density and span and its
+Metal2 shapes and Via1 cuts, and the same figures of the four library
+cells as ``make cells`` printed them, and compiler warnings are errors.
+Each change was applied to a copy of the project, built, and ``make
+NODEPS=1 routes`` run there after ``make cells``, with the results listed
+in the table below. MS5 and MS7 were run at commit "make routes names the
+case of each changed hunk of the case table; README lists the table's
+figures", and MS6 at commit "Case table: the layout figures of the four
+library cells from make cells, in place of a layout case that repeated
+sap_bsa_x1".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 33 32
+
+   * - Id
+     - Change
+     - Seen before
+     - Caught by
+   * - MS5
+     - Inputs allowed to take Metal1 stubs (the guard that keeps stubs to
+       outputs deleted in src/route/route.cpp).
+     - 32 of 33 case layouts changed, oai21 from 5 Metal2 shapes to 3, and
+       only the committed LEF differed.
+     - The build: the stub switch is then unused and -Werror stops it.
+       With the switch kept in use, the case table differs in oai21
+       (Metal2 shapes 5 to 3). Where inputs take stubs only in the
+       router's later fallback stage, every case and cell layout came out
+       the same, so that form is not seen.
+   * - MS6
+     - A route cost left uninitialised (``cost = 0;`` deleted in
+       src/route/route.cpp).
+     - sap_bsa_x1 at 19 Via1 cuts and 26 Metal2 shapes instead of 15 and
+       30; among the cases only xnor2, and in 1 of 6 runs.
+     - The case table differs in the row of sap_bsa_x1 (Metal2 shapes 30
+       to 26, Via1 cuts 15 to 19). The read is undefined, so the catch is
+       likely but not certain, and gcc gave no warning for it.
+   * - MS7
+     - A negated placement condition (the seeded row first, in
+       src/place/place.cpp).
+     - xor2 at density 6 and span 24 instead of 5 and 23.
+     - The case table differs in xor2 (density 5 to 6, span 23 to 24,
+       Metal2 shapes 23 to 20, Via1 cuts 12 to 10) and nand3_wide
+       (Metal2 shapes 8 to 15, Via1 cuts 4 to 7).
+
 7 Later changes
 ===============
 

@@ -6,119 +6,148 @@ import argparse
 import os
 import re
 import sys
+import time
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-PARENTS = ("command.log", "run.log")   # a command bench's log, and a fault's run in its copy
+TICKS     = os.sysconf("SC_CLK_TCK")
 NO_CORNER = "-"
+FIELDS    = ("pid", "start", "seconds", "comm", "cwd", "command")
 
 
 class Failed(Exception):
     pass
 
 
-# ---- processes -----------------------------------------------------------------
-def processes(folder):
-    """One (path of the log, start, end) a tool process of a signoff run
-    folder. signoff writes NAME.log.cmd as it starts a process; a command
-    bench of ours writes NAME.sp just before it starts ngspice on it. The
-    process ends at the last write of NAME.log."""
-    found, untimed = [], []
-    for root, _, files in os.walk(folder):
-        names = set(files)
-        for name in sorted(names):
-            path = Path(root) / name
-            if name.endswith(".log.cmd"):
-                log = name[:-len(".cmd")]
-                if log not in names:
-                    raise Failed(f"{path} has no {log}: the process did not finish")
-                found.append((path.with_name(log), path.stat().st_mtime, (path.with_name(log)).stat().st_mtime))
-            elif name.endswith(".log") and name + ".cmd" not in names:
-                deck = name[:-len(".log")] + ".sp"
-                if deck in names:
-                    found.append((path, (Path(root) / deck).stat().st_mtime, path.stat().st_mtime))
-                else:
-                    untimed.append(path)
-    for log, start, end in found:
-        if end < start:
-            raise Failed(f"{log} was last written before its process started")
-    return found, untimed
+# ---- sampling ------------------------------------------------------------------
+def read_process(pid):
+    """(start, seconds, comm, cwd, command) of one process from /proc, or
+    None where it has gone or cannot be read."""
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+        cwd = os.readlink(f"/proc/{pid}/cwd")
+        command = Path(f"/proc/{pid}/cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace")
+    except OSError:
+        return None
+    # comm may hold spaces and brackets, so the fields are taken after its last ')'
+    comm = plain(stat[stat.index("(") + 1:stat.rindex(")")])
+    fields = stat[stat.rindex(")") + 2:].split()
+    utime, stime, start = int(fields[11]), int(fields[12]), int(fields[19])
+    return start, (utime + stime) / TICKS, comm, plain(cwd), plain(command)[:300]
 
 
-def leaves(found):
-    """The processes less those that only wait for others timed in their own
-    folder or below it: a command bench's own log, whose ngspice runs are
-    timed apart, and the signoff run in a fault's copy."""
-    parents = set()
-    for k, (log, start, end) in enumerate(found):
-        if log.name not in PARENTS:
+def plain(text):
+    """Text on one line of the recording: tabs and line breaks as spaces."""
+    return re.sub(r"[\t\r\n]", " ", text).strip()
+
+
+def sample(seen, own):
+    """One pass over /proc; the largest processor time of each process so far."""
+    for entry in os.listdir("/proc"):
+        if not entry.isdigit() or int(entry) in own:
             continue
-        for other, (inner, first, last) in enumerate(found):
-            if other != k and log.parent in inner.parents and start <= first <= end:
-                parents.add(k)
-                break
-    return [item for k, item in enumerate(found) if k not in parents]
+        found = read_process(int(entry))
+        if found is None:
+            continue
+        start, seconds, comm, cwd, command = found
+        key = (int(entry), start)
+        if key not in seen or seconds >= seen[key][0]:
+            seen[key] = (seconds, comm, cwd, command)
 
 
-def shares(intervals, cores):
-    """Processor time of each interval, where n intervals running at once
-    share the cores evenly and none takes more than one."""
-    if cores < 1:
-        raise Failed(f"{cores} cores")
-    changes = defaultdict(int)
-    for _, start, end in intervals:
-        changes[start] += 1
-        changes[end] -= 1
-    times = sorted(changes)
+def record(out, watched, period, limit):
+    """Samples every period s until process watched exits or limit samples
+    were taken, then writes one line a process."""
+    seen, own, count = {}, {os.getpid()}, 0
+    while count < limit and Path(f"/proc/{watched}").exists():
+        sample(seen, own)
+        count += 1
+        time.sleep(period)
+    if count >= limit:
+        raise Failed(f"process {watched} still ran after {limit} samples")
+    with open(out, "w") as handle:
+        handle.write("# " + "\t".join(FIELDS) + f"\t(sampled every {period} s, {count} samples)\n")
+        for (pid, start), (seconds, comm, cwd, command) in sorted(seen.items()):
+            handle.write(f"{pid}\t{start}\t{seconds:.2f}\t{comm}\t{cwd}\t{command}\n")
+    return count
 
-    # share of one process integrated from the first event on
-    integral, running, peak, total = [0.0], 0, 0, 0.0
-    for low, high in zip(times, times[1:]):
-        running += changes[low]
-        peak = max(peak, running)
-        if running:
-            total += (high - low) * min(1.0, cores / running)
-        integral.append(total)
-    at = {time: integral[k] for k, time in enumerate(times)}
-    return [at[end] - at[start] for _, start, end in intervals], peak
+
+def read_samples(path):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split("\t")
+        if len(words) != len(FIELDS):
+            raise Failed(f"{path}:{number}: {len(words)} fields, not {len(FIELDS)}")
+        try:
+            seconds = float(words[2])
+            int(words[0]), int(words[1])
+        except ValueError:
+            raise Failed(f"{path}:{number}: unparsed line {line!r}") from None
+        if not seconds >= 0:
+            raise Failed(f"{path}:{number}: processor time {words[2]} is negative")
+        rows.append(dict(zip(FIELDS, words)) | {"seconds": seconds})
+    if not rows:
+        raise Failed(f"{path} holds no process")
+    return rows
 
 
 # ---- classification ------------------------------------------------------------
-def kind(log):
-    """The tool run that a log belongs to: its name less digits and marks."""
-    stem = re.sub(r"-[0-9a-f]{6,}$", "", log.name[:-len(".log")].lower())
+def kind(name):
+    """The tool run that a deck or log belongs to: its name less digits and
+    marks, and less a hash suffix."""
+    stem = re.sub(r"-[0-9a-f]{6,}$", "", name.lower())
     return re.sub(r"[^a-z]+$", "", re.sub(r"[-_.]?\d.*$", "", stem)) or stem
 
 
-def place(log, folder, corners):
-    """(check, what, corner) of one log of the run folder."""
-    parts = log.relative_to(folder).parts[:-1]
-    if not parts:
-        return "run", kind(log), NO_CORNER
-    corner = next((part for part in parts if part in corners), NO_CORNER)
-    check = parts[0]
-    if check == "spec" and len(parts) > 1:
-        return check, parts[1], corner
-    if check == "faults" and len(parts) > 1:
-        return check, parts[1], corner
-    return check, kind(log), corner
+def deck_kind(command, comm):
+    """The deck or script that a process runs, by kind, or its program."""
+    found = re.search(r"([\w.-]+)\.(?:sp|spice|cir)\b", command)
+    return kind(found[1]) if found else comm
 
 
-def table(folder, cores, corners):
-    found, untimed = processes(folder)
-    timed = leaves(found)
-    if not timed:
-        raise Failed(f"{folder} holds no timed process")
-    taken, peak = shares(timed, cores)
-    rows = defaultdict(lambda: defaultdict(float))
+def copies(folder):
+    """Fault copies of a run folder: the folder in which each fault's
+    commands ran, from signoff's command files, to the fault's name."""
+    found = {}
+    for path in Path(folder, "faults").glob("*/*.log.cmd"):
+        match = re.match(r"cd (\S+) &&", path.read_text())
+        if match:
+            found[match[1]] = path.parent.name
+    return found
+
+
+def place(row, folder, root, corners, copied):
+    """(check, what, corner) of one sampled process."""
+    cwd = Path(row["cwd"])
+    corner = next((part for part in cwd.parts if part in corners), NO_CORNER)
+    for copy, fault in copied.items():
+        if cwd == Path(copy) or Path(copy) in cwd.parents:
+            return "faults", fault, corner
+    if cwd == folder or folder in cwd.parents:
+        parts = cwd.relative_to(folder).parts
+        if not parts:
+            return "signoff", row["comm"], corner
+        if parts[0] in ("spec", "faults") and len(parts) > 1:
+            return parts[0], parts[1], corner
+        return parts[0], deck_kind(row["command"], row["comm"]), corner
+    if cwd == root:
+        return "project", row["comm"], corner
+    return "other", row["comm"], corner
+
+
+def table(rows, folder, root, corners):
+    folder, root = Path(folder).resolve(), Path(root).resolve()
+    copied = copies(folder)
+    sums = defaultdict(lambda: defaultdict(float))
     counts = defaultdict(int)
-    for (log, _, _), seconds in zip(timed, taken):
-        check, what, corner = place(log, folder, corners)
-        rows[(check, what)][corner] += seconds
+    for row in rows:
+        check, what, corner = place(row, folder, root, corners, copied)
+        sums[(check, what)][corner] += row["seconds"]
         counts[(check, what)] += 1
-    span = max(end for _, _, end in timed) - min(start for _, start, _ in timed)
-    return rows, counts, peak, span, untimed
+    return sums, counts
 
 
 def corner_names(limits):
@@ -130,39 +159,50 @@ def corner_names(limits):
 
 
 # ---- report --------------------------------------------------------------------
-def render(rows, counts, peak, span, untimed, corners, cores):
+def render(sums, counts, corners, least):
     columns = corners + [NO_CORNER]
-    lines = [f"# processor time in s, {cores} cores shared evenly; {sum(counts.values())} processes, "
-             f"at most {peak} at once, {span:.0f} s from the first start to the last end",
-             "check  what  processes  " + "  ".join(columns) + "  total"]
+    lines = ["check  what  processes  " + "  ".join(columns) + "  total"]
     total = defaultdict(float)
-    for (check, what), by_corner in sorted(rows.items()):
-        cells = []
+    for (check, what), by_corner in sorted(sums.items()):
+        if sum(by_corner.values()) < least:
+            continue
+        cells = [f"{by_corner[corner]:.0f}" if corner in by_corner else "-" for corner in columns]
         for corner in columns:
-            cells.append(f"{by_corner[corner]:.0f}" if corner in by_corner else "-")
             total[corner] += by_corner.get(corner, 0.0)
         lines.append(f"{check}  {what}  {counts[(check, what)]}  " + "  ".join(cells)
                      + f"  {sum(by_corner.values()):.0f}")
-    lines.append("all  -  " + str(sum(counts.values())) + "  "
-                 + "  ".join(f"{total[corner]:.0f}" for corner in columns) + f"  {sum(total.values()):.0f}")
-    for log in untimed:
-        lines.append(f"# untimed: {log} has neither a .log.cmd nor a .sp beside it")
+    lines.append(f"listed  -  -  " + "  ".join(f"{total[corner]:.0f}" for corner in columns)
+                 + f"  {sum(total.values()):.0f}")
+    everything = sum(sum(by_corner.values()) for by_corner in sums.values())
+    lines.append(f"# every sampled process: {everything:.0f} s; rows under {least} s are left out of the table")
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Processor time of each tool process of a signoff run folder, "
-                                                 "summed by check, bench and corner.")
-    parser.add_argument("folder", help="a run folder, such as build/signoff/saptl")
-    parser.add_argument("--cores", type=int, required=True, help="cores of the run")
-    parser.add_argument("--limits", default="signoff/saptl.limits.toml", help="file that names the corners")
+    parser = argparse.ArgumentParser(description="Processor time of the processes of a run, sampled from /proc, "
+                                                 "summed by check, bench and corner of a signoff run folder.")
+    commands = parser.add_subparsers(dest="action", required=True)
+    recording = commands.add_parser("record", help="sample until a process exits")
+    recording.add_argument("--pid", type=int, required=True, help="process whose end stops the sampling")
+    recording.add_argument("--out", required=True)
+    recording.add_argument("--period", type=float, default=0.5, help="seconds between samples")
+    recording.add_argument("--limit", type=int, default=20000, help="most samples")
+    summing = commands.add_parser("table", help="sum a recording")
+    summing.add_argument("samples")
+    summing.add_argument("--folder", required=True, help="the signoff run folder, such as build/signoff/saptl")
+    summing.add_argument("--root", required=True, help="the project's root of that run")
+    summing.add_argument("--limits", default="signoff/saptl.limits.toml", help="file that names the corners")
+    summing.add_argument("--least", type=float, default=1.0, help="rows under this many s are left out")
     args = parser.parse_args(argv)
     try:
+        if args.action == "record":
+            count = record(args.out, args.pid, args.period, args.limit)
+            print(f"cpu_table: {count} samples in {args.out}")
+            return 0
         corners = corner_names(args.limits)
-        folder = Path(args.folder)
-        if not folder.is_dir():
-            raise Failed(f"no run folder {folder}")
-        text = render(*table(folder, args.cores, corners), corners, args.cores)
+        if not Path(args.folder).is_dir():
+            raise Failed(f"no run folder {args.folder}")
+        text = render(*table(read_samples(args.samples), args.folder, args.root, corners), corners, args.least)
     except (Failed, OSError, tomllib.TOMLDecodeError) as error:
         print(f"cpu_table: {error}", file=sys.stderr)
         return 1

@@ -118,7 +118,20 @@ def abutment_status(report):
     return "pass" if not failing else "; ".join(f"{item['status']} {item['name']}: {item['text']}" for item in failing)
 
 
-def render(rows, abutment, run):
+def cell_rows(cells, outputs, lefs):
+    """Sites and layout figures of each library cell as make cells printed
+    them (build/reports/cell_NAME.txt) and its LEF gives its size."""
+    rows = []
+    for cell in cells:
+        sizes = lef_sizes((Path(lefs) / f"{cell}.lef").read_text(), str(Path(lefs) / f"{cell}.lef"))
+        if cell not in sizes:
+            raise Garbled(f"{cell}: {lefs}/{cell}.lef has no MACRO {cell}")
+        rows.append({"case": cell, "sites": sites(sizes[cell]),
+                     "figures": apsis_figures(cell, Path(outputs) / f"cell_{cell}.txt")})
+    return rows
+
+
+def render(rows, abutment, run, library=()):
     clean = [row for row in rows if all(state == "pass" for state in row["states"])]
     ratios = [row["ratio"] for row in rows if row["ratio"] is not None]
     mean = sum(ratios) / len(ratios) if ratios else None
@@ -167,7 +180,19 @@ def render(rows, abutment, run):
         ]
         lines += [f"     - {row['figures'].get(name, '-')}" for name in ("density", "span", "metal2", "via1")]
         lines += [f"     - {state}" for state in row["states"]]
-    lines += ["", "2 Summary", "=========", ""]
+    if library:
+        lines += ["", "2 Library cells", "===============", "",
+                  "The cells of the library are laid out by ``make cells`` from cells/NAME/NAME.cdl,",
+                  "with the same figures, and listed in the table below. Their drawn checks are",
+                  "those of ``signoff run signoff/saptl.toml``.", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Cell", "     - Sites", "     - Density", "     - Span", "     - Metal2 shapes",
+                  "     - Via1 cuts"]
+        for row in library:
+            lines += [f"   * - {row['case']}", f"     - {row['sites']}"]
+            lines += [f"     - {row['figures'][name]}" for name in ("density", "span", "metal2", "via1")]
+    summary = "3 Summary" if library else "2 Summary"
+    lines += ["", summary, "=" * len(summary), ""]
     lines.append(f"{len(clean)} of {len(rows)} cases are clean in drc, lvs, lef and original.")
     if mean is not None:
         lines.append(f"The mean width of the cases with a layout and a kit cell of the same function ({len(ratios)})")
@@ -193,6 +218,9 @@ def main(argv):
     parser.add_argument("misses")
     parser.add_argument("out")
     parser.add_argument("--run", default="``signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original``")
+    parser.add_argument("--cells", nargs="*", default=[], help="library cells, laid out by make cells")
+    parser.add_argument("--cell-outputs", default="build/reports", help="folder of make cells' cell_NAME.txt")
+    parser.add_argument("--cell-lefs", default="build/lef", help="folder of the library cells' LEF")
     args = parser.parse_args(argv)
     try:
         report = json.loads(Path(args.report).read_text())
@@ -223,7 +251,8 @@ def main(argv):
         rows = build_table(report, cases, ours, kit_sizes, misses, args.outputs)
         if all(row["sites"] is None for row in rows):
             raise Garbled("no case has a layout")
-        text = render(rows, abutment_status(report), args.run)
+        library = cell_rows(args.cells, args.cell_outputs, args.cell_lefs)
+        text = render(rows, abutment_status(report), args.run, library)
     except (OSError, ValueError, KeyError, Garbled) as error:
         print(f"layout_cases: {error}", file=sys.stderr)
         return 1

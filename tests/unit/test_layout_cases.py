@@ -138,20 +138,38 @@ try:
 except layout_cases.Garbled:
     expect("width off the site grid", True)
 
-# bsa_floorplan repeats the devices and floorplan of sap_bsa_x1
-def body(path, comment):
-    lines = []
-    for line in (root / path).read_text().splitlines():
-        if line.startswith(".SUBCKT"):
-            lines.append(line.split()[2:])
-        elif line.strip() and (not line.startswith(comment) or line.startswith("*.PININFO")):
-            lines.append(line)
-    return lines
+# library cells: figures from make cells' output and sites from their LEF
+SAP = ["sap_bsa_x1   placement 37 sites, density 4, span 54 (read from cells/sap_bsa_x1/sap_bsa_x1.placement, "
+       "roomy pitch), width bound 32 sites, breaks N 4 (bound 2) P 3 (bound 2), 0.00 s, 0 z3 resources",
+       "sap_bsa_x1   routing 13 nets, 30 Metal2 shapes, 15 Via1 cuts (optimal), solved in 29.99 s, 23961413 z3 resources",
+       "sap_bsa_x1   width 24.48 um (51 sites), area 92.5344 um^2"]
+SAP_LEF = "MACRO sap_bsa_x1\n  SIZE 24.48 BY 3.78 ;\nEND sap_bsa_x1\n"
 
 
-expect("bsa_floorplan devices", body("tests/cases/bsa_floorplan.cdl", "*") == body("cells/sap_bsa_x1/sap_bsa_x1.cdl", "*"))
-expect("bsa_floorplan floorplan", body("tests/cases/bsa_floorplan.placement", "#")
-       == body("cells/sap_bsa_x1/sap_bsa_x1.placement", "#"))
+def library(lines=None, lef=SAP_LEF):
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        if lines is not None:
+            (folder / "cell_sap_bsa_x1.txt").write_text("\n".join(lines) + "\n")
+        if lef is not None:
+            (folder / "sap_bsa_x1.lef").write_text(lef)
+        return layout_cases.cell_rows(["sap_bsa_x1"], folder, folder)
+
+
+found = library(SAP)
+expect("library cell figures", found == [{"case": "sap_bsa_x1", "sites": 51,
+                                          "figures": {"density": 4, "span": 54, "metal2": 30, "via1": 15}}])
+text = layout_cases.render([], "pass", "run", found)
+expect("library table", row("sap_bsa_x1", 51, 4, 54, 30, 15) in text and "2 Library cells" in text)
+for name, lines, lef in (("no cell output", None, SAP_LEF), ("no routing line", SAP[:1], SAP_LEF),
+                         ("garbled routing line", [SAP[0], SAP[1].replace("15 Via1", "15 via1")], SAP_LEF),
+                         ("no LEF", SAP, None), ("LEF of another cell", SAP, SAP_LEF.replace("sap_bsa_x1", "sap_x"))):
+    try:
+        library(lines, lef)
+        expect(f"library: {name} fails", False)
+    except (layout_cases.Garbled, OSError):
+        expect(f"library: {name} fails", True)
+
 
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

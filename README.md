@@ -36,7 +36,7 @@ steps of one build are listed below.
 | route a saved placement | `apsis cell CDL --reuse-placement` | the same, from build/NAME/placement.txt; where it does not route, build/NAME/unrouted.gds with the terminals labelled |
 | placement only | `apsis place CDL...` | build/NAME/placement.txt; prints width, density and span, the width and the breaks of each row beside their lower bounds, solve time, z3 resource count and whether the optimum is proven |
 | solver against enumeration | `apsis enum CDL...` | build/reports/placement_mismatch.txt; `make enum` fails unless it equals doc/placement_mismatch.txt |
-| test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, build/reports/layout_cases.rst with each case's width, placement density and span, Metal2 shapes, Via1 cuts and check states; fails unless that equals doc/layout_cases.rst, or where a check could not run or no case has a layout |
+| test cases | `make routes` | every case of tests/cases laid out and checked by `signoff run build/cases/cases.toml --only drc,lvs,abutment,lef,original`, build/reports/layout_cases.rst with each case's width, placement density and span, Metal2 shapes, Via1 cuts and check states, and the same figures of the four library cells from `make cells`, which runs first; fails unless that equals doc/layout_cases.rst, or where a check could not run or no case has a layout |
 | accept a changed table | `make accept` | copies both rebuilt tables into doc/, to be committed with the reason for the change |
 | extract | `make extract` | build/extracted/NAME.spice, from `signoff extract` |
 | characterise | `make lib` (`apsis char cells/NAME/NAME.char... --corners signoff/saptl.limits.toml`) | build/lib/CORNER/apsis_CORNER.lib for the four corners of the lock, build/verilog/NAME.v with specify delays from tt_1p20V_25C; run folders build/char/CORNER/NAME/ARC; doc/char.rst gives the method |
@@ -48,7 +48,7 @@ steps of one build are listed below.
 | second simulation of nb_min | `make second-sim` (after the check) | fails unless bsa.nb_min_mv at tt_0p30V_25C is within 0.8 to 1.25 times the schematic with the extracted capacitances on NB and NN |
 | carry4 comparisons | `make carry4-compare` (after the check) | fails unless carry4.d_ptn_ns at tt_0p30V_25C is within 0.7 to 1.4 times a second simulation of the stack's schematic with the extracted capacitors (tools/ptn_second_sim.py), and carry4.leak_standby_nw within a factor of 1.5 of the sum of the off and input gate currents at the standby operating point (tools/leak_hand.py) |
 | carry4 waveforms | `make doc` (after the check) | build/doc/carry4_CORNER.svg, the worst vector of each corner (not committed) |
-| processor time | `python3 tools/cpu_table.py build/signoff/saptl --cores 2` (after the check) | the processor time of every check, bench and fault at each corner, from the start marker and log of each tool process, for doc/budget.rst |
+| processor time | `python3 tools/cpu_table.py record --pid PID --out FILE` beside a run, then `python3 tools/cpu_table.py table FILE --folder build/signoff/saptl --root .` | the processor time of every process of the run, sampled from /proc, summed by check, bench, fault and corner for doc/budget.rst |
 
 Every rule value that the generator uses is read from tech/sg13g2.rules, which
 names the rule of "SG13G2 Layout Rules" it comes from. The kit's drive-1
