@@ -478,7 +478,7 @@ in the table below. MS5 and MS7 were run at commit "make routes names the
 case of each changed hunk of the case table; README lists the table's
 figures", and MS6 at commit "Case table: the layout figures of the four
 library cells from make cells, in place of a layout case that repeated
-sap_bsa_x1".
+sap_bsa_x1; cpu_table samples each process's processor time from /proc".
 
 .. list-table::
    :header-rows: 1
@@ -504,8 +504,9 @@ sap_bsa_x1".
      - sap_bsa_x1 at 19 Via1 cuts and 26 Metal2 shapes instead of 15 and
        30; among the cases only xnor2, and in 1 of 6 runs.
      - The case table differs in the row of sap_bsa_x1 (Metal2 shapes 30
-       to 26, Via1 cuts 15 to 19). The read is undefined, so the catch is
-       likely but not certain, and gcc gave no warning for it.
+       to 26, Via1 cuts 15 to 19), and in that run also in xnor2 (Metal2
+       shapes 8 to 15, Via1 cuts 4 to 8). The read is undefined, so the
+       catch is likely but not certain, and gcc gave no warning for it.
    * - MS7
      - A negated placement condition (the seeded row first, in
        src/place/place.cpp).

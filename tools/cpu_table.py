@@ -13,7 +13,7 @@ from pathlib import Path
 
 TICKS     = os.sysconf("SC_CLK_TCK")
 NO_CORNER = "-"
-FIELDS    = ("pid", "start", "seconds", "comm", "cwd", "command")
+FIELDS    = ("pid", "parent", "start", "seconds", "comm", "cwd", "command")
 
 
 class Failed(Exception):
@@ -22,8 +22,8 @@ class Failed(Exception):
 
 # ---- sampling ------------------------------------------------------------------
 def read_process(pid):
-    """(start, seconds, comm, cwd, command) of one process from /proc, or
-    None where it has gone or cannot be read."""
+    """(parent, start, seconds, comm, cwd, command) of one process from
+    /proc, or None where it has gone or cannot be read."""
     try:
         stat = Path(f"/proc/{pid}/stat").read_text()
         cwd = os.readlink(f"/proc/{pid}/cwd")
@@ -33,8 +33,8 @@ def read_process(pid):
     # comm may hold spaces and brackets, so the fields are taken after its last ')'
     comm = plain(stat[stat.index("(") + 1:stat.rindex(")")])
     fields = stat[stat.rindex(")") + 2:].split()
-    utime, stime, start = int(fields[11]), int(fields[12]), int(fields[19])
-    return start, (utime + stime) / TICKS, comm, plain(cwd), plain(command)[:300]
+    parent, utime, stime, start = int(fields[1]), int(fields[11]), int(fields[12]), int(fields[19])
+    return parent, start, (utime + stime) / TICKS, comm, plain(cwd), plain(command)[:300]
 
 
 def plain(text):
@@ -50,15 +50,27 @@ def sample(seen, own):
         found = read_process(int(entry))
         if found is None:
             continue
-        start, seconds, comm, cwd, command = found
+        parent, start, seconds, comm, cwd, command = found
         key = (int(entry), start)
-        if key not in seen or seconds >= seen[key][0]:
-            seen[key] = (seconds, comm, cwd, command)
+        if key not in seen or seconds >= seen[key][1]:
+            seen[key] = (parent, seconds, comm, cwd, command)
+
+
+def descendants(seen, watched):
+    """The sampled processes of which watched is an ancestor, itself included."""
+    inside, grown = {watched}, True
+    while grown:
+        grown = False
+        for (pid, _), (parent, *_) in seen.items():
+            if parent in inside and pid not in inside:
+                inside.add(pid)
+                grown = True
+    return {key: value for key, value in seen.items() if key[0] in inside}
 
 
 def record(out, watched, period, limit):
     """Samples every period s until process watched exits or limit samples
-    were taken, then writes one line a process."""
+    were taken, then writes one line for each process that descends from it."""
     seen, own, count = {}, {os.getpid()}, 0
     while count < limit and Path(f"/proc/{watched}").exists():
         sample(seen, own)
@@ -68,8 +80,8 @@ def record(out, watched, period, limit):
         raise Failed(f"process {watched} still ran after {limit} samples")
     with open(out, "w") as handle:
         handle.write("# " + "\t".join(FIELDS) + f"\t(sampled every {period} s, {count} samples)\n")
-        for (pid, start), (seconds, comm, cwd, command) in sorted(seen.items()):
-            handle.write(f"{pid}\t{start}\t{seconds:.2f}\t{comm}\t{cwd}\t{command}\n")
+        for (pid, start), (parent, seconds, comm, cwd, command) in sorted(descendants(seen, watched).items()):
+            handle.write(f"{pid}\t{parent}\t{start}\t{seconds:.2f}\t{comm}\t{cwd}\t{command}\n")
     return count
 
 
@@ -82,12 +94,12 @@ def read_samples(path):
         if len(words) != len(FIELDS):
             raise Failed(f"{path}:{number}: {len(words)} fields, not {len(FIELDS)}")
         try:
-            seconds = float(words[2])
-            int(words[0]), int(words[1])
+            seconds = float(words[3])
+            int(words[0]), int(words[1]), int(words[2])
         except ValueError:
             raise Failed(f"{path}:{number}: unparsed line {line!r}") from None
         if not seconds >= 0:
-            raise Failed(f"{path}:{number}: processor time {words[2]} is negative")
+            raise Failed(f"{path}:{number}: processor time {words[3]} is negative")
         rows.append(dict(zip(FIELDS, words)) | {"seconds": seconds})
     if not rows:
         raise Failed(f"{path} holds no process")
@@ -110,12 +122,15 @@ def deck_kind(command, comm):
 
 def copies(folder):
     """Fault copies of a run folder: the folder in which each fault's
-    commands ran, from signoff's command files, to the fault's name."""
+    commands ran, from signoff's command files, to the fault's name (or the
+    kind of a command run in a clean copy)."""
     found = {}
-    for path in Path(folder, "faults").glob("*/*.log.cmd"):
+    for path in Path(folder, "faults").glob("**/*.log.cmd"):
         match = re.match(r"cd (\S+) &&", path.read_text())
-        if match:
-            found[match[1]] = path.parent.name
+        if not match:
+            continue
+        parts = path.relative_to(Path(folder, "faults")).parts
+        found.setdefault(match[1], parts[0] if len(parts) > 1 else kind(path.name[:-len(".log.cmd")]))
     return found
 
 
@@ -135,6 +150,8 @@ def place(row, folder, root, corners, copied):
         return parts[0], deck_kind(row["command"], row["comm"]), corner
     if cwd == root:
         return "project", row["comm"], corner
+    if root in cwd.parents:
+        return "project", "/".join(cwd.relative_to(root).parts[:2]), corner
     return "other", row["comm"], corner
 
 

@@ -23,7 +23,8 @@ BUSY    = "import time\nend = time.process_time() + 1.0\nwhile time.process_time
 
 
 def row(cwd, seconds=1.0, comm="ngspice", command="ngspice -b deck.sp"):
-    return {"pid": "1", "start": "1", "seconds": seconds, "comm": comm, "cwd": str(cwd), "command": command}
+    return {"pid": "1", "parent": "1", "start": "1", "seconds": seconds, "comm": comm, "cwd": str(cwd),
+            "command": command}
 
 
 class Recording(unittest.TestCase):
@@ -53,6 +54,15 @@ class Recording(unittest.TestCase):
             child.wait()
 
 
+class Descendants(unittest.TestCase):
+    def test_only_the_watched_tree(self):
+        seen = {(10, 1): (1, 0.0, "bash", "/", ""), (11, 2): (10, 5.0, "make", "/", ""),
+                (12, 3): (11, 7.0, "ngspice", "/", ""), (13, 4): (1, 9.0, "other", "/", ""),
+                (14, 5): (13, 1.0, "child of other", "/", "")}
+        self.assertEqual(sorted(pid for pid, _ in cpu.descendants(seen, 10)), [10, 11, 12])
+        self.assertEqual(sorted(pid for pid, _ in cpu.descendants(seen, 13)), [13, 14])
+
+
 class Samples(unittest.TestCase):
     def read(self, text):
         with tempfile.TemporaryDirectory() as folder:
@@ -61,12 +71,13 @@ class Samples(unittest.TestCase):
             return cpu.read_samples(path)
 
     def test_lines(self):
-        rows = self.read("# header\n12\t345\t1.50\tngspice\t/tmp/run\tngspice -b a.sp\n")
+        rows = self.read("# header\n12\t1\t345\t1.50\tngspice\t/tmp/run\tngspice -b a.sp\n")
         self.assertEqual((rows[0]["pid"], rows[0]["seconds"], rows[0]["cwd"]), ("12", 1.5, "/tmp/run"))
 
     def test_garbled_or_empty_fails(self):
-        for text in ("", "# only a header\n", "12\t345\t1.5\tngspice\t/tmp\n", "12\t345\tfast\tngspice\t/tmp\tx\n",
-                     "12\t345\t-1\tngspice\t/tmp\tx\n", "x\t345\t1.5\tngspice\t/tmp\tx\n"):
+        for text in ("", "# only a header\n", "12\t1\t345\t1.5\tngspice\t/tmp\n",
+                     "12\t1\t345\tfast\tngspice\t/tmp\tx\n", "12\t1\t345\t-1\tngspice\t/tmp\tx\n",
+                     "x\t1\t345\t1.5\tngspice\t/tmp\tx\n", "12\tone\t345\t1.5\tngspice\t/tmp\tx\n"):
             with self.assertRaises(Failed, msg=text):
                 self.read(text)
 
@@ -78,6 +89,7 @@ class Placing(unittest.TestCase):
         self.folder = self.root / "build/signoff/saptl"
         (self.folder / "faults/se_early").mkdir(parents=True)
         (self.folder / "faults/se_early/build.log.cmd").write_text("cd /var/tmp/signoff-abc/main && make cells\n")
+        (self.folder / "faults/clean-b852ead1.log.cmd").write_text("cd /var/tmp/signoff-cde/main && make test\n")
 
     def tearDown(self):
         self.temporary.cleanup()
@@ -100,9 +112,12 @@ class Placing(unittest.TestCase):
         self.assertEqual(self.place(row(self.folder / "faults/se_early/run/spec/carry4/ss_0p27V_m40C")),
                          ("faults", "se_early", "ss_0p27V_m40C"))
         self.assertEqual(self.place(row("/var/tmp/signoff-abd/main", comm="apsis")), ("other", "apsis", "-"))
+        self.assertEqual(self.place(row("/var/tmp/signoff-cde/main", comm="make")), ("faults", "clean", "-"))
 
     def test_project_and_signoff_itself(self):
         self.assertEqual(self.place(row(self.root, comm="make")), ("project", "make", "-"))
+        self.assertEqual(self.place(row(self.root / "build/char/tt_0p30V_25C/sap_drv_x1")),
+                         ("project", "build/char", "tt_0p30V_25C"))
         self.assertEqual(self.place(row(self.folder, comm="python3")), ("signoff", "python3", "-"))
 
     def test_sums_and_least(self):
@@ -125,7 +140,7 @@ class Placing(unittest.TestCase):
 
     def test_missing_folder_or_garbled_limits_fail(self):
         samples = Path(self.temporary.name) / "samples.tsv"
-        samples.write_text("12\t345\t1.5\tngspice\t/tmp\tx\n")
+        samples.write_text("12\t1\t345\t1.5\tngspice\t/tmp\tx\n")
         limits = Path(self.temporary.name) / "limits.toml"
         limits.write_text('[[corner]]\nname = "tt"\n')
         options = ["table", str(samples), "--root", str(self.root), "--limits", str(limits), "--folder"]
