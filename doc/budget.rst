@@ -13,14 +13,13 @@ CI must end within 60 minutes on a machine with 2 cores, with the whole
 library built: ten cells, four configurations and four routed blocks. The
 shares are those of section 8 of "Apsis architecture". The measured column
 comes from ``taskset -c 0,1 bash .ci/run`` on a fresh clone of main with an
-empty HOME and CI=true, run on 2026-12-21 at commit "Hand comparisons:
-leakage window 1.25, which also catches the two states swapped; carry4
-bench part size in one place; figures of the CI run with trtol at its
-default in the docs", with all four central cells laid out, sap_drv_x1
-and dly_se_x1 characterised at four corners and the carry4 bench at four
-corners. It took 2992 s (49 min 52 s) and exited 0 with SIGNOFF OPEN, with
-the rest of the machine idle. The apt step did not run because every
-package was already installed. Step times are listed in the table below.
+empty HOME and CI=true, run on 2026-12-21 at commit
+"cpu_table: only the processes that descend from the watched one, a clean copy's command by its kind, and folders of the project by their first two parts; MS6 caught by the library cells' row",
+with all four central cells laid out, sap_drv_x1 and dly_se_x1
+characterised at four corners and the carry4 bench once a corner at four
+corners. It took 1532 s (25 min 32 s) and exited 0 with SIGNOFF OPEN. The
+apt step did not run because every package was already installed, and no
+other job ran on the machine. Step times are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -32,25 +31,25 @@ package was already installed. Step times are listed in the table below.
      - What the measured run covered
    * - install (apt, PyPI z3-solver) and build of apsis
      - 5 min
-     - 53 s
-     - make deps 8 s, make apsis 45 s; no apt install
+     - 36 s
+     - make deps 6 s, make apsis 30 s; no apt install
    * - unit tests, enumeration, test-case layouts and their drawn checks
      - 3 min
-     - 303 s
-     - make unit 164 s, make test-minmax 3 s, make enum 1 s, make routes
-       135 s (34 cases laid out, 33 checked, the table compared with the
-       committed one)
+     - 204 s
+     - make unit 66 s, make test-minmax 2 s, make enum 1 s, make routes
+       134 s (34 cases laid out, 33 checked, the table with the four
+       library cells' figures compared with the committed one)
    * - layout of the ten cells
      - 2 min
-     - 84 s
+     - 61 s
      - make cells: sap_drv_x1, sap_ptn4, dly_se_x1 and sap_bsa_x1, one
-       process a cell
+       process a cell, now ahead of the tests, whose channel cases read
+       its placements and routings
    * - characterisation, ten cells at four corners
      - 13 min
-     - 116 s
-     - make extract 3 s; make lib 107 s (sap_drv_x1 and dly_se_x1, 24
-       ngspice runs of 400 transient points, two at a time); make
-       char-hand 6 s
+     - 83 s
+     - make extract 3 s; make lib 75 s (sap_drv_x1 and dly_se_x1); make
+       char-hand 5 s
    * - four blocks through the OpenROAD flow
      - 6 min
      - not built
@@ -58,14 +57,12 @@ package was already installed. Step times are listed in the table below.
    * - ``signoff run`` of saptl, with its four faults and the carry4 bench
        at four corners, and the second calculations
      - 14 min
-     - 2435 s
-     - signoff 2398 s, with the logic check 1084 s, the arcs check 1168 s
-       and the spec check 1191 s side by side (the bsa benches, the carry4
-       bench and ripple4 at four corners), then the faults 1205 s
+     - 1148 s
+     - signoff 1119 s, with the logic check 574 s, the arcs check 607 s
+       and the spec check 713 s side by side, then the faults 405 s
        (gp_swap, poly_spacing, se_early and min_arc planted and caught;
-       poly_spacing builds apsis in its copy, the others keep the binary,
-       and se_early runs the carry4 bench at four corners again); make
-       second-sim 30 s; make carry4-compare 7 s
+       se_early runs the carry4 bench at ss_0p27V_m40C alone); make
+       second-sim 24 s; make carry4-compare 5 s
    * - ``signoff run`` of sum, delay and hdr
      - 8 min
      - not built
@@ -76,32 +73,169 @@ package was already installed. Step times are listed in the table below.
      -
    * - total
      - 54 min
-     - 2992 s
+     - 1532 s
      - whole .ci/run
 
-The whole run ends within 60 minutes, with 10 min 8 s to spare. The tests
-step is over its share of 3 minutes, and the signoff step over its 14
-minutes. signoff/pending lists both (apsis:ci_budget_tests and
-apsis:ci_budget_signoff). The run at commit "carry4 bench: trtol at its
-default below 0.6 V, which saves a third of the 0.3 V runs; characteriser
-number formatting in one place" took 3010 s, with two copies of the carry4
-bench on the machine's other cores for its first 13 minutes. The run at
-commit "apsis char: Liberty of sap_drv_x1 and dly_se_x1 at the four
-corners, Verilog specify delays, the min_arc fault and hand comparisons"
-took 3831 s (63 min 51 s) with the signoff step at 3180 s, and other
-simulations shared the machine for about its first half hour. Three
-changes brought the run back under 60 minutes. The carry4 bench runs below 0.6 V with trtol at ngspice's
-default: a ``signoff sim`` run of the bench took 616 s of processor time
-at tt_0p30V_25C and 539 s at ss_0p27V_m40C, against 850 s and 839 s with
-trtol 1, both at the commit of that run (doc/carry4.rst, section 2). A copy of the project that the faults check makes keeps the
-apsis binary where its sources hash to those that built it, so only
-poly_spacing, which patches the placer, builds apsis again. make cells
-runs one apsis process a cell. The signoff run's figures are otherwise as
-before: the carry4 bench is still the largest cost, once in the spec
-check, two corners at a time, and once in the se_early fault, one corner
-at a time, where its two ngspice processes share the two cores. Every
-step that is not built yet keeps its share, and signoff/pending lists it
+The whole run ends within 35 minutes, against 2992 s at commit "Hand
+comparisons: leakage window 1.25, which also catches the two states
+swapped; carry4 bench part size in one place; figures of the CI run with
+trtol at its default in the docs" before the carry4 bench ran each vector
+once. The tests step is over its share of 3 minutes and the signoff step
+over its 14 minutes, and signoff/pending lists both
+(apsis:ci_budget_tests and apsis:ci_budget_signoff). The same command at
+commit "Case table: the layout figures of the four library cells from
+make cells, in place of a layout case that repeated sap_bsa_x1; cpu_table
+samples each process's processor time from /proc", which differs from
+the measured one only in the processor-time tool, took 1281 s, with the
+tests step at 171 s (make routes 95 s) and the signoff step at 849 s
+(spec check 576 s, faults 272 s). The machine's speed varies from run to
+run by about that much: the same processes took 20% to 50% more processor
+time in the measured run. The carry4 bench's processor time before and
+after it ran each vector once is in doc/carry4.rst, section 2. Every step
+that is not built yet keeps its share, and signoff/pending lists it
 (apsis:ci_budget_all).
+
+The processor time of each check, bench and fault at each corner of the
+measured run is listed in the table below, in seconds. It comes from
+``python3 tools/cpu_table.py record`` beside the run, which read the
+processor time of every process that descended from the run from /proc
+every 0.5 s, and ``python3 tools/cpu_table.py table``, which sums them by
+the run folder that each process worked in. The column "none" holds the
+processes that belong to no corner. The sampled processes add up to
+2691 s, against 2798 s of user and system time that the shell's ``time``
+gave for the whole run. Processes shorter than the sampling period and
+the first 2 s of the run are missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Check, bench or fault
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+     - tt_0p30V_25C
+     - ss_0p27V_m40C
+     - none
+     - total
+   * - spec: carry4
+     - 113
+     - 109
+     - 281
+     - 266
+     -
+     - 769
+   * - spec: ripple4
+     - 41
+     - 40
+     - 42
+     - 43
+     -
+     - 166
+   * - spec: bsa
+     - 31
+     - 31
+     - 32
+     - 33
+     -
+     - 128
+   * - spec: bsa_ff
+     - 32
+     - 39
+     - 33
+     - 33
+     -
+     - 138
+   * - logic and arcs (models)
+     - 39
+     - 36
+     - 18
+     - 16
+     -
+     - 109
+   * - drc, abutment, pex and lvs
+     -
+     -
+     -
+     -
+     - 52
+     - 52
+   * - fault se_early
+     -
+     -
+     -
+     - 244
+     - 113
+     - 357
+   * - fault poly_spacing
+     -
+     -
+     -
+     -
+     - 232
+     - 232
+   * - fault gp_swap
+     -
+     -
+     -
+     -
+     - 141
+     - 141
+   * - fault min_arc and its clean copy
+     -
+     -
+     -
+     -
+     - 3
+     - 3
+   * - signoff run of saptl
+     - 256
+     - 255
+     - 406
+     - 635
+     - 541
+     - 2095
+   * - make lib (build/char)
+     - 38
+     - 35
+     - 38
+     - 29
+     -
+     - 140
+   * - make cells, make enum and make routes layouts (apsis)
+     -
+     -
+     -
+     -
+     - 147
+     - 147
+   * - unit test program build and ctest (build/cmake)
+     -
+     -
+     -
+     -
+     - 116
+     - 116
+   * - drawn checks of the test cases (build/signoff)
+     -
+     -
+     -
+     -
+     - 107
+     - 107
+
+The carry4 bench is still the largest single cost: 769 s in the spec check
+and 244 s more in the se_early copy, half of the signoff run's processor
+time. Of its 769 s, 102 s are the bsa deck that it runs first at each
+corner for the setup differential and the EN-to-DONE time. ripple4 runs
+the same deck first to size its window, 144 s of its 166 s. bsa_ff
+simulates no library corner, yet signoff ran it once for each corner,
+because the locked row bsa_gate_stress_ff names no corners, so three of
+its four runs (about 100 s) repeat the first. The logic and arcs checks
+use only 109 s of processor time. Their wall time of about 600 s is spent
+waiting for the cores beside the spec check. poly_spacing (232 s) and
+gp_swap (141 s) are mostly the copy's build, ``make cells`` with
+sap_ptn4's placement and routing. The shares of section 8 can be re-cut
+against these figures.
 
 2 Placement
 ===========
@@ -168,8 +302,13 @@ solving. Every case in tests/cases places with a proven optimum in under
 =========
 
 Routing is bounded by a z3 resource count of 400 million for the
-feasibility check and again for the optimisation. In the CI run above,
-``make cells`` routed sap_drv_x1 in 0.66 s, dly_se_x1 in 1.62 s, sap_ptn4
-in 58.8 s (55.8 million resources) and sap_bsa_x1 in 26.2 s (24.0 million
-resources, its pins on the trunk and on stubs refused first), each to a
-proven optimum, with the four cells on the two cores at once.
+feasibility check and again for the optimisation. In the CI run of
+section 1, ``make cells`` routed sap_drv_x1 in 0.66 s, dly_se_x1 in
+0.93 s, sap_ptn4 in 44.3 s (55.8 million resources) and sap_bsa_x1 in
+17.8 s (24.0 million resources, its pins on the trunk and on stubs
+refused first), each to a proven optimum, with the four cells on the two
+cores at once. The resource counts equal those of the CI run at commit
+"Hand comparisons: leakage window 1.25, which also catches the two states
+swapped; carry4 bench part size in one place; figures of the CI run with
+trtol at its default in the docs", where the times were 58.8 s and
+26.2 s.

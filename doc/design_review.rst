@@ -630,4 +630,13 @@ replica at 0.15/0.5 um. Its findings are listed in the table below.
        GO-to-setup time, se_early is judged by carry4_function_slow at
        ss_0p27V_m40C alone, and the shares are re-cut from the processor
        time of each check, bench and corner.
-     - RUN_V5
+     - doc/budget.rst, section 1: the two-core CI run at commit "cpu_table:
+       only the processes that descend from the watched one, a clean
+       copy's command by its kind, and folders of the project by their
+       first two parts; MS6 caught by the library cells' row" took 1532 s,
+       with the signoff step at 1148 s against its share of 840 s, which
+       stays on signoff/pending (apsis:ci_budget_signoff), and the
+       processor time of each check, bench and fault at each corner. The
+       carry4 bench took 0.50 and 0.52 of the processor time of the bench
+       that ran every vector twice at the two 0.3 V corners
+       (doc/carry4.rst, section 2).

@@ -23,7 +23,8 @@ run that ends in `SIGNOFF OPEN` has every failing item on the pending list
 `make` installs the Debian packages it uses (cmake, g++, catch2,
 libtomlplusplus-dev, nlohmann-json3-dev, python3-venv) and z3-solver from
 PyPI into a virtual environment in `.venv`, whose headers and library `apsis`
-is built against. KLayout's Python module is taken from `$PYTHON_EXE`.
+is built against, with compiler warnings treated as errors. KLayout's Python
+module is taken from `$PYTHON_EXE`.
 
 ## 2 Layout flow
 
