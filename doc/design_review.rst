@@ -613,8 +613,8 @@ replica at 0.15/0.5 um. Its findings are listed in the table below.
      - Not built yet: the first row of the loop report.
    * - V4
      - A chosen stack at 0.15/0.5 um. The se_early patch quotes the old
-       sizes and no longer applies, and applied by hand it left EN 84 to
-       104 us after the setup differential.
+       sizes and no longer applies, and with its change made to that
+       schematic EN came 84 to 104 us after the setup differential.
      - serious
      - Fault patches touch no resized line, the replica keeps at least two
        series devices, and a finalist is written back only after the

@@ -410,7 +410,7 @@ def run_waves(vector_list, timing, reaches, wrong=(), vdd=0.3):
 
 
 class Flow(unittest.TestCase):
-    """The whole bench with its simulations replaced by hand-made runs:
+    """The whole bench with its simulations replaced by synthetic runs:
     EN to DONE is 1 s, so the path set's slot holds a window of 37 s."""
 
     def run_bench(self, path_reaches, random_reaches, wrong=()):
