@@ -3,6 +3,9 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <unistd.h>
+
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <string>
@@ -16,6 +19,12 @@ inline std::string read_text(const std::string& path) {
   std::stringstream buffer;
   buffer << file.rdbuf();
   return buffer.str();
+}
+
+// A scratch file name of this test process, so that two test runs on one
+// machine never write the same file.
+inline std::filesystem::path scratch(const std::string& name) {
+  return std::filesystem::temp_directory_path() / ("apsis_" + std::to_string(getpid()) + "_" + name);
 }
 
 inline apsis::Rules kit_rules() { return apsis::Rules::read(source_path("tech/sg13g2.rules")); }

@@ -93,7 +93,7 @@ void require_gds_of_make_cells(const Cell& cell, const Tech& tech, const Saved& 
   std::string built = source_path("build/gds/" + cell.name + ".gds");
   INFO(built);
   REQUIRE(std::filesystem::exists(built));
-  auto again = std::filesystem::temp_directory_path() / ("apsis_channel_" + cell.name + ".gds");
+  auto again = scratch("channel_" + cell.name + ".gds");
   write_gds(again.string(), cell.name, {draw(cell, tech, saved.skeleton, saved.routing).structure});
   bool same = read_text(again.string()) == read_text(built);
   REQUIRE(same);

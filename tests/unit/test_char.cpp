@@ -54,7 +54,7 @@ EdgeSpec falling_spec(double end) {
 }
 
 std::string temp_file(const std::string& name, const std::string& text) {
-  auto path = std::filesystem::temp_directory_path() / ("apsis_char_" + name);
+  auto path = scratch("char_" + name);
   std::ofstream(path) << text;
   return path.string();
 }

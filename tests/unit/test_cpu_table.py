@@ -71,13 +71,13 @@ class Samples(unittest.TestCase):
             return cpu.read_samples(path)
 
     def test_lines(self):
-        rows = self.read("# header\n12\t1\t345\t1.50\tngspice\t/tmp/run\tngspice -b a.sp\n")
-        self.assertEqual((rows[0]["pid"], rows[0]["seconds"], rows[0]["cwd"]), ("12", 1.5, "/tmp/run"))
+        rows = self.read("# header\n12\t1\t345\t1.50\tngspice\trun\tngspice -b a.sp\n")
+        self.assertEqual((rows[0]["pid"], rows[0]["seconds"], rows[0]["cwd"]), ("12", 1.5, "run"))
 
     def test_garbled_or_empty_fails(self):
-        for text in ("", "# only a header\n", "12\t1\t345\t1.5\tngspice\t/tmp\n",
-                     "12\t1\t345\tfast\tngspice\t/tmp\tx\n", "12\t1\t345\t-1\tngspice\t/tmp\tx\n",
-                     "x\t1\t345\t1.5\tngspice\t/tmp\tx\n", "12\tone\t345\t1.5\tngspice\t/tmp\tx\n"):
+        for text in ("", "# only a header\n", "12\t1\t345\t1.5\tngspice\trun\n",
+                     "12\t1\t345\tfast\tngspice\trun\tx\n", "12\t1\t345\t-1\tngspice\trun\tx\n",
+                     "x\t1\t345\t1.5\tngspice\trun\tx\n", "12\tone\t345\t1.5\tngspice\trun\tx\n"):
             with self.assertRaises(Failed, msg=text):
                 self.read(text)
 
@@ -87,9 +87,13 @@ class Placing(unittest.TestCase):
         self.temporary = tempfile.TemporaryDirectory()
         self.root = Path(self.temporary.name) / "project"
         self.folder = self.root / "build/signoff/saptl"
+        # fault copies, which signoff makes outside the project
+        self.copy = Path(self.temporary.name) / "signoff-abc/main"
+        self.clean = Path(self.temporary.name) / "signoff-cde/main"
+        self.stranger = Path(self.temporary.name) / "signoff-abd/main"
         (self.folder / "faults/se_early").mkdir(parents=True)
-        (self.folder / "faults/se_early/build.log.cmd").write_text("cd /var/tmp/signoff-abc/main && make cells\n")
-        (self.folder / "faults/clean-b852ead1.log.cmd").write_text("cd /var/tmp/signoff-cde/main && make test\n")
+        (self.folder / "faults/se_early/build.log.cmd").write_text(f"cd {self.copy} && make cells\n")
+        (self.folder / "faults/clean-b852ead1.log.cmd").write_text(f"cd {self.clean} && make test\n")
 
     def tearDown(self):
         self.temporary.cleanup()
@@ -107,12 +111,12 @@ class Placing(unittest.TestCase):
                          ("drc", "klayout", "-"))
 
     def test_faults_in_their_copy_and_in_the_run_folder(self):
-        self.assertEqual(self.place(row("/var/tmp/signoff-abc/main", comm="apsis")), ("faults", "se_early", "-"))
-        self.assertEqual(self.place(row("/var/tmp/signoff-abc/main/build")), ("faults", "se_early", "-"))
+        self.assertEqual(self.place(row(self.copy, comm="apsis")), ("faults", "se_early", "-"))
+        self.assertEqual(self.place(row(self.copy / "build")), ("faults", "se_early", "-"))
         self.assertEqual(self.place(row(self.folder / "faults/se_early/run/spec/carry4/ss_0p27V_m40C")),
                          ("faults", "se_early", "ss_0p27V_m40C"))
-        self.assertEqual(self.place(row("/var/tmp/signoff-abd/main", comm="apsis")), ("other", "apsis", "-"))
-        self.assertEqual(self.place(row("/var/tmp/signoff-cde/main", comm="make")), ("faults", "clean", "-"))
+        self.assertEqual(self.place(row(self.stranger, comm="apsis")), ("other", "apsis", "-"))
+        self.assertEqual(self.place(row(self.clean, comm="make")), ("faults", "clean", "-"))
 
     def test_project_and_signoff_itself(self):
         self.assertEqual(self.place(row(self.root, comm="make")), ("project", "make", "-"))
@@ -140,7 +144,7 @@ class Placing(unittest.TestCase):
 
     def test_missing_folder_or_garbled_limits_fail(self):
         samples = Path(self.temporary.name) / "samples.tsv"
-        samples.write_text("12\t1\t345\t1.5\tngspice\t/tmp\tx\n")
+        samples.write_text(f"12\t1\t345\t1.5\tngspice\t{self.root}\tx\n")
         limits = Path(self.temporary.name) / "limits.toml"
         limits.write_text('[[corner]]\nname = "tt"\n')
         options = ["table", str(samples), "--root", str(self.root), "--limits", str(limits), "--folder"]

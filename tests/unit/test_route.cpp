@@ -143,7 +143,7 @@ TEST_CASE("a pin tab offers one access column for an input, two for an output", 
 namespace {
 
 std::string saved_file(const std::string& name, const std::string& text) {
-  auto path = std::filesystem::temp_directory_path() / ("apsis_routing_" + name + ".txt");
+  auto path = scratch("routing_" + name + ".txt");
   std::ofstream(path) << text;
   return path.string();
 }

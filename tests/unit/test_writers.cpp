@@ -36,7 +36,7 @@ TEST_CASE("GDS read back by KLayout holds every shape", "[gds]") {
   const Cell& cell = built.cell;
   const Drawing& drawing = built.drawing;
 
-  auto folder = std::filesystem::temp_directory_path() / "apsis_gds_test";
+  auto folder = scratch("gds_test");
   std::filesystem::create_directories(folder);
   std::string gds = (folder / "drv.gds").string();
   std::string listing = (folder / "drv.txt").string();
