@@ -189,8 +189,9 @@ test-minmax:
 
 # Liberty figures against hand calculations: sap_drv_x1 leakage against its
 # devices' off currents, GO to ROOT against C V / I, the kit inverter's
-# leakage from our deck against the kit's Liberty, and area against width
-# times 3.78 um
+# leakage from our deck against the kit's Liberty, area against width times
+# 3.78 um, and the EN fall_transition of dly_se_x1 at ss_0p27V_m40C against a
+# second simulation with a tenth of the characteriser's first step
 char-hand:
 	$(KLAYOUT_PY) tools/char_hand.py --lib $(BUILD)/lib --extracted $(BUILD)/extracted --gds $(BUILD)/gds --out $(BUILD)/char_hand
 

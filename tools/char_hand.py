@@ -11,6 +11,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT           = Path(__file__).resolve().parents[1]
@@ -31,7 +32,14 @@ AREA_CORNER    = "tt_1p20V_25C"
 AREA_TOLERANCE = 0.001
 ROW_HEIGHT     = 3.78   # um
 BOUNDARY       = (189, 4)
-ONLY           = ("leakage", "delay", "kit", "area")
+SLEW_CELL      = "dly_se_x1"
+SLEW_PIN       = "EN"
+SLEW_ARCS      = ("PRE", "GO")
+SLEW_CORNER    = "ss_0p27V_m40C"
+SLEW_TOLERANCE = 0.05
+SLEW_STEPS     = 10     # the second run's step is this share of the characteriser's first step
+SLEW_OPTIONS   = ".option noinit method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-16"
+ONLY           = ("leakage", "delay", "kit", "area", "slew")
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import leak_hand  # noqa: E402
@@ -640,8 +648,88 @@ def check_area(args):
     verdict("area", [failure for failure in failures if failure])
 
 
+# ---- 5: output slew against a finer second simulation ---------------------------
+def corner_point(slews, loads, values):
+    """Slew in ns, load in pF and table value at the largest slew and the least load."""
+    row = max(range(len(slews)), key=lambda index: slews[index])
+    column = min(range(len(loads)), key=lambda index: loads[index])
+    return slews[row], loads[column], values[row][column]
+
+
+def char_grid(path, name):
+    """gate_delay_ns, longest_delay_ns, self_load_ff and settle of one corner of a .char file."""
+    path = Path(path)
+    if not path.is_file():
+        raise Failed(f"{path}: no .char file")
+    try:
+        data = tomllib.loads(path.read_text())
+        grid, at = data["grid"], data["corner"][name]
+        found = {key: float(at[key]) for key in ("gate_delay_ns", "longest_delay_ns")}
+        found |= {key: float(grid[key]) for key in ("self_load_ff", "settle")}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise Failed(f"{path}: no grid for {name} ({error})") from None
+    if not all(value > 0 for value in found.values()):
+        raise Failed(f"{path}: the grid of {name} holds a value that is not positive")
+    return found
+
+
+def first_step(grid, slew, load):
+    """Ramp, window and the characteriser's first largest step in s at one grid
+    point, by the step rule of doc/char.rst, section 1."""
+    ramp = slew * 1e-9 / 0.6
+    scale = 1 + load * 1e3 / grid["self_load_ff"]
+    window = 6 * ramp + grid["settle"] * grid["longest_delay_ns"] * 1e-9 * scale
+    return ramp, window, min(window / 100, ramp / 4, grid["gate_delay_ns"] * 1e-9 * scale / 4)
+
+
+def slew_deck(header, netlist, related, ramp, window, step, load, vdd):
+    """EN falling as apsis char drives it: PRE and GO switch together from GO=1
+    PRE=0, the related input's rising edge first. EN falls on PRE's first edge
+    or GO's second."""
+    first = ramp
+    fall = first if related == "PRE" else first + window
+    rising = f"pwl(0 0 {first:.9g} 0 {first + ramp:.9g} {vdd:g} {first + window:.9g} {vdd:g} " \
+             f"{first + window + ramp:.9g} 0)"
+    falling = f"pwl(0 {vdd:g} {first:.9g} {vdd:g} {first + ramp:.9g} 0 {first + window:.9g} 0 " \
+              f"{first + window + ramp:.9g} {vdd:g})"
+    sources = {"PRE": rising, "GO": falling} if related == "PRE" else {"GO": rising, "PRE": falling}
+    lines = [f"* {SLEW_CELL} EN falling from {related}, written by char_hand", header.strip(),
+             f'.include "{Path(netlist).resolve()}"', f"xdut go pre en vdd 0 {SLEW_CELL}", "vvdd vdd 0 {vdd}",
+             f"vgo go 0 {sources['GO']}", f"vpre pre 0 {sources['PRE']}", f"cload en 0 {load * 1e-12:.6g}",
+             SLEW_OPTIONS, ".control",
+             f"tran {step:.6g} {fall + window:.9g} 0 {step:.6g}",
+             f"meas tran high when v(en)={0.8 * vdd:.6g} fall=1 from={fall:.9g}",
+             f"meas tran low when v(en)={0.2 * vdd:.6g} fall=1 from={fall:.9g}",
+             "let en_fall_s = low - high", "print en_fall_s", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def check_slew(args):
+    netlist = Path(args.extracted) / f"{SLEW_CELL}.spice"
+    if not netlist.is_file():
+        raise Failed(f"{netlist}: no extracted netlist")
+    library = read_liberty(corner_lib(args.lib, SLEW_CORNER))
+    process, vdd, temp = corner(SLEW_CORNER, library)
+    grid = char_grid(args.slew_setup, SLEW_CORNER)
+    group = cell(library, SLEW_CELL)
+    failures = []
+    for related in SLEW_ARCS:
+        slew, load, characterised = corner_point(*table(group, SLEW_PIN, related, "fall_transition"))
+        ramp, window, step = first_step(grid, slew, load)
+        folder = Path(args.out).resolve() / "slew" / SLEW_CORNER / related
+        deck = slew_deck(corner_header(process, vdd, temp), netlist, related, ramp, window, step / SLEW_STEPS,
+                         load, vdd)
+        second = printed_value(run_ngspice(folder, "slew", deck), "en_fall_s") * 1e9
+        print(f"slew {SLEW_CELL} {related} to {SLEW_PIN} falling {SLEW_CORNER}: input slew {slew:g} ns, "
+              f"load {load * 1e3:g} fF, first step {step * 1e9:.6g} ns, second run {step * 1e9 / SLEW_STEPS:.6g} ns")
+        failures.append(judged(f"slew {related}", characterised, second, 1 - SLEW_TOLERANCE, 1 + SLEW_TOLERANCE,
+                               f"  Liberty {characterised:.6g} ns, second simulation {second:.6g} ns",
+                               "Liberty/second"))
+    verdict("slew", [failure for failure in failures if failure])
+
+
 # ---- run ---------------------------------------------------------------------------
-CHECKS = {"leakage": check_leakage, "delay": check_delay, "kit": check_kit, "area": check_area}
+CHECKS = {"leakage": check_leakage, "delay": check_delay, "kit": check_kit, "area": check_area, "slew": check_slew}
 
 
 def main(argv=None):
@@ -655,6 +743,7 @@ def main(argv=None):
     parser.add_argument("--kit-setup", default=str(ROOT / "tests/cases/sg13g2_inv_1.char"))
     parser.add_argument("--kit-corners", default=str(ROOT / "tests/cases/corner_tt_1p20V_25C.toml"))
     parser.add_argument("--kit-lib", default=str(KIT_LIB))
+    parser.add_argument("--slew-setup", default=str(ROOT / f"cells/{SLEW_CELL}/{SLEW_CELL}.char"))
     args = parser.parse_args(argv)
 
     start = time.monotonic()

@@ -24,6 +24,8 @@ spec.loader.exec_module(char_hand)
 Failed = char_hand.Failed
 
 DRV     = (CASES / "char_hand_drv.lib").read_text()
+DLY_SE  = (CASES / "char_hand_dly_se.lib").read_text()
+SETUP   = ROOT / "cells/dly_se_x1/dly_se_x1.char"
 KIT     = (FIXTURES / "char_hand_kit.lib").read_text()
 NETLIST = CASES / "char_hand_drv.spice"
 REPORT  = CASES / "char_hand_leakage.txt"
@@ -538,11 +540,113 @@ class AreaGds(unittest.TestCase):
             self.assertIn("klayout Python module is missing", log)
 
 
+# ---- 5: output slew ----------------------------------------------------------------
+def fall_log(seconds):
+    return f"Circuit: dly_se_x1\nhigh = 1.0e-03\nlow = 1.1e-03\nen_fall_s = {seconds:.9g}\n"
+
+
+class SlewParts(unittest.TestCase):
+    def test_point_is_the_largest_slew_and_least_load_in_either_order(self):
+        values = [[1.0, 2.0], [3.0, 4.0]]
+        self.assertEqual(char_hand.corner_point([0.1, 0.2], [1.0, 2.0], values), (0.2, 1.0, 3.0))
+        self.assertEqual(char_hand.corner_point([0.2, 0.1], [1.0, 2.0], values), (0.2, 1.0, 1.0))
+        self.assertEqual(char_hand.corner_point([0.1, 0.2], [2.0, 1.0], values), (0.2, 1.0, 4.0))
+
+    def test_fixture_points(self):
+        group = char_hand.cell(parsed(DLY_SE), "dly_se_x1")
+        self.assertEqual(char_hand.corner_point(*char_hand.table(group, "EN", "PRE", "fall_transition")),
+                         (3.36e6, 0.0005, 144756.0))
+        self.assertEqual(char_hand.corner_point(*char_hand.table(group, "EN", "GO", "fall_transition")),
+                         (3.36e6, 0.0005, 142723.0))
+
+    def test_first_step_by_hand(self):
+        # ramp 3.36 ms / 0.6 = 5.6 ms; scale 1 + 0.5 / 20; window 6 ramps plus 12 x 5.9 ms x scale;
+        # gate delay 420 us x scale / 4 = 107.625 us is the least of the three bounds
+        grid = char_hand.char_grid(SETUP, "ss_0p27V_m40C")
+        ramp, window, step = char_hand.first_step(grid, 3.36e6, 0.0005)
+        self.assertAlmostEqual(ramp, 5.6e-3)
+        self.assertAlmostEqual(window, 6 * 5.6e-3 + 12 * 5.9e-3 * 1.025)
+        self.assertAlmostEqual(step, 107.625e-6)
+        _, _, step = char_hand.first_step(grid | {"gate_delay_ns": 1e9}, 3.36e6, 0.0005)
+        self.assertAlmostEqual(step, (6 * 5.6e-3 + 12 * 5.9e-3 * 1.025) / 100)
+        _, _, step = char_hand.first_step(grid | {"gate_delay_ns": 1e9, "longest_delay_ns": 1e9}, 3.36e6, 0.0005)
+        self.assertAlmostEqual(step, 5.6e-3 / 4)
+
+    def test_missing_or_garbled_setup_fails(self):
+        text = SETUP.read_text()
+        with tempfile.TemporaryDirectory(prefix="char_hand_") as folder:
+            path = Path(folder) / "dly_se_x1.char"
+            for garbled in (text.replace("[corner.ss_0p27V_m40C]", "[corner.nokit]"),
+                            text.replace("self_load_ff = 20", ""), text.replace("settle       = 12", "settle = 0"),
+                            text.replace("gate_delay_ns    = 420000", "gate_delay_ns = \"x\""), "[grid\n"):
+                path.write_text(garbled)
+                with self.assertRaises(Failed, msg=garbled[:40]):
+                    char_hand.char_grid(path, "ss_0p27V_m40C")
+            with self.assertRaisesRegex(Failed, "no .char file"):
+                char_hand.char_grid(Path(folder) / "none.char", "ss_0p27V_m40C")
+
+    def test_decks_drive_the_pair_as_apsis_char(self):
+        pre = char_hand.slew_deck("", "x.spice", "PRE", 1e-3, 10e-3, 1e-6, 0.0005, 0.27)
+        self.assertIn("vpre pre 0 pwl(0 0 0.001 0 0.002 0.27 0.011 0.27 0.012 0)", pre)
+        self.assertIn("vgo go 0 pwl(0 0.27 0.001 0.27 0.002 0 0.011 0 0.012 0.27)", pre)
+        self.assertIn("tran 1e-06 0.011 0 1e-06", pre)
+        self.assertIn("fall=1 from=0.001", pre)
+        self.assertIn("cload en 0 5e-16", pre)
+        go = char_hand.slew_deck("", "x.spice", "GO", 1e-3, 10e-3, 1e-6, 0.0005, 0.27)
+        self.assertIn("vgo go 0 pwl(0 0 0.001 0 0.002 0.27 0.011 0.27 0.012 0)", go)
+        self.assertIn("tran 1e-06 0.021 0 1e-06", go)
+        self.assertIn("fall=1 from=0.011", go)
+        self.assertIn("when v(en)=0.216 fall=1", go)
+        self.assertIn("when v(en)=0.054 fall=1", go)
+
+
+class SlewRun(unittest.TestCase):
+    def check(self, seconds, text=DLY_SE):
+        with Run() as run:
+            shutil.copy(NETLIST, run.path / "extracted/dly_se_x1.spice")
+            logs = iter(fall_log(value) if isinstance(value, float) else value for value in seconds)
+            with mock.patch.object(char_hand, "run_ngspice", side_effect=lambda *args: next(logs)):
+                char_hand.check_slew(run.args({"ss_0p27V_m40C": text}, slew_setup=str(SETUP)))
+
+    def test_just_inside_passes_in_both_senses(self):
+        with mock.patch("builtins.print") as printing:
+            self.check([144756e-9 / 1.049999, 142723e-9 / 0.950001])
+        lines = "\n".join(str(call.args[0]) for call in printing.call_args_list)
+        self.assertEqual(lines.count(": pass"), 2)
+        self.assertIn("first step 107625 ns, second run 10762.5 ns", lines)
+
+    def test_just_past_fails_in_both_senses(self):
+        for seconds in ([144756e-9 / 1.050001, 142723e-9], [144756e-9, 142723e-9 / 0.949999]):
+            with quiet(), self.assertRaisesRegex(Failed, "outside 0.95 to 1.05"):
+                self.check(seconds)
+
+    def test_present_liberty_against_the_converged_edge_fails(self):
+        # 114.4 us and 115.4 us: the falling edges of a run with a tenth of the step
+        with quiet(), self.assertRaisesRegex(Failed, "slew PRE: ratio 1.26.*slew GO: ratio 1.23"):
+            self.check([114390e-9, 115400e-9])
+
+    def test_missing_or_garbled_inputs_fail(self):
+        with quiet():
+            with self.assertRaisesRegex(Failed, "printed 0 times"):
+                self.check(["Circuit: dly_se_x1\n", fall_log(1e-4)])
+            with self.assertRaisesRegex(Failed, "no number"):
+                self.check(["en_fall_s = x\n", fall_log(1e-4)])
+            with self.assertRaisesRegex(Failed, "2 timing groups related to PRE"):
+                self.check([144756e-9], DLY_SE.replace('related_pin : "GO"', 'related_pin : "PRE"'))
+            with self.assertRaisesRegex(Failed, "ss_0p27V_m40C/apsis_ss_0p27V_m40C.lib"):
+                with Run() as run:
+                    shutil.copy(NETLIST, run.path / "extracted/dly_se_x1.spice")
+                    char_hand.check_slew(run.args({}, slew_setup=str(SETUP)))
+            with self.assertRaisesRegex(Failed, "extracted/dly_se_x1.spice"):
+                with Run() as run:
+                    char_hand.check_slew(run.args({"ss_0p27V_m40C": DLY_SE}, slew_setup=str(SETUP)))
+
+
 # ---- command line --------------------------------------------------------------------
 class CommandLine(unittest.TestCase):
     def test_missing_folders_fail(self):
         with Run() as run:
-            for only in ("leakage", "delay", "area"):
+            for only in ("leakage", "delay", "area", "slew"):
                 with quiet():
                     self.assertEqual(char_hand.main(["--only", only, "--lib", str(run.path / "lib"), "--extracted",
                                                      str(run.path / "extracted"), "--gds", str(run.path / "gds"),

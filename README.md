@@ -44,7 +44,7 @@ steps of one build are listed below.
 | accept changed views | `make accept-views` | copies the rebuilt LEF, Liberty and Verilog models into lef/, lib/ and verilog/, which signoff's rebuilt check compares |
 | check | `signoff run signoff/saptl.toml` | build/signoff/saptl/report.json |
 | slowest side state | `make test-minmax` | unit cases of the characteriser's choice of the slowest side state; prints "picked the least arc delay" where the least one was chosen |
-| hand comparisons | `make char-hand` (after `make lib`) | fails unless sap_drv_x1 leakage, its GO to ROOT delay, sg13g2_inv_1 leakage from our deck and each cell's area agree with hand calculations (doc/char.rst, section 6) |
+| hand comparisons | `make char-hand` (after `make lib`) | fails unless sap_drv_x1 leakage, its GO to ROOT delay, sg13g2_inv_1 leakage from our deck and each cell's area agree with hand calculations, and the EN fall_transition of dly_se_x1 at ss_0p27V_m40C (largest slew, 0.5 fF) agrees within 5% with a second simulation at a tenth of the characteriser's first step (doc/char.rst, section 6) |
 | boost capacitor | `python3 tools/cap_bn.py` | prints C_BN of sap_bsa_x1 at gate-to-well biases of -0.3, -1.2 and +1.2 V |
 | second simulation of nb_min | `make second-sim` (after the check) | fails unless bsa.nb_min_mv at tt_0p30V_25C is within 0.8 to 1.25 times the schematic with the extracted capacitances on NB and NN |
 | carry4 comparisons | `make carry4-compare` (after the check) | fails unless carry4.d_ptn_ns at tt_0p30V_25C is within 0.7 to 1.4 times a second simulation of the stack's schematic with the extracted capacitors (tools/ptn_second_sim.py), and carry4.leak_standby_nw within a factor of 1.5 of the sum of the off and input gate currents at the standby operating point (tools/leak_hand.py) |
