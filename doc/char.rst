@@ -29,6 +29,14 @@ least of a hundredth of the window, a quarter of the ramp and a quarter of
 the cell's gate delay at that load, so every transient takes its step from
 the expected delay at its corner.
 
+Every output edge must hold at least 20 time points between its 20% and
+80% crossings. A point with a coarser edge runs again, in a deck of its own
+for the arc (build/char/CORNER/CELL/ARC/refineN), with a pulse train on an
+unconnected node whose corners force a time point every fortieth of that
+edge's slew, from one slew before the edge to one slew after it. The step
+of the rest of the transient stays as it was. A point is run again at most
+three times, and an edge that still holds fewer points stops the run.
+
 The measurements follow the thresholds of the Liberty header, listed in
 the table below.
 
@@ -115,12 +123,13 @@ tt_1p20V_25C Liberty at the middle grid point.
 4 Results
 =========
 
-The figures below come from ``make lib`` on the cells of commit "apsis
-char: Liberty of sap_drv_x1 and dly_se_x1 at the four corners, Verilog
-specify delays, the min_arc fault and hand comparisons", whose Liberty is
-committed in lib/. The CI run of doc/budget.rst rebuilt them, and
-signoff's rebuilt check found them equal. Delays are at
-the middle grid point (third slew, 5 fF), rising and falling output.
+The figures below come from ``make lib`` at commit "apsis char: a point
+whose output edge holds fewer than 20 time points runs again with a grid
+over that edge; both cells characterised again", whose Liberty is committed
+in lib/. In that run 375 of the 400 transient points ran again once, and
+none a second time. The CI run of doc/budget.rst rebuilt them, and
+signoff's rebuilt check found them equal. Delays are at the middle grid
+point (third slew, 5 fF), rising and falling output.
 
 .. list-table::
    :header-rows: 1
@@ -134,26 +143,26 @@ the middle grid point (third slew, 5 fF), rising and falling output.
      - Slews
    * - tt_1p20V_25C
      - 0.117 / 0.095 ns
-     - 0.100 / 0.144 ns
+     - 0.100 / 0.143 ns
      - 1.31 / 0.198 ns
      - 1.31 / 0.213 ns
      - 0.08, 0.2 ns
    * - ss_1p08V_125C
      - 0.188 / 0.155 ns
-     - 0.165 / 0.236 ns
-     - 2.56 / 0.358 ns
+     - 0.164 / 0.236 ns
+     - 2.56 / 0.357 ns
      - 2.56 / 0.386 ns
      - 0.12, 0.34 ns
    * - tt_0p30V_25C
-     - 216 / 272 ns
-     - 259 / 353 ns
-     - 5.65 / 0.710 us
-     - 5.65 / 0.717 us
+     - 216 / 275 ns
+     - 259 / 355 ns
+     - 5.66 / 0.710 us
+     - 5.66 / 0.716 us
      - 0.14, 0.52 us
    * - ss_0p27V_m40C
-     - 0.139 / 0.316 ms
-     - 0.259 / 0.356 ms
-     - 6.71 / 1.16 ms
+     - 0.140 / 0.322 ms
+     - 0.259 / 0.358 ms
+     - 6.72 / 1.16 ms
      - 6.72 / 1.17 ms
      - 0.1, 0.84 ms
 
@@ -179,11 +188,11 @@ dly_se_x1. Leakage and input capacitance are listed in the table below.
    * - tt_0p30V_25C
      - 2.37, 4.80 pW
      - 9.25, 6.07 pW
-     - 1.45; 1.36, 2.07 fF
+     - 1.46; 1.36, 2.07 fF
    * - ss_0p27V_m40C
      - 5.72, 5.08 fW
      - 7.98, 8.53 fW
-     - 1.44; 1.33, 1.98 fF
+     - 1.44; 1.32, 1.98 fF
 
 Standby is GO=0 PRE=1 and evaluate GO=1 PRE=0.
 
@@ -199,7 +208,8 @@ logic check passes for both cells with the steps that the Liberty gives.
 ``make test-minmax`` runs the unit cases of the choice of the slowest side
 state, and the faults check plants the min_arc fault (the least arc delay
 scored), which that test catches. ``make char-hand`` compares four kinds
-of figure with hand calculations (section 6).
+of figure with hand calculations and one output slew with a second
+simulation (section 6).
 
 6 Hand comparisons
 ==================
@@ -211,9 +221,13 @@ within a factor of 1.25; the change of GO to ROOT delay between the two
 largest loads against the load change times VDD/2 over the driving
 device's average current, 0.7 to 1.4 for each edge; the leakage of
 sg13g2_inv_1 from the leakage deck on the kit's netlist against the kit's
-Liberty, 0.8 to 1.25; and each cell's area against its prBoundary width
-times 3.78 um, within 0.1%. The results of the CI run of doc/budget.rst
-are listed in the table below.
+Liberty, 0.8 to 1.25; each cell's area against its prBoundary width times
+3.78 um, within 0.1%; and the EN fall_transition of dly_se_x1 at
+ss_0p27V_m40C, largest slew and 0.5 fF, of both arcs, against a second
+simulation (tools/char_hand.py writes its own deck with the characteriser's
+stimulus and options) whose largest step is a tenth of the characteriser's
+first one, within 5%. The results of the CI run of doc/budget.rst are
+listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -241,12 +255,12 @@ are listed in the table below.
      - 1.000
    * - GO to ROOT rising, 12 to 30 fF
      - 74.5 ps
-     - 73.7 ps
-     - 1.010
+     - 73.8 ps
+     - 1.009
    * - GO to ROOT falling, 12 to 30 fF
      - 140 ps
      - 139 ps
-     - 1.004
+     - 1.006
    * - sg13g2_inv_1 leakage, A=0 (kit, our deck)
      - 43.54 pW
      - 40.66 pW
@@ -259,8 +273,13 @@ are listed in the table below.
      - 7.2576, 23.5872 um^2
      - 7.2576, 23.5872 um^2
      - 1.000
+   * - dly_se_x1 EN fall_transition, PRE and GO, ss_0p27V_m40C
+     - 114.4, 115.4 us
+     - 114.5, 115.5 us
+     - 1.001, 1.001
 
-For the inverter the ratio is ours over the kit's. The leakage sum uses
+For the inverter the ratio is ours over the kit's, and for the slew the
+Liberty's over the second simulation's, whose column is headed "Hand". The leakage sum uses
 the same models and netlist as the characteriser, and it counts a gate
 current from the device's source (a PMOS that is on draws its gate
 current from VDD), so it agrees to 0.03%. It checks how the supply and

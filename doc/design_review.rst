@@ -562,6 +562,12 @@ the findings in the table below.
      - Each pin carries the edge's whole energy, and doc/char.rst states
        that a power analysis adding both counts it twice.
      - signoff's arcs check (energy of PRE and ROOT)
+   * - C4
+     - dly_se_x1 EN falling at ss_0p27V_m40C, largest slew, 0.5 fF: one
+       time point inside the edge, slew 27% long.
+     - serious
+     - An edge holding under 20 time points runs again with a grid over it.
+     - ``make char-hand``, slew comparison (doc/char.rst, section 6)
 
 8 Review of the loop stage
 ==========================

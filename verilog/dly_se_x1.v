@@ -11,7 +11,7 @@ module dly_se_x1 (GO, PRE, EN);
   assign EN = GO&~PRE;
 
   specify
-    (GO => EN) = (1.3072, 0.19786);
-    (PRE => EN) = (1.30617, 0.212841);
+    (GO => EN) = (1.30726, 0.197548);
+    (PRE => EN) = (1.30619, 0.212596);
   endspecify
 endmodule

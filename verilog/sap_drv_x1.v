@@ -12,7 +12,7 @@ module sap_drv_x1 (GO, PRE, ROOT);
   assign ROOT = GO;
 
   specify
-    (GO => PRE) = (0.117243, 0.0945533);
-    (GO => ROOT) = (0.100031, 0.143532);
+    (GO => PRE) = (0.117346, 0.0945533);
+    (GO => ROOT) = (0.0998098, 0.143308);
   endspecify
 endmodule

@@ -7,6 +7,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <array>
 #include <cmath>
 #include <cstdlib>
 #include <fcntl.h>
@@ -50,7 +51,12 @@ struct Planned {
   const Arc* arc;  // null for the leakage run
   std::vector<Point> points;
   std::size_t job;
+  std::string folder;
+  std::vector<std::string> waves;  // each point's waveform, from its last run
 };
+
+// Runs of a coarse point with a finer grid before its edge is an error
+constexpr int kRefineRuns = 3;
 
 std::string arc_name(const Arc& arc) { return arc.from + "_" + arc.to; }
 
@@ -62,7 +68,36 @@ Table empty_table(const Setup& setup, const CornerGrid& grid) {
   return t;
 }
 
-ArcResult measure_arc(const Planned& plan, const std::string& folder,
+std::string point_name(const Planned& plan, std::size_t k) {
+  const Setup& setup = *plan.setup;
+  const Arc& arc = *plan.arc;
+  const CornerGrid& grid = setup.corners.at(plan.corner->name);
+  const Point& p = plan.points[k];
+  return setup.cell + " " + arc.from + " to " + arc.to + " at " + plan.corner->name + ", point " + std::to_string(k) +
+         " (" + (arc.sides[p.side].empty() ? "" : state_text(arc.sides[p.side]) + ", ") + "slew " +
+         with_unit(grid.slews[p.slew], 1e-9, "ns") + ", load " + with_unit(setup.loads[p.load], 1e-15, "fF") + ")";
+}
+
+// Both output edges of one point, input rising first
+std::array<EdgeResult, 2> measure_point(const Planned& plan, std::size_t k) {
+  try {
+    Waveform wave = read_wrdata(plan.waves[k]);
+    std::array<EdgeResult, 2> edges;
+    for (bool first : {true, false}) {
+      EdgeSpec spec = edge_spec(*plan.setup, *plan.arc, *plan.corner, plan.points[k], first);
+      try {
+        edges[first ? 0 : 1] = measure_edge(wave, spec);
+      } catch (const Error& error) {
+        throw Error(std::string(first ? "input rising: " : "input falling: ") + error.what());
+      }
+    }
+    return edges;
+  } catch (const Error& error) {
+    throw Error(point_name(plan, k) + ": " + error.what());
+  }
+}
+
+ArcResult measure_arc(const Planned& plan,
                       std::map<std::string, std::vector<std::pair<double, double>>>& charges) {
   const Setup& setup = *plan.setup;
   const Corner& corner = *plan.corner;
@@ -79,39 +114,69 @@ ArcResult measure_arc(const Planned& plan, const std::string& folder,
   std::size_t middle_slew = grid.slews.size() / 2, middle_load = setup.loads.size() / 2;
   for (std::size_t k = 0; k < plan.points.size(); ++k) {
     const Point& p = plan.points[k];
-    std::string where = setup.cell + " " + arc.from + " to " + arc.to + " at " + corner.name + ", point " +
-                        std::to_string(k) + " (" + (arc.sides[p.side].empty() ? "" : state_text(arc.sides[p.side]) + ", ") +
-                        "slew " + with_unit(grid.slews[p.slew], 1e-9, "ns") + ", load " +
-                        with_unit(setup.loads[p.load], 1e-15, "fF") + ")";
-    try {
-      Waveform wave = read_wrdata(folder + "/point" + std::to_string(k) + ".txt");
-      for (bool first : {true, false}) {
-        EdgeSpec spec = edge_spec(setup, arc, corner, p, first);
-        EdgeResult result;
-        try {
-          result = measure_edge(wave, spec);
-        } catch (const Error& error) {
-          throw Error(std::string(first ? "input rising: " : "input falling: ") + error.what());
-        }
-        Edge& edge = spec.output_rises ? rise[p.side] : fall[p.side];
-        edge.delay.values[p.slew][p.load] = result.delay;
-        edge.slew.values[p.slew][p.load] = result.slew;
-        edge.energy.values[p.slew][p.load] = result.energy;
-        if (p.side == 0 && p.slew == middle_slew && p.load == middle_load) {
-          auto record = [&](const std::string& input, double charge, bool rising) {
-            auto& list = charges[input];
-            if (rising) list.push_back({std::fabs(charge) / corner.vdd, -1});
-            else list.push_back({-1, std::fabs(charge) / corner.vdd});
-          };
-          record(arc.from, result.charge.at(0), first);
-          if (!other.empty()) record(other, result.charge.at(1), !first);
-        }
+    auto edges = measure_point(plan, k);
+    for (bool first : {true, false}) {
+      const EdgeResult& result = edges[first ? 0 : 1];
+      if (result.points < kEdgePoints)
+        throw Error(point_name(plan, k) + ": " + arc.to + " holds " + std::to_string(result.points) +
+                    " time points between its slew thresholds after " + std::to_string(kRefineRuns) +
+                    " runs with finer grids");
+      Edge& edge = (first == arc.positive) ? rise[p.side] : fall[p.side];
+      edge.delay.values[p.slew][p.load] = result.delay;
+      edge.slew.values[p.slew][p.load] = result.slew;
+      edge.energy.values[p.slew][p.load] = result.energy;
+      if (p.side == 0 && p.slew == middle_slew && p.load == middle_load) {
+        auto record = [&](const std::string& input, double charge, bool rising) {
+          auto& list = charges[input];
+          if (rising) list.push_back({std::fabs(charge) / corner.vdd, -1});
+          else list.push_back({-1, std::fabs(charge) / corner.vdd});
+        };
+        record(arc.from, result.charge.at(0), first);
+        if (!other.empty()) record(other, result.charge.at(1), !first);
       }
-    } catch (const Error& error) {
-      throw Error(where + ": " + error.what());
     }
   }
   return {arc, pick_slowest(rise), pick_slowest(fall)};
+}
+
+// Points whose output edge holds too few time points run again in a deck of
+// their own, with a grid over that edge, until every edge holds enough.
+void refine_coarse(std::vector<Planned>& plans, const std::map<std::string, std::string>& netlists,
+                   const std::map<std::string, std::vector<std::string>>& ports, int cores) {
+  for (int run = 1; run <= kRefineRuns; ++run) {
+    std::vector<Job> jobs;
+    std::vector<std::pair<Planned*, std::vector<std::size_t>>> again;
+    std::size_t count = 0;
+    for (auto& plan : plans) {
+      if (!plan.arc) continue;
+      std::vector<Point> coarse;
+      std::vector<std::size_t> indices;
+      for (std::size_t k = 0; k < plan.points.size(); ++k) {
+        auto edges = measure_point(plan, k);
+        if (!refine(plan.points[k], edges[0], edges[1])) continue;
+        coarse.push_back(plan.points[k]);
+        indices.push_back(k);
+      }
+      if (coarse.empty()) continue;
+      std::string name = "refine" + std::to_string(run);
+      std::string folder = plan.folder + "/" + name;
+      fs::remove_all(folder);
+      write_text(folder + "/" + name + ".sp", arc_deck(*plan.setup, *plan.corner, *plan.arc, coarse,
+                                                       netlists.at(plan.setup->cell), ports.at(plan.setup->cell)));
+      jobs.push_back({folder, name + ".sp", plan.setup->cell + " " + arc_name(*plan.arc) + " " + name + " at " +
+                                                plan.corner->name, -1});
+      for (std::size_t k : indices) plan.waves[k] = folder + "/point" + std::to_string(k) + ".txt";
+      again.push_back({&plan, indices});
+      count += coarse.size();
+    }
+    if (jobs.empty()) return;
+    std::printf("apsis char: %zu points with a coarse output edge run again (run %d)\n", count, run);
+    std::fflush(stdout);
+    run_jobs(jobs, cores);
+    for (const auto& job : jobs)
+      if (job.status != 0)
+        throw Error(job.what + ": ngspice exited with " + std::to_string(job.status) + "; see " + job.folder + "/run.log");
+  }
 }
 
 std::vector<double> measure_leakage(const Planned& plan, const std::string& folder) {
@@ -211,7 +276,9 @@ int characterise(const CharOptions& options) {
         fs::remove_all(folder);
         write_text(folder + "/" + name + ".sp", deck);
         jobs.push_back({folder, name + ".sp", setup.cell + " " + name + " at " + corner.name, -1});
-        plans.push_back({&setup, &corner, arc, std::move(points), jobs.size() - 1});
+        std::vector<std::string> waves;
+        for (const auto& p : points) waves.push_back(folder + "/point" + std::to_string(p.index) + ".txt");
+        plans.push_back({&setup, &corner, arc, std::move(points), jobs.size() - 1, folder, std::move(waves)});
       };
       add("leakage", leakage_deck(setup, corner, netlists[setup.cell], ports[setup.cell]), nullptr, {});
       if (options.leakage_only) continue;
@@ -231,6 +298,7 @@ int characterise(const CharOptions& options) {
   for (const auto& job : jobs)
     if (job.status != 0)
       throw Error(job.what + ": ngspice exited with " + std::to_string(job.status) + "; see " + job.folder + "/run.log");
+  refine_coarse(plans, netlists, ports, cores);
 
   // measurements
   std::map<std::string, std::map<std::string, CellResult>> results;  // corner, cell
@@ -240,7 +308,7 @@ int characterise(const CharOptions& options) {
     cell.setup = *plan.setup;
     const Job& job = jobs[plan.job];
     if (!plan.arc) cell.leakage = measure_leakage(plan, job.folder);
-    else cell.arcs.push_back(measure_arc(plan, job.folder, charges[plan.corner->name][plan.setup->cell]));
+    else cell.arcs.push_back(measure_arc(plan, charges[plan.corner->name][plan.setup->cell]));
   }
 
   for (const auto& corner : corners) {

@@ -57,9 +57,27 @@ std::vector<Point> arc_points(const Setup& setup, const CornerGrid& grid, const 
   std::vector<Point> points;
   for (std::size_t side = 0; side < arc.sides.size(); ++side)
     for (std::size_t slew = 0; slew < grid.slews.size(); ++slew)
-      for (std::size_t load = 0; load < setup.loads.size(); ++load)
+      for (std::size_t load = 0; load < setup.loads.size(); ++load) {
         points.push_back(point_timing(setup, grid, side, slew, load));
+        points.back().index = points.size() - 1;
+      }
   return points;
+}
+
+bool refine(Point& point, const EdgeResult& first, const EdgeResult& second) {
+  bool changed = false;
+  const EdgeResult* edges[2] = {&first, &second};
+  for (int k = 0; k < 2; ++k) {
+    const EdgeResult& edge = *edges[k];
+    if (edge.points >= kEdgePoints) continue;
+    if (!(edge.slew > 0)) throw Error("an output edge without a slew cannot be refined");
+    Grid& grid = point.grid[k];
+    grid.spacing = edge.slew / (2 * kEdgePoints);
+    grid.start = std::max(0.0, edge.low_at - edge.slew);
+    grid.count = 6 * kEdgePoints;
+    changed = true;
+  }
+  return changed;
 }
 
 std::vector<std::string> subckt_ports(const std::string& netlist, const std::string& cell) {
@@ -115,13 +133,25 @@ std::string arc_deck(const Setup& setup, const Corner& corner, const Arc& arc, c
     out << "v" << node(other) << " " << node(other) << " 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp} 0 {t2} 0 {t2+ramp} {vdd})\n";
   for (const auto& input : statics) out << "v" << node(input) << " " << node(input) << " 0 {level_" << node(input) << "*vdd}\n";
   out << "cload " << node(arc.to) << " 0 {load}\n";
+
+  // Each corner of a pulse is a breakpoint, which ngspice must land on, so a
+  // pulse train forces time points over an output edge without bounding the
+  // step of the whole transient.
+  bool grids = false;
+  for (const auto& p : points) grids |= p.grid[0].count > 0 || p.grid[1].count > 0;
+  if (grids)
+    for (int k = 1; k <= 2; ++k) {
+      out << ".param g" << k << "_start=0 g" << k << "_spacing=1 g" << k << "_pulses=1\n";
+      out << "vgrid" << k << " grid" << k << " 0 pulse(0 1 {g" << k << "_start} {g" << k << "_spacing} {g" << k
+          << "_spacing} {g" << k << "_spacing} {4*g" << k << "_spacing} {g" << k << "_pulses})\n";
+      out << "rgrid" << k << " grid" << k << " 0 1meg\n";
+    }
   out << kOptions;
 
   out << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\n";
   std::string vectors = "v(" + node(arc.from) + ") v(" + node(arc.to) + ") i(vvdd) i(v" + node(arc.from) + ")";
   if (!other.empty()) vectors += " i(v" + node(other) + ")";
-  for (std::size_t k = 0; k < points.size(); ++k) {
-    const Point& p = points[k];
+  for (const Point& p : points) {
     const State& side = arc.sides[p.side];
     for (const auto& input : statics) {
       auto level = side.find(input);
@@ -131,11 +161,20 @@ std::string arc_deck(const Setup& setup, const Corner& corner, const Arc& arc, c
     }
     out << "alterparam t1=" << number(p.first_start) << "\nalterparam t2=" << number(p.second_start)
         << "\nalterparam ramp=" << number(p.ramp) << "\nalterparam load=" << number(setup.loads[p.load]) << "\n";
+    if (grids)
+      for (int k = 0; k < 2; ++k) {
+        // An edge without a grid gets one pulse past the end of the run.
+        const Grid& grid = p.grid[k];
+        bool used = grid.count > 0;
+        out << "alterparam g" << k + 1 << "_start=" << number(used ? grid.start : 2 * p.stop) << "\n"
+            << "alterparam g" << k + 1 << "_spacing=" << number(used ? grid.spacing : p.stop) << "\n"
+            << "alterparam g" << k + 1 << "_pulses=" << (used ? (grid.count + 3) / 4 : 1) << "\n";
+      }
     out << "reset\n";
     out << "tran " << number(p.max_step) << " " << number(p.stop) << " 0 " << number(p.max_step) << "\n";
-    out << "wrdata point" << k << ".txt " << vectors << "\n";
+    out << "wrdata point" << p.index << ".txt " << vectors << "\n";
     out << "destroy all\n";
-    out << "echo apsis_done " << k << "\n";
+    out << "echo apsis_done " << p.index << "\n";
   }
   out << ".endc\n.end\n";
   return out.str();

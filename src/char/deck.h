@@ -11,13 +11,31 @@
 
 namespace apsis {
 
+// Forced time points every spacing from start, count of them
+struct Grid {
+  double start = 0, spacing = 0;
+  std::size_t count = 0;
+};
+
 // One transient: the arc's input rises at first_start and falls at
-// second_start, each window holding settle expected delays.
+// second_start, each window holding settle expected delays. A point run
+// again carries a grid of time points over each output edge that was too
+// coarse.
 struct Point {
+  std::size_t index = 0;       // place in the arc, which names its waveform
   std::size_t side = 0, slew = 0, load = 0;
   double ramp = 0;             // s, 0% to 100% of the straight input ramp
   double first_start = 0, second_start = 0, stop = 0, max_step = 0;
+  Grid grid[2];                // over the first and the second output edge
 };
+
+// Time points that every output edge must hold between its slew thresholds
+constexpr std::size_t kEdgePoints = 20;
+
+// Sets a grid over each edge of the point that holds fewer than kEdgePoints
+// time points: spacing a fortieth of its slew, from one slew before the
+// edge to one slew after it. False where every edge holds enough.
+bool refine(Point& point, const EdgeResult& first, const EdgeResult& second);
 
 Point point_timing(const Setup& setup, const CornerGrid& grid, std::size_t side, std::size_t slew, std::size_t load);
 

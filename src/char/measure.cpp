@@ -143,6 +143,9 @@ EdgeResult measure_edge(const Waveform& wave, const EdgeSpec& spec) {
   double first = pass(spec.output_rises ? 0.2 : 0.8, spec.start);
   double second = pass(spec.output_rises ? 0.8 : 0.2, first);
   result.slew = second - first;
+  result.low_at = first;
+  result.high_at = second;
+  for (double at : t) result.points += at > first && at < second;
 
   // The cell's own current at the end of the energy window stands for its
   // leakage over the whole window. dly_se_x1 draws a slowly decaying

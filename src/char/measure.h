@@ -50,6 +50,8 @@ struct EdgeResult {
   double delay = 0, slew = 0;  // s
   double energy = 0;           // J, internal: less leakage and the load's CV^2
   std::vector<double> charge;  // C, delivered into each moving input
+  double low_at = 0, high_at = 0;  // s, the slew's first and second crossing
+  std::size_t points = 0;      // time points strictly between the two
 };
 
 // Delay 50% to 50%, slew 20% to 80% of the output, energy from the supply.

@@ -129,6 +129,22 @@ TEST_CASE("edge delay, slew and energy of a known waveform", "[char]") {
   REQUIRE(result.charge.at(0) == Approx(0).margin(1e-20));
 }
 
+TEST_CASE("an edge counts the time points strictly between its slew crossings", "[char]") {
+  // Y falls from 1 V at 2 ns to 0 V at 4 ns: 80% at 2.4 ns, 20% at 3.6 ns,
+  // with samples at 2.5, 3 and 3.5 ns between them
+  std::string text = "time v(a) v(y) i(vvdd) i(va)\n";
+  for (double ns : {0.0, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 6.0, 10.0, 20.0}) {
+    double in = ns < 1 ? 0 : ns > 2 ? 1 : ns - 1;
+    double out = ns < 2 ? 1 : ns > 4 ? 0 : 1 - (ns - 2) / 2;
+    text += number_text(ns * 1e-9, "%.9e") + " " + number_text(in, "%.9e") + " " + number_text(out, "%.9e") +
+            " -1e-9 0\n";
+  }
+  EdgeResult result = measure_edge(parse_wrdata(text, "demo"), falling_spec(20e-9));
+  REQUIRE(result.points == 3);
+  REQUIRE(result.low_at == Approx(2.4e-9));
+  REQUIRE(result.high_at == Approx(3.6e-9));
+}
+
 TEST_CASE("an output that never passes its threshold is an error, never a zero", "[char]") {
   Waveform stuck = parse_wrdata(falling_wave(20e-9, 30e-9, 14e-9), "demo");
   REQUIRE_THROWS_WITH(measure_edge(stuck, falling_spec(14e-9)), ContainsSubstring("never passes 50%"));
@@ -225,6 +241,50 @@ TEST_CASE("the arc deck moves the pair together", "[char]") {
   REQUIRE_THAT(deck, ContainsSubstring("set num_threads=1"));
   REQUIRE_THAT(deck, ContainsSubstring("wrdata point3.txt"));
   REQUIRE_THAT(deck, ContainsSubstring("mos_tt"));
+}
+
+TEST_CASE("a coarse edge gets a grid and an edge just at the bound keeps none", "[char]") {
+  EdgeResult coarse, fine;
+  coarse.slew = fine.slew = 4e-9;
+  coarse.low_at = fine.low_at = 10e-9;
+  coarse.points = kEdgePoints - 1;
+  fine.points = kEdgePoints;
+  Point p;
+  REQUIRE_FALSE(refine(p, fine, fine));
+  REQUIRE(p.grid[0].count == 0);
+  REQUIRE(p.grid[1].count == 0);
+  REQUIRE(refine(p, fine, coarse));
+  REQUIRE(p.grid[0].count == 0);
+  REQUIRE(p.grid[1].spacing == Approx(4e-9 / (2 * kEdgePoints)));
+  REQUIRE(p.grid[1].start == Approx(6e-9));
+  REQUIRE(p.grid[1].count * p.grid[1].spacing == Approx(3 * 4e-9));
+  Point q;
+  REQUIRE(refine(q, coarse, fine));
+  REQUIRE(q.grid[0].count > 0);
+  REQUIRE(q.grid[1].count == 0);
+  coarse.low_at = 1e-9;
+  REQUIRE(refine(q, coarse, fine));
+  REQUIRE(q.grid[0].start == 0);
+  coarse.slew = 0;
+  REQUIRE_THROWS(refine(q, coarse, fine));
+}
+
+TEST_CASE("a deck of refined points keeps their names and sets their grids", "[char]") {
+  Setup setup = read_setup(temp_file("refine.char", kSetup));
+  Corner corner{"tt_1p20V_25C", "tt", 1.2, 25};
+  auto points = arc_points(setup, setup.corners.at(corner.name), setup.arcs[0]);
+  setenv("PDK_ROOT", "/opt/pdk", 0);
+  std::vector<std::string> ports = {"A", "B", "Y", "VDD", "VSS"};
+  REQUIRE_THAT(arc_deck(setup, corner, setup.arcs[0], points, "demo.spice", ports),
+               !ContainsSubstring("vgrid"));
+  Point coarse = points[2];
+  coarse.grid[1] = {5e-9, 1e-11, 120};
+  std::string deck = arc_deck(setup, corner, setup.arcs[0], {coarse}, "demo.spice", ports);
+  REQUIRE_THAT(deck, ContainsSubstring("wrdata point2.txt"));
+  REQUIRE_THAT(deck, !ContainsSubstring("point0.txt"));
+  REQUIRE_THAT(deck, ContainsSubstring("vgrid2 grid2 0 pulse(0 1 {g2_start}"));
+  REQUIRE_THAT(deck, ContainsSubstring("alterparam g2_start=5e-09\nalterparam g2_spacing=1e-11\nalterparam g2_pulses=30"));
+  REQUIRE_THAT(deck, ContainsSubstring("alterparam g1_start=" + number_text(2 * coarse.stop, "%.9g")));
 }
 
 // ---- writers -----------------------------------------------------------------
