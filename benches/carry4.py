@@ -31,6 +31,7 @@ LONG             = 12     # path-set slot: GO-to-setup time taken as this many E
 SLOT_TOLERANCE   = 1e-9   # share of the window by which it may pass a slot's end (rounding)
 PARTS            = 2      # ngspice processes that share each run's vectors, run at once
 STANDBY          = {"a": 0, "b": 0, "ci": 0}
+NB               = "xbsa.nb"
 # Simulator settings by supply: (threshold, options, steps per GO-to-setup
 # time). Below threshold every current is under the default abstol of
 # 1e-12 A and every node charge under the default chgtol of 1e-14 C, so
@@ -168,8 +169,9 @@ def value_at(times, values, when):
 
 # ---- per-vector measurement ----------------------------------------------------
 def measure(waves, vector, start, go_at, end, vdd, setup):
-    """Edge times and the verdict of one vector. Every time is None where
-    its edge did not come within the window."""
+    """Edge times, the lowest NB from GO to the window's end and the verdict
+    of one vector. Every time is None where its edge did not come within the
+    window."""
     t = waves["time"]
     winner, loser = ("y", "yb") if vector["carry"] else ("yb", "y")
     high, low = ("s", "sb") if vector["carry"] else ("sb", "s")
@@ -182,6 +184,10 @@ def measure(waves, vector, start, go_at, end, vdd, setup):
     found["en"] = crossing(t, waves["en"], half, True, after, end)
     found["out"] = crossing(t, waves[winner], half, True, after, end)
     found["done"] = crossing(t, waves["done"], half, True, after, end)
+    evaluation = [value for when, value in zip(t, waves[NB]) if after <= when <= end]
+    if not evaluation:
+        raise Failed(f"no time point of NB between GO at {after:.6g} s and {end:.6g} s")
+    found["nb_min"] = min(evaluation)
     levels = {name: value_at(t, waves[name], end) for name in ("y", "yb", "done")}
     faults = []
     if levels[winner] < (1 - RAIL) * vdd:
@@ -341,7 +347,7 @@ def carry4_deck(header, netlist, vector_list, timing, vdd, offset, waves):
     stop = timing.end(len(vector_list) - 1) + timing.edge
     lines += ["", ".control", *standby_power("vblock", "vddb", inputs), "set wr_singlescale", "set wr_vecnames",
               f"tran {timing.step:.6g} {stop:.9g} 0 {timing.step:.6g}",
-              f"wrdata {waves} v(go) v(pre) v(root) v(s) v(sb) v(en) v(y) v(yb) v(done)",
+              f"wrdata {waves} v(go) v(pre) v(root) v(s) v(sb) v(en) v(y) v(yb) v(done) v({NB})",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -576,12 +582,15 @@ def carry4(folder, header, netlist, vdd):
         + measure_run(other_waves, others, timing, vdd, setup, window)
     errors = sum(1 for found in judged if found["faults"])
     parts = terms(judged[chosen])
+    # The boost must serve every decision, so the vector whose NB stays
+    # highest gives the figure.
+    weakest = max(range(len(judged)), key=lambda index: judged[index]["nb_min"])
 
     with open(folder / "carry4_vectors.txt", "w") as table:
         table.write(f"# offset {offset * 1e3:.2f} mV, setup {setup:.2f} of VDD, window {window:.6g} s, "
                     f"path-set slot {long.window:.6g} s, GO to setup {reach(measured[chosen]):.6g} s, "
                     f"EN to DONE {en_done:.6g} s\n")
-        table.write("# vector a b ci carry go_to_setup_s go_to_en_s go_to_done_s verdict\n")
+        table.write("# vector a b ci carry go_to_setup_s go_to_en_s go_to_done_s nb_min_mv verdict\n")
         for index, vector in enumerate(every):
             found = judged[index]
 
@@ -589,7 +598,7 @@ def carry4(folder, header, netlist, vdd):
                 return "-" if found[edge] is None or found["go"] is None else f"{found[edge] - found['go']:.6g}"
             table.write(f"{index} '{vector['name']}' {vector['a']:04b} {vector['b']:04b} {vector['ci']} "
                         f"{vector['carry']} {since('setup')} {since('en')} {since('done')} "
-                        f"'{'; '.join(found['faults']) or 'right'}'\n")
+                        f"{found['nb_min'] * 1e3:.4g} '{'; '.join(found['faults']) or 'right'}'\n")
 
     vector = every[chosen]
     print(f"worst vector {chosen}: {vector['name']}, operands {vector['a']:04b} and {vector['b']:04b}, "
@@ -598,6 +607,8 @@ def carry4(folder, header, netlist, vdd):
     print(f"setup_pct = {setup * 100:.6g}")
     print(f"errors = {errors}")
     print(f"leak_standby_nw = {leak * 1e9:.6g}")
+    print(f"weakest boost in vector {weakest} ({every[weakest]['name']})")
+    print(f"nb_min_mv = {judged[weakest]['nb_min'] * 1e3:.6g}")
     for index, found in enumerate(judged):
         if found["faults"]:
             print(f"vector {index} ({every[index]['name']}) is wrong: {'; '.join(found['faults'])}")

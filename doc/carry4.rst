@@ -208,6 +208,10 @@ bench reads from the bsa bench's run at that corner.
    * - carry4.leak_standby_nw
      - power drawn by the block from its supply and through its inputs at
        the operating point with GO low, A = B = 0000 and CI low
+   * - carry4.nb_min_mv
+     - lowest NB of sap_bsa_x1 from GO to the end of the window, in the
+       vector where it stays highest; row carry4_boost_present of
+       signoff/saptl.toml holds it at -50 mV or below at both 0.3 V corners
 
 The bench stops with an error when a figure of the worst vector has no
 edge in its window while that vector counts as right.

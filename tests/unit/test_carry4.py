@@ -107,9 +107,10 @@ class Crossing(unittest.TestCase):
         self.assertIsNone(carry4.crossing(self.times, [0.0] * 4, 0.25, True, 0, 3))
 
 
-def waves(carry=1, done=True, winner=0.3, loser=0.0, setup_at=2.0):
+def waves(carry=1, done=True, winner=0.3, loser=0.0, setup_at=2.0, nb=None):
     """Hand-made waveforms of one vector: GO at 1, ROOT at 1.5, setup at
-    setup_at, EN at 4, winning output at 5, DONE at 6."""
+    setup_at, EN at 4, winning output at 5, DONE at 6, NB at 0 V unless
+    given."""
     times = [0.0, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
 
     def edge(at, high=0.3):
@@ -117,7 +118,7 @@ def waves(carry=1, done=True, winner=0.3, loser=0.0, setup_at=2.0):
     differential = [0.0 if t < setup_at else 0.2 for t in times]
     high, low = ("s", "sb") if carry else ("sb", "s")
     out = {"time": times, "go": edge(1.0), "pre": [0.3] * 10, "root": edge(1.5), high: differential, low: [0.0] * 10,
-           "en": edge(4.0), "done": edge(6.0) if done else [0.0] * 10}
+           "en": edge(4.0), "done": edge(6.0) if done else [0.0] * 10, carry4.NB: nb or [0.0] * 10}
     win, lose = ("y", "yb") if carry else ("yb", "y")
     out[win] = edge(5.0, winner)
     out[lose] = [loser] * 10
@@ -169,6 +170,19 @@ class Measure(unittest.TestCase):
     def test_other_sense(self):
         found = carry4.measure(waves(carry=0), {"carry": 0}, 0.0, 1.0, 8.0, 0.3, 0.25)
         self.assertEqual(found["faults"], [])
+
+    def test_lowest_nb_counts_from_go_to_the_window_end(self):
+        # samples at 0, 1, 1.5, 2, 3, 4, 5, 6, 7, 8: a dip before GO and one
+        # after the window's end are left out
+        nb = [-0.2, 0.0, -0.01, -0.03, -0.06, -0.04, 0.0, 0.0, -0.09, -0.3]
+        self.assertAlmostEqual(carry4.measure(waves(nb=nb), self.vector, 0.0, 1.0, 6.5, 0.3, 0.25)["nb_min"], -0.06)
+        self.assertAlmostEqual(carry4.measure(waves(nb=nb), self.vector, 0.0, 1.0, 7.0, 0.3, 0.25)["nb_min"], -0.09)
+
+    def test_missing_nb_fails(self):
+        found = waves()
+        del found[carry4.NB]
+        with self.assertRaises(KeyError):
+            carry4.measure(found, self.vector, 0.0, 1.0, 8.0, 0.3, 0.25)
 
 
 class Worst(unittest.TestCase):
@@ -302,14 +316,15 @@ def slot_waves(timing, winner, done_at=None):
     at done_at after GO where given, run a little past the slot's end as the
     bench runs past its last slot."""
     end = timing.end(0)
-    rows = {"time": [], **{name: [] for name in ("go", "pre", "root", "s", "sb", "en", "y", "yb", "done")}}
+    rows = {"time": [], **{name: [] for name in ("go", "pre", "root", "s", "sb", "en", "y", "yb", "done", carry4.NB)}}
     for k in range(405):
         t = end * k / 400
         on = 0.3 if t > timing.go_at(0) else 0.0
         done = on if done_at is None else (0.3 if t > timing.go_at(0) + done_at else 0.0)
         for name, value in (("time", t), ("go", on), ("pre", 0), ("root", on), ("en", on), ("done", done),
                             ("s", on if winner == "y" else 0), ("sb", on if winner == "yb" else 0),
-                            ("y", on if winner == "y" else 0), ("yb", on if winner == "yb" else 0)):
+                            ("y", on if winner == "y" else 0), ("yb", on if winner == "yb" else 0),
+                            (carry4.NB, -on / 5)):
             rows[name].append(value)
     return rows
 
@@ -380,12 +395,12 @@ class Window(unittest.TestCase):
         self.assertTrue(carry4.measure_run(waves, [{"name": "x", "carry": 1}], timing, 0.3, 0.25, 2.5)[0]["faults"])
 
 
-def run_waves(vector_list, timing, reaches, wrong=(), vdd=0.3):
+def run_waves(vector_list, timing, reaches, wrong=(), vdd=0.3, dips=None):
     """Waveforms of a run whose vector k reaches the setup differential
     reaches[k] after GO, raises EN at 1.5 and its output and DONE at 1.6 and
     1.7 times that, and holds them to the end of its slot; the vectors in
-    wrong raise the losing output."""
-    rows = {name: [] for name in ("time", "go", "pre", "root", "s", "sb", "en", "y", "yb", "done")}
+    wrong raise the losing output. NB steps to dips[k] with EN, or to -60 mV."""
+    rows = {name: [] for name in ("time", "go", "pre", "root", "s", "sb", "en", "y", "yb", "done", carry4.NB)}
     tiny = 1e-9
     for k, vector in enumerate(vector_list):
         go, reach, end = timing.go_at(k), reaches[k], timing.end(k)
@@ -406,6 +421,7 @@ def run_waves(vector_list, timing, reaches, wrong=(), vdd=0.3):
                 rows[name].append(on["setup"] if name == side else 0.0)
             for name in ("y", "yb"):
                 rows[name].append(on["out"] if name == winner else 0.0)
+            rows[carry4.NB].append((dips[k] if dips else -0.06) * on["en"] / vdd)
     return rows
 
 
@@ -413,7 +429,7 @@ class Flow(unittest.TestCase):
     """The whole bench with its simulations replaced by synthetic runs:
     EN to DONE is 1 s, so the path set's slot holds a window of 37 s."""
 
-    def run_bench(self, path_reaches, random_reaches, wrong=()):
+    def run_bench(self, path_reaches, random_reaches, wrong=(), dips=None):
         offset = carry4.offset_v(carry4.BSA_CDL.read_text(), carry4.MISMATCH.read_text())
         saved = carry4.bsa_run, carry4.run_vectors
 
@@ -423,8 +439,10 @@ class Flow(unittest.TestCase):
             waves = []
             for low in range(0, len(vector_list), size):
                 chunk = vector_list[low:low + size]
+                part_dips = [dips.get(first + low + k, -0.08) for k in range(len(chunk))] if dips else None
                 waves.append(run_waves(chunk, timing, reaches[low:low + size],
-                                       {k - low - first for k in wrong if 0 <= k - low - first < len(chunk)}))
+                                       {k - low - first for k in wrong if 0 <= k - low - first < len(chunk)},
+                                       dips=part_dips))
             return waves, 1e-12
         carry4.bsa_run = lambda folder, header, netlist: f"setup_pct = 25\noffset_mv = {offset * 1e3}\nen_done_ns = 1e9\n"
         carry4.run_vectors = fake_run
@@ -461,6 +479,15 @@ class Flow(unittest.TestCase):
         self.assertIn("no timing figures: worst vector 9", printed)
         self.assertNotIn("d_carry_ns", printed)
 
+    def test_weakest_boost_over_every_vector_in_both_orders(self):
+        for weak, weaker in ((3, 30), (30, 3)):
+            printed, table = self.run_bench([1.0 + 0.1 * k for k in range(10)], [1.0] * 32,
+                                            dips={weak: -0.0501, weaker: -0.0499})
+            self.assertIn(f"weakest boost in vector {weaker} ", printed)
+            self.assertIn("nb_min_mv = -49.9\n", printed)
+            self.assertIn(f"\n{weaker} ", table)
+            self.assertIn(" -50.1 'right'", table)
+
     def test_wrong_vector_elsewhere_keeps_the_timing(self):
         printed, _ = self.run_bench([1.0 + 0.1 * k for k in range(10)], [1.0] * 32, wrong={20})
         self.assertIn("errors = 1", printed)
@@ -477,12 +504,12 @@ class Stopped(unittest.TestCase):
             path = Path(folder) / "w.txt"
             self.assertIn("no waveforms", carry4.stopped_report(path, vector_list, timing, 0.3, 0.25))
             end = timing.end(0)
-            rows = [" time v(go) v(pre) v(root) v(s) v(sb) v(en) v(y) v(yb) v(done)"]
+            rows = [" time v(go) v(pre) v(root) v(s) v(sb) v(en) v(y) v(yb) v(done) v(xbsa.nb)"]
             for k in range(101):
                 t = end * k / 100
                 go = 0.3 if t > timing.go_at(0) else 0.0
-                rows.append(f" {t} {go} 0 {go} {0.05 * go} 0 {go} {go} 0 {go}")
-            rows.append(f" {end * 1.01} 0 0 0 0 0 0 0 0 0")
+                rows.append(f" {t} {go} 0 {go} {0.05 * go} 0 {go} {go} 0 {go} 0")
+            rows.append(f" {end * 1.01} 0 0 0 0 0 0 0 0 0 0")
             path.write_text("\n".join(rows) + "\n")
             text = carry4.stopped_report(path, vector_list, timing, 0.3, 0.25)
             self.assertIn("after 1 of 2 vectors", text)
