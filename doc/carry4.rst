@@ -296,6 +296,42 @@ inside the 20% to 200% of carry4_se_margin_low and carry4_se_margin_high
 at every corner. The run at ss_0p27V_m40C completed with the simulator
 settings of section 2.
 
+In the block the latch of sap_bsa_x1 resolves as soon as EN begins to
+turn MPPA and MPPB off, while MN3 still holds NB at ground, and NN falls
+only after the decision at all four corners, because EN's edge from
+dly_se_x1 is slow. The boost therefore takes part in no decision. The
+weakest vector's lowest NB from GO to the end of the window
+(carry4.nb_min_mv) is listed in the table below, from the CI run of
+doc/budget.rst. The NB figures of doc/cells/sap_bsa_x1.rst come from the
+bsa bench, whose EN comes from a kit buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt_1p20V_25C
+     - ss_1p08V_125C
+     - tt_0p30V_25C
+     - ss_0p27V_m40C
+   * - nb_min_mv
+     - -7.6
+     - -5.8
+     - -36.0
+     - -16.3
+   * - weakest vector
+     - 2 (generate at bit 0)
+     - 2 (generate at bit 0)
+     - 15 (random 5)
+     - 8 (generate at bit 3)
+
+Row carry4_boost_present asks for -50 mV or below at the two 0.3 V
+corners and is unmet. Three attempts at a repair were recorded and left
+out (signoff/attempts, named by out_of_reach of the row), so it stands on
+signoff/pending with the figures above. The same run measured the standby
+leakage again: 0.632, 4.99, 0.0655 and 0.0000895 nW, as in the first
+table of this section.
+
 Before that commit the timing figures came from the run without offset.
 The figures that changed are listed in the table below, old beside new,
 the old ones from the same command at commit "Budget, pending and review

@@ -568,6 +568,13 @@ the findings in the table below.
      - serious
      - An edge holding under 20 time points runs again with a grid over it.
      - ``make char-hand``, slew comparison (doc/char.rst, section 6)
+   * - C5
+     - carry4 at 0.3 V: the latch decides before NN falls, so the weakest
+       vector's NB stays above -50 mV.
+     - minor
+     - None adopted; three attempts failed (out_of_reach in
+       signoff/saptl.toml).
+     - Row carry4_boost_present, on signoff/pending
 
 8 Review of the loop stage
 ==========================
