@@ -296,6 +296,13 @@ inside the 20% to 200% of carry4_se_margin_low and carry4_se_margin_high
 at every corner. The run at ss_0p27V_m40C completed with the simulator
 settings of section 2.
 
+These rows hold with nominal devices and the input pair's threshold term
+applied as a fixed offset source. With the kit's device mismatch the
+block fails at ss_0p27V_m40C and at ss, 0.27 V, 125 C, a crossing of the
+specification's supply and temperature: the enable can stay low, and the
+amplifier can then hang or resolve on its own. Monte Carlo on the sense
+enable is not built yet (apsis:montecarlo on signoff/pending).
+
 In the block the latch of sap_bsa_x1 resolves as soon as EN begins to
 turn MPPA and MPPB off, while MN3 still holds NB at ground, and NN falls
 only after the decision at all four corners, because EN's edge from
@@ -390,9 +397,9 @@ standby leakage did not change.
 
 The offset against the winner slows the latch, so d_bsa grows by 11% to
 73% at three corners and D_carry by 2% to 12% at all four. At
-ss_0p27V_m40C d_bsa was negative without offset, because EN's edge takes 2.2 ms from 10% to 90% of VDD there and
-the amplifier started once EN passed the trip of its NN driver, before EN
-reached VDD/2 (doc/cells/dly_se_x1.rst gives the margin at EN's 10%
+ss_0p27V_m40C d_bsa was negative without offset, because EN's edge takes
+2.2 ms from 10% to 90% of VDD there and the latch resolved as soon as EN
+began to turn its precharge PMOS off, before EN reached VDD/2 (doc/cells/dly_se_x1.rst gives the margin at EN's 10%
 point). With the offset the winning output crosses VDD/2 after EN does.
 The offset source sits between the stack and the amplifier, yet the
 worst vector's GO-to-setup time moved by -0.8% to +2.3%, largest at

@@ -575,6 +575,12 @@ the findings in the table below.
      - None adopted; three attempts failed (out_of_reach in
        signoff/saptl.toml).
      - Row carry4_boost_present, on signoff/pending
+   * - C6
+     - Documents overstated the amplifier's offset, its order of events and
+       EN to DONE, and left mismatch failures and model X unstated.
+     - minor
+     - Claims narrowed where stated.
+     - signoff/pending rows and the datasheets
 
 8 Review of the loop stage
 ==========================

@@ -18,7 +18,7 @@ MNLA  A    B    TA   VSS sg13_lv_nmos w=0.15u l=0.25u
 MNLB  B    A    TB   VSS sg13_lv_nmos w=0.15u l=0.25u
 
 * input pair
-* 0.6/1.0 um sets the pair's 3-sigma input offset to 21.4 mV, against 85 mV
+* 0.6/1.0 um sets the pair's 3-sigma threshold term to 21.4 mV, against 85 mV
 * at 0.15/0.25 um, and a long channel is far stronger below threshold, so
 * the latch resolves from a smaller differential at the 0.3 V corners.
 MN1   TA   S    NB   VSS sg13_lv_nmos w=0.6u l=1.0u

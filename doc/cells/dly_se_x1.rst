@@ -98,7 +98,7 @@ The timing of EN in the block is measured by the carry4 bench on the
 extracted cells (doc/carry4.rst), on the worst vector, which is vector 3
 (kill at bit 0) at every corner. The setup differential of sap_bsa_x1 is
 12% of VDD at the 0.3 V corners and 18% at the 1.2 V corners, with the
-input offset of 21.36 mV applied against the winner
+input pair's 3-sigma threshold term of 21.36 mV applied against the winner
 (doc/cells/sap_bsa_x1.rst). The figures below come from ``signoff sim
 signoff/saptl.toml bsa carry4`` at commit "carry4 bench: chgtol 1e-16 C below 0.6 V, where the default left the truncation-error control idle and the ss_0p27V_m40C run stopped at a GO edge in the se_early copy". GO to setup is the time from GO to the differential reaching
 the setup differential, and se_margin is the time from there to EN at
@@ -156,10 +156,13 @@ at most 200%, so in that run the smallest margin on either side is 35
 points (ss_0p27V_m40C) and 84 points (tt_0p30V_25C). EN's
 edge is slow, 0.59 ns from 10% to 90% at tt_1p20V_25C and 2.2 ms at
 ss_0p27V_m40C, because DET falls at the rate of the ratioed detector.
-The sense amplifier starts once EN passes the trip of its NN driver, so
-at the 0.3 V corners its winning output can cross VDD/2 before EN does
+The latch of sap_bsa_x1 resolves as soon as EN begins to turn its
+precharge PMOS off, while MN3 still holds NB at ground, and its NN falls
+only after the decision at all four corners. At the 0.3 V corners its
+winning output can therefore cross VDD/2 before EN does
 (carry4.d_bsa_ns was negative at ss_0p27V_m40C in the run without
-offset). Taken at EN's 10% point
+offset), and the boost takes part in no decision (doc/carry4.rst,
+section 3). Taken at EN's 10% point
 instead, the margin is still 25%, 33%, 73% and 28% at the four corners.
 
 5 Choice of the detector

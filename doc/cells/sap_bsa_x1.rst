@@ -18,11 +18,24 @@ output inverters restore Y or YB to the rail. DONE, buffered from the NOR
 of Y and YB, rises with the winning output and turns MN4 on, which
 returns NB to ground. MN3 holds NB at ground during precharge.
 
+That order holds on the bsa bench of section 4, where a kit buffer gives
+EN a sharp edge. In carry4, where EN comes from dly_se_x1 with a slow
+edge, the latch resolves as soon as EN begins to turn MPPA and MPPB off,
+while MN3 still holds NB at ground, and NN falls only after the decision
+at all four corners. The boost then takes part in no decision, and row
+carry4_boost_present stands on signoff/pending (doc/carry4.rst, section
+3). The NB figures of section 4 are those of the bsa bench. At
+ss_0p27V_m40C the latch can also flip with EN held low once S has risen
+far enough.
+
 The cell differs from the paper's circuit in five ways. The input pair
-is 0.6/1.0 um, which sets its 3-sigma input offset to 21.36 mV against
+is 0.6/1.0 um, which sets its 3-sigma threshold term to 21.36 mV against
 85.45 mV at 0.15/0.25 um, and a long channel is far stronger below
 threshold, so the latch resolves from a few percent of VDD at the 0.3 V
-corners (section 4). The NN driver MNN has L = 0.5 um, so that NN falls
+corners (section 4). That term covers the threshold difference of the
+input pair alone. The amplifier's offset with every device mismatched is
+larger, because the latch and precharge devices add to it. The NN driver
+MNN has L = 0.5 um, so that NN falls
 before the wide pair has drained the boost at the 0.3 V corners, while
 above threshold it is the slower length. The latch NMOS use L = 0.25 um,
 so that the latch resolves on the boost alone before DONE resets NB; at
@@ -122,11 +135,13 @@ island's top edge.
 =================
 
 The figures below were measured on the extracted netlist of the layout of
-section 6, with the kit buffer sg13g2_buf_1 driving EN and the island's
-junction capacitance (5.97 fF, section 5) added on NN. The bench
-(benches/bsa.sp) applies the setup differential with the input pair's
-3-sigma offset of 21.36 mV against the winner, so the winning input sits
-setup*VDD - 21.36 mV above the loser. They come from ``signoff sim
+section 6, with the kit buffer sg13g2_buf_1 driving EN, its input ramped
+over a two-hundredth of the bench's step (19.7 us at 0.3 V), Y, YB and
+DONE unloaded, and the island's junction capacitance (5.97 fF, section
+5) added on NN. The bench (benches/bsa.sp) applies the setup
+differential with the input pair's 3-sigma threshold term of 21.36 mV
+against the winner, so the winning input sits setup*VDD - 21.36 mV above
+the loser. They come from ``signoff sim
 signoff/saptl.toml bsa carry4`` at commit "dly_se_x1: detector pull-down
 at L = 0.25 um, so EN follows the setup differential at all four
 corners", and bsa_ff from ``signoff sim signoff/saptl.toml bsa_ff`` at the
@@ -175,7 +190,9 @@ same commit. The results per corner are listed in the table below.
 At ff, 1.32 V, -40 C (bench bsa_ff) the peak oxide voltage is 1.472 V,
 against the 1.65 V limit of "SG13G2 Process Specification". NB stays
 below -50 mV at both 0.3 V corners (row bsa_boost_present). EN to DONE
-is 6.21 ns, 9.61 ns, 3.22 us and 2.29 ms at the four corners.
+is 6.21 ns, 9.61 ns, 3.22 us and 2.29 ms at the four corners, with EN
+from the kit buffer driven as above and the outputs unloaded. One
+sg13g2_inv_1 on each output, as in carry4, makes it longer.
 
 The setup differential is stated by supply: 12% of VDD at the 0.3 V
 corners and 18% at the 1.2 V corners, each the smallest passing
@@ -209,11 +226,11 @@ results are listed in the table below.
 At 1.2 V the boost is bled away by the limiter, so the latch node
 discharges through the input pair with S barely above threshold, and the
 winning output must reach its rail within the bench's 20 ns of
-evaluation. At ss_0p27V_m40C the offset is 7.9% of VDD, and the latch
-itself needs about 3%.
+evaluation. At ss_0p27V_m40C the pair's threshold term is 7.9% of VDD,
+and the latch itself needs about 3%.
 
 The input pair trades input capacitance and standby leakage against its
-offset. Probe runs chose it: the bsa deck of commit "Review table: U3
+threshold term. Probe runs chose it: the bsa deck of commit "Review table: U3
 names the CI run that measured the function row with and without
 se_early" at ss_0p27V_m40C, on copies of that commit's extracted netlist
 with the W and L of MN1 and MN2 (and of MNN) edited in place, junction
@@ -227,7 +244,7 @@ the table below.
    :widths: 22 13 13 17 17 18
 
    * - Input pair (MNN)
-     - 3-sigma offset (mV)
+     - Pair's 3-sigma threshold term (mV)
      - C of S (fF)
      - Smallest passing, no offset
      - NB lowest there (mV)

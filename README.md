@@ -91,11 +91,17 @@ of dly_se_x1 gives how its detector was chosen. Placement is bounded by a z3
 resource count, never by time, so a cell gets the same placement on every
 run. The times are in doc/budget.rst. The carry4 bench (benches/carry4.py)
 runs the four cells as the block on their extracted netlists, with the
-kit's operand gates and a 3-sigma input offset on the sense amplifier, and
-the kit's ripple carry beside it (bench ripple4). It simulates each vector
-once a corner, the path set first, and its four rows pass (carry4_function
-and both se_margin rows at all four corners, carry4_function_slow at
-ss_0p27V_m40C); doc/carry4.rst gives its figures. sap_drv_x1 and
+kit's operand gates, the 3-sigma threshold term of the sense amplifier's
+input pair as a fixed offset source, and the kit's ripple carry beside it
+(bench ripple4). It simulates each vector once a corner, the path set
+first. Its function and se_margin rows pass with nominal devices
+(carry4_function and both se_margin rows at all four corners,
+carry4_function_slow at ss_0p27V_m40C), and doc/carry4.rst gives its
+figures. With the kit's device mismatch the block fails at ss_0p27V_m40C
+and at ss, 0.27 V, 125 C: the enable can stay low, and the amplifier can
+then hang or resolve on its own. In the block the boost of sap_bsa_x1
+serves no decision, because the latch decides before NN falls, so row
+carry4_boost_present is unmet. sap_drv_x1 and
 dly_se_x1 are characterised at the four corners (lib/, doc/char.rst);
 sap_ptn4, sap_bsa_x1 and the routed carry4 block are not yet.
 Every open item is listed in signoff/pending.
