@@ -145,7 +145,6 @@ void refine_coarse(std::vector<Planned>& plans, const std::map<std::string, std:
                    const std::map<std::string, std::vector<std::string>>& ports, int cores) {
   for (int run = 1; run <= kRefineRuns; ++run) {
     std::vector<Job> jobs;
-    std::vector<std::pair<Planned*, std::vector<std::size_t>>> again;
     std::size_t count = 0;
     for (auto& plan : plans) {
       if (!plan.arc) continue;
@@ -166,7 +165,6 @@ void refine_coarse(std::vector<Planned>& plans, const std::map<std::string, std:
       jobs.push_back({folder, name + ".sp", plan.setup->cell + " " + arc_name(*plan.arc) + " " + name + " at " +
                                                 plan.corner->name, -1});
       for (std::size_t k : indices) plan.waves[k] = folder + "/point" + std::to_string(k) + ".txt";
-      again.push_back({&plan, indices});
       count += coarse.size();
     }
     if (jobs.empty()) return;
