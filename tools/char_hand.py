@@ -353,6 +353,14 @@ def verdict(name, failures):
         raise Failed(f"{name}: " + "; ".join(failures))
 
 
+def extracted(args, name):
+    """The extracted netlist of a cell, which must exist."""
+    netlist = Path(args.extracted) / f"{name}.spice"
+    if not netlist.is_file():
+        raise Failed(f"{netlist}: no extracted netlist")
+    return netlist
+
+
 # ---- 1: leakage against off currents -------------------------------------------
 def deck_node(net, ports):
     """The deck's name of a cell net: ports by name, VSS as ground, others inside xdut."""
@@ -411,9 +419,7 @@ def standby(folder, header, netlist, cell, levels, vdd):
 
 
 def check_leakage(args):
-    netlist = Path(args.extracted) / f"{DRIVER}.spice"
-    if not netlist.is_file():
-        raise Failed(f"{netlist}: no extracted netlist")
+    netlist = extracted(args, DRIVER)
     failures = []
     for name in LEAK_CORNERS:
         library = read_liberty(corner_lib(args.lib, name))
@@ -492,9 +498,7 @@ def delay_step(slews, loads, values):
 
 
 def check_delay(args):
-    netlist = Path(args.extracted) / f"{DRIVER}.spice"
-    if not netlist.is_file():
-        raise Failed(f"{netlist}: no extracted netlist")
+    netlist = extracted(args, DRIVER)
     library = read_liberty(corner_lib(args.lib, DELAY_CORNER))
     process, vdd, temp = corner(DELAY_CORNER, library)
     group = cell(library, DRIVER)
@@ -705,9 +709,7 @@ def slew_deck(header, netlist, related, ramp, window, step, load, vdd):
 
 
 def check_slew(args):
-    netlist = Path(args.extracted) / f"{SLEW_CELL}.spice"
-    if not netlist.is_file():
-        raise Failed(f"{netlist}: no extracted netlist")
+    netlist = extracted(args, SLEW_CELL)
     library = read_liberty(corner_lib(args.lib, SLEW_CORNER))
     process, vdd, temp = corner(SLEW_CORNER, library)
     grid = char_grid(args.slew_setup, SLEW_CORNER)
