@@ -13,13 +13,15 @@ CI must end within 60 minutes on a machine with 2 cores, with the whole
 library built: ten cells, four configurations and four routed blocks. The
 shares are those of section 8 of "Apsis architecture". The measured column
 comes from ``taskset -c 0,1 bash .ci/run`` on a fresh clone of main with an
-empty HOME and CI=true, run on 2026-12-21 at commit
-"cpu_table: only the processes that descend from the watched one, a clean copy's command by its kind, and folders of the project by their first two parts; MS6 caught by the library cells' row",
-with all four central cells laid out, sap_drv_x1 and dly_se_x1
-characterised at four corners and the carry4 bench once a corner at four
-corners. It took 1532 s (25 min 32 s) and exited 0 with SIGNOFF OPEN. The
-apt step did not run because every package was already installed, and no
-other job ran on the machine. Step times are listed in the table below.
+empty HOME and CI=true, run on 2026-12-21 at commit "Documents: the block
+under mismatch, the input pair's threshold term, the order of events in
+carry4, the models wired as carry4, EN to DONE's conditions", with all
+four central cells laid out, sap_drv_x1 and dly_se_x1 characterised at
+four corners, with points whose output edge is too coarse run again, and
+the carry4 bench once a corner at four corners. It took 1215 s (20 min 15
+s) and exited 0 with SIGNOFF OPEN. The apt step did not run because every
+package was already installed, and no other job ran on cores 0 and 1.
+Step times are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -31,25 +33,26 @@ other job ran on the machine. Step times are listed in the table below.
      - What the measured run covered
    * - install (apt, PyPI z3-solver) and build of apsis
      - 5 min
-     - 36 s
-     - make deps 6 s, make apsis 30 s; no apt install
+     - 34 s
+     - make deps 5 s, make apsis 29 s; no apt install
    * - unit tests, enumeration, test-case layouts and their drawn checks
      - 3 min
-     - 204 s
-     - make unit 66 s, make test-minmax 2 s, make enum 1 s, make routes
-       134 s (34 cases laid out, 33 checked, the table with the four
+     - 132 s
+     - make unit 55 s, make test-minmax 2 s, make enum 0 s, make routes
+       75 s (34 cases laid out, 33 checked, the table with the four
        library cells' figures compared with the committed one)
    * - layout of the ten cells
      - 2 min
-     - 61 s
+     - 58 s
      - make cells: sap_drv_x1, sap_ptn4, dly_se_x1 and sap_bsa_x1, one
-       process a cell, now ahead of the tests, whose channel cases read
-       its placements and routings
+       process a cell, ahead of the tests, whose channel cases read its
+       placements and routings
    * - characterisation, ten cells at four corners
      - 13 min
-     - 83 s
-     - make extract 3 s; make lib 75 s (sap_drv_x1 and dly_se_x1); make
-       char-hand 5 s
+     - 168 s
+     - make extract 2 s; make lib 156 s (sap_drv_x1 and dly_se_x1, 375 of
+       400 points run a second time with a grid over a coarse output
+       edge); make char-hand 10 s
    * - four blocks through the OpenROAD flow
      - 6 min
      - not built
@@ -57,12 +60,12 @@ other job ran on the machine. Step times are listed in the table below.
    * - ``signoff run`` of saptl, with its four faults and the carry4 bench
        at four corners, and the second calculations
      - 14 min
-     - 1148 s
-     - signoff 1119 s, with the logic check 574 s, the arcs check 607 s
-       and the spec check 713 s side by side, then the faults 405 s
+     - 823 s
+     - signoff 799 s, with the logic check 423 s, the arcs check 445 s
+       and the spec check 500 s side by side, then the faults 299 s
        (gp_swap, poly_spacing, se_early and min_arc planted and caught;
        se_early runs the carry4 bench at ss_0p27V_m40C alone); make
-       second-sim 24 s; make carry4-compare 5 s
+       second-sim 19 s; make carry4-compare 5 s
    * - ``signoff run`` of sum, delay and hdr
      - 8 min
      - not built
@@ -73,27 +76,25 @@ other job ran on the machine. Step times are listed in the table below.
      -
    * - total
      - 54 min
-     - 1532 s
+     - 1215 s
      - whole .ci/run
 
-The whole run ends within 35 minutes, against 2992 s at commit "Hand
-comparisons: leakage window 1.25, which also catches the two states
-swapped; carry4 bench part size in one place; figures of the CI run with
-trtol at its default in the docs" before the carry4 bench ran each vector
-once. The tests step is over its share of 3 minutes and the signoff step
-over its 14 minutes, and signoff/pending lists both
-(apsis:ci_budget_tests and apsis:ci_budget_signoff). The same command at
-commit "Case table: the layout figures of the four library cells from
-make cells, in place of a layout case that repeated sap_bsa_x1; cpu_table
-samples each process's processor time from /proc", which differs from
-the measured one only in the processor-time tool, took 1281 s, with the
-tests step at 171 s (make routes 95 s) and the signoff step at 849 s
-(spec check 576 s, faults 272 s). The machine's speed varies from run to
-run by about that much: the same processes took 20% to 50% more processor
-time in the measured run. The carry4 bench's processor time before and
-after it ran each vector once is in doc/carry4.rst, section 2. Every step
-that is not built yet keeps its share, and signoff/pending lists it
-(apsis:ci_budget_all).
+In this run every built step keeps its share. The two runs before it
+did not: at commit "cpu_table: only the processes that descend from the
+watched one, a clean copy's command by its kind, and folders of the
+project by their first two parts; MS6 caught by the library cells' row"
+the same command took 1532 s, with the tests step at 204 s and the
+signoff step at 1148 s, and at commit "Case table: the layout figures of
+the four library cells from make cells, in place of a layout case that
+repeated sap_bsa_x1; cpu_table samples each process's processor time from
+/proc" it took 1281 s, with 171 s and 872 s. The signoff step runs the
+same benches as then, so its 823 s against the share of 840 s is the
+machine's speed, not a saving, and signoff/pending keeps both steps
+(apsis:ci_budget_tests and apsis:ci_budget_signoff). make lib took 156 s
+against 75 s in the run of 1532 s, because most points run twice. The
+carry4 bench's processor time before and after it ran each vector once is
+in doc/carry4.rst, section 2. Every step that is not built yet keeps its
+share, and signoff/pending lists it (apsis:ci_budget_all).
 
 The processor time of each check, bench and fault at each corner of the
 measured run is listed in the table below, in seconds. It comes from
@@ -102,7 +103,7 @@ processor time of every process that descended from the run from /proc
 every 0.5 s, and ``python3 tools/cpu_table.py table``, which sums them by
 the run folder that each process worked in. The column "none" holds the
 processes that belong to no corner. The sampled processes add up to
-2691 s, against 2798 s of user and system time that the shell's ``time``
+2146 s, against 2291 s of user and system time that the shell's ``time``
 gave for the whole run. Processes shorter than the sampling period and
 the first 2 s of the run are missed.
 
@@ -118,124 +119,126 @@ the first 2 s of the run are missed.
      - none
      - total
    * - spec: carry4
-     - 113
-     - 109
-     - 281
-     - 266
+     - 100
+     - 95
+     - 196
+     - 174
      -
-     - 769
+     - 565
    * - spec: ripple4
-     - 41
-     - 40
-     - 42
-     - 43
+     - 25
+     - 25
+     - 28
+     - 27
      -
-     - 166
+     - 106
    * - spec: bsa
-     - 31
-     - 31
-     - 32
-     - 33
+     - 21
+     - 20
+     - 20
+     - 21
      -
-     - 128
+     - 81
    * - spec: bsa_ff
-     - 32
-     - 39
-     - 33
-     - 33
+     - 20
+     - 21
+     - 21
+     - 21
      -
-     - 138
+     - 82
    * - logic and arcs (models)
-     - 39
-     - 36
-     - 18
-     - 16
+     - 22
+     - 23
+     - 12
+     - 11
      -
-     - 109
-   * - drc, abutment, pex and lvs
-     -
-     -
+     - 66
+   * - drc, abutment and Magic (cells)
      -
      -
-     - 52
-     - 52
+     -
+     -
+     - 55
+     - 55
    * - fault se_early
      -
      -
      -
-     - 244
-     - 113
-     - 357
+     - 169
+     - 86
+     - 256
    * - fault poly_spacing
      -
      -
      -
      -
-     - 232
-     - 232
+     - 178
+     - 178
    * - fault gp_swap
      -
      -
      -
      -
-     - 141
-     - 141
+     - 107
+     - 107
    * - fault min_arc and its clean copy
      -
      -
      -
      -
-     - 3
-     - 3
-   * - signoff run of saptl
-     - 256
-     - 255
-     - 406
-     - 635
-     - 541
-     - 2095
-   * - make lib (build/char)
-     - 38
-     - 35
-     - 38
-     - 29
+     - 1
+     - 1
+   * - other ngspice runs of the signoff run
+     - 1
      -
-     - 140
+     -
+     -
+     - 21
+     - 22
+   * - signoff run of saptl
+     - 189
+     - 184
+     - 277
+     - 423
+     - 448
+     - 1521
+   * - make lib (build/char)
+     - 68
+     - 74
+     - 76
+     - 62
+     -
+     - 281
    * - make cells, make enum and make routes layouts (apsis)
      -
      -
      -
      -
-     - 147
-     - 147
+     - 146
+     - 146
    * - unit test program build and ctest (build/cmake)
      -
      -
      -
      -
-     - 116
-     - 116
+     - 75
+     - 75
    * - drawn checks of the test cases (build/signoff)
      -
      -
      -
      -
-     - 107
-     - 107
+     - 77
+     - 77
 
-The carry4 bench is still the largest single cost: 769 s in the spec check
-and 244 s more in the se_early copy, half of the signoff run's processor
-time. Of its 769 s, 102 s are the bsa deck that it runs first at each
-corner for the setup differential and the EN-to-DONE time. ripple4 runs
-the same deck first to size its window, 144 s of its 166 s. bsa_ff
-simulates no library corner, yet signoff ran it once for each corner,
-because the locked row bsa_gate_stress_ff names no corners, so three of
-its four runs (about 100 s) repeat the first. The logic and arcs checks
-use only 109 s of processor time. Their wall time of about 600 s is spent
-waiting for the cores beside the spec check. poly_spacing (232 s) and
-gp_swap (141 s) are mostly the copy's build, ``make cells`` with
-sap_ptn4's placement and routing. The shares of section 8 can be re-cut
-against these figures.
+The carry4 bench is still the largest single cost: 565 s in the spec check
+and 169 s more in the se_early copy at ss_0p27V_m40C, about half of the
+signoff run's processor time. make lib comes next among the project's own
+steps, at 281 s. The logic and arcs checks use only 66 s of processor time.
+Their wall time of about 430 s is spent waiting for the cores beside the
+spec check. poly_spacing (178 s) and gp_swap (107 s) are mostly the
+copy's build, ``make cells`` with sap_ptn4's placement and routing. The
+shares of section 8 can be re-cut against these figures.
 
 2 Placement
 ===========

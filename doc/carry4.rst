@@ -570,8 +570,8 @@ the table below.
      - 1/1.5 to 1.5
 
 With trtol at its default (section 2) the CI run of doc/budget.rst gave a
-bench d_ptn of 2,377 ns against a second simulation of 2,248 ns, a
-ratio of 0.946, and the same leakage ratio of 0.994.
+bench d_ptn of 2,382 ns against a second simulation of 2,256 ns, a
+ratio of 0.947, and the same leakage ratio of 0.994.
 
 With every extracted capacitor taken to ground instead, the second
 simulation gave 0.12 times the bench's D_PTN on the tt_0p30V_25C run of
