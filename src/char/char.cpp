@@ -14,6 +14,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <optional>
 #include <sstream>
 
 #include "char/deck.h"
@@ -53,6 +54,7 @@ struct Planned {
   std::size_t job;
   std::string folder;
   std::vector<std::string> waves;  // each point's waveform, from its last run
+  std::vector<std::optional<std::array<EdgeResult, 2>>> edges;  // measured from waves, until a point runs again
 };
 
 // Runs of a coarse point with a finer grid before its edge is an error
@@ -78,8 +80,9 @@ std::string point_name(const Planned& plan, std::size_t k) {
          with_unit(grid.slews[p.slew], 1e-9, "ns") + ", load " + with_unit(setup.loads[p.load], 1e-15, "fF") + ")";
 }
 
-// Both output edges of one point, input rising first
-std::array<EdgeResult, 2> measure_point(const Planned& plan, std::size_t k) {
+// Both output edges of one point, input rising first, measured once a run
+const std::array<EdgeResult, 2>& measure_point(Planned& plan, std::size_t k) {
+  if (plan.edges[k]) return *plan.edges[k];
   try {
     Waveform wave = read_wrdata(plan.waves[k]);
     std::array<EdgeResult, 2> edges;
@@ -91,13 +94,14 @@ std::array<EdgeResult, 2> measure_point(const Planned& plan, std::size_t k) {
         throw Error(std::string(first ? "input rising: " : "input falling: ") + error.what());
       }
     }
-    return edges;
+    plan.edges[k] = edges;
+    return *plan.edges[k];
   } catch (const Error& error) {
     throw Error(point_name(plan, k) + ": " + error.what());
   }
 }
 
-ArcResult measure_arc(const Planned& plan,
+ArcResult measure_arc(Planned& plan,
                       std::map<std::string, std::vector<std::pair<double, double>>>& charges) {
   const Setup& setup = *plan.setup;
   const Corner& corner = *plan.corner;
@@ -114,7 +118,7 @@ ArcResult measure_arc(const Planned& plan,
   std::size_t middle_slew = grid.slews.size() / 2, middle_load = setup.loads.size() / 2;
   for (std::size_t k = 0; k < plan.points.size(); ++k) {
     const Point& p = plan.points[k];
-    auto edges = measure_point(plan, k);
+    const auto& edges = measure_point(plan, k);
     for (bool first : {true, false}) {
       const EdgeResult& result = edges[first ? 0 : 1];
       if (result.points < kEdgePoints)
@@ -151,7 +155,7 @@ void refine_coarse(std::vector<Planned>& plans, const std::map<std::string, std:
       std::vector<Point> coarse;
       std::vector<std::size_t> indices;
       for (std::size_t k = 0; k < plan.points.size(); ++k) {
-        auto edges = measure_point(plan, k);
+        const auto& edges = measure_point(plan, k);
         if (!refine(plan.points[k], edges[0], edges[1])) continue;
         coarse.push_back(plan.points[k]);
         indices.push_back(k);
@@ -164,7 +168,10 @@ void refine_coarse(std::vector<Planned>& plans, const std::map<std::string, std:
                                                        netlists.at(plan.setup->cell), ports.at(plan.setup->cell)));
       jobs.push_back({folder, name + ".sp", plan.setup->cell + " " + arc_name(*plan.arc) + " " + name + " at " +
                                                 plan.corner->name, -1});
-      for (std::size_t k : indices) plan.waves[k] = folder + "/point" + std::to_string(k) + ".txt";
+      for (std::size_t k : indices) {
+        plan.waves[k] = folder + "/point" + std::to_string(k) + ".txt";
+        plan.edges[k].reset();
+      }
       count += coarse.size();
     }
     if (jobs.empty()) return;
@@ -276,7 +283,9 @@ int characterise(const CharOptions& options) {
         jobs.push_back({folder, name + ".sp", setup.cell + " " + name + " at " + corner.name, -1});
         std::vector<std::string> waves;
         for (const auto& p : points) waves.push_back(folder + "/point" + std::to_string(p.index) + ".txt");
-        plans.push_back({&setup, &corner, arc, std::move(points), jobs.size() - 1, folder, std::move(waves)});
+        std::size_t count = points.size();
+        plans.push_back({&setup, &corner, arc, std::move(points), jobs.size() - 1, folder, std::move(waves), {}});
+        plans.back().edges.resize(count);
       };
       add("leakage", leakage_deck(setup, corner, netlists[setup.cell], ports[setup.cell]), nullptr, {});
       if (options.leakage_only) continue;
@@ -301,7 +310,7 @@ int characterise(const CharOptions& options) {
   // measurements
   std::map<std::string, std::map<std::string, CellResult>> results;  // corner, cell
   std::map<std::string, std::map<std::string, std::map<std::string, std::vector<std::pair<double, double>>>>> charges;
-  for (const auto& plan : plans) {
+  for (auto& plan : plans) {
     CellResult& cell = results[plan.corner->name][plan.setup->cell];
     cell.setup = *plan.setup;
     const Job& job = jobs[plan.job];
